@@ -1,0 +1,99 @@
+unavar bracket: varactor through its dc block against cgd at codes 0 and 7
+.include $ROOT/spice/unavar_core.sp
+
+* estimated wiring of the schematic core, removed when the core gets its layout
+.include $ROOT/spice/unavar_wires.sp
+
+.param code = 0
+.param drive = 0
+
+* supply through the bond wire
+vsupply vbond 0 {vdd}
+rbond vbond vwire 0.5
+lbond vwire vdd_chip 1n
+
+* bias and control
+xref vdd_chip 0 ib1 ib2 iladder unavar_bias_ref
+xladder vdd_chip 0 iladder code0 code1 code2 vctrl unavar_ctrl_ladder
+
+* code pins through 1 kohm, all low for code 0 and all high for code 7
+vcode drive_code 0 {code == 7 ? vdd : 0}
+rcode0 drive_code code0 1k
+rcode1 drive_code code1 1k
+rcode2 drive_code code2 1k
+
+* gates held at their own centre tap, their currents read
+eg1p bias_g1p 0 vg1 0 1
+eg1n bias_g1n 0 vg1 0 1
+eg2p bias_g2p 0 vg2 0 1
+eg2n bias_g2n 0 vg2 0 1
+vg1p g1p bias_g1p 0
+vg1n g1n bias_g1n 0
+vg2p g2p bias_g2p 0
+vg2n g2n bias_g2n 0
+
+* drains at the supply, one of them driven at a time (drive 1 to 4: d1p d1n d2p d2n)
+* the drain is driven and the gate current read because the kit's mos capacitances are not
+* reciprocal, so a gate drive would read cdg (about 1.6 times cgd at typical) instead
+vd1p d1p 0 dc {vdd} ac {drive == 1 ? 1 : 0}
+vd1n d1n 0 dc {vdd} ac {drive == 2 ? 1 : 0}
+vd2p d2p 0 dc {vdd} ac {drive == 3 ? 1 : 0}
+vd2n d2n 0 dc {vdd} ac {drive == 4 ? 1 : 0}
+
+xcore g1p g1n d1p d1n g2p g2n d2p d2n vg1 vg2 ib1 ib2 vctrl 0 unavar_core
+xwires g1p g1n d1p d1n g2p g2n d2p d2n 0 unavar_wires
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt = 12
+
+op
+let iref_ua = @n.xref.xmn1.nsg13_lv_nmos[ids]*1e6
+echo "iref_ua = $&iref_ua"
+
+* one row a code and driven drain
+setplot new
+set table = $curplot
+let code = vector(8)
+let stage = vector(8)
+let side = vector(8)
+let frequency = vector(8)
+let igp_re = vector(8)
+let igp_im = vector(8)
+let ign_re = vector(8)
+let ign_im = vector(8)
+
+set row = 0
+foreach k 0 7
+  alterparam code = $k
+  foreach port 1 2 3 4
+    alterparam drive = $port
+    reset
+    ac lin 1 24.125G 24.125G
+    if $port < 3
+      let gp = i(vg1p)
+      let gn = i(vg1n)
+    else
+      let gp = i(vg2p)
+      let gn = i(vg2n)
+    end
+    let {$table}.code[$row] = $k
+    let {$table}.stage[$row] = floor(($port + 1)/2)
+    let {$table}.side[$row] = 2*($port - 2*floor($port/2)) - 1
+    let {$table}.frequency[$row] = real(frequency)
+    let {$table}.igp_re[$row] = real(gp)
+    let {$table}.igp_im[$row] = imag(gp)
+    let {$table}.ign_re[$row] = real(gn)
+    let {$table}.ign_im[$row] = imag(gn)
+    let next = $row + 1
+    set row = "$&next"
+  end
+end
+
+setplot $table
+wrdata bracket.dat stage side frequency igp_re igp_im ign_re ign_im
+.endc
+
+.end

@@ -1,0 +1,14 @@
+import os
+
+import rfmeasure as rf
+
+
+def main(argv):
+    path = os.path.join(rf.run_folder(argv), "noise.dat")
+    arrays = rf.load_table(path, real=("frequency", "inoise"))
+    rf.check_frequency(path, arrays["frequency"])
+    return [("nf_db", rf.noise_figure_db(arrays["frequency"], arrays["inoise"], rf.CENTRE_HZ, path))]
+
+
+if __name__ == "__main__":
+    rf.run(main)

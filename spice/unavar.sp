@@ -1,0 +1,29 @@
+.include unavar_core.sp
+.include unavar_wires.sp
+
+.subckt unavar inp inn outp outn vdd vss code0 code1 code2
+
+* input transformer, port centre tap grounded
+xtin inp inn vss g1p g1n vg1 unavar_xfmr lp=280p ls=1018p k=0.7
+
+* interstage transformer
+xtmid d1p d1n vdd g2p g2n vg2 unavar_xfmr lp=1947p ls=2500p k=0.7
+
+* output transformer, port centre tap grounded
+xtout d2p d2n vdd outp outn vss unavar_xfmr lp=1645p ls=430p k=0.7
+
+* core
+xcore g1p g1n d1p d1n g2p g2n d2p d2n vg1 vg2 ib1 ib2 vctrl vss unavar_core
+xwires g1p g1n d1p d1n g2p g2n d2p d2n vss unavar_wires
+
+* bias and control
+xref vdd vss ib1 ib2 iladder unavar_bias_ref
+xladder vdd vss iladder code0 code1 code2 vctrl unavar_ctrl_ladder
+
+* supply decoupling, 20 pF in four plates
+xcd1 vdd vss cap_cmim w=58u l=58u
+xcd2 vdd vss cap_cmim w=58u l=58u
+xcd3 vdd vss cap_cmim w=58u l=58u
+xcd4 vdd vss cap_cmim w=58u l=58u
+
+.ends unavar

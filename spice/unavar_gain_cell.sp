@@ -1,0 +1,21 @@
+.subckt unavar_gain_cell gp gn dp dn vctrl vss
+
+* gain pair
+* 24 fingers of 2 um carry 5.3 mA at vgs 0.8 V, so the pmos feeds keep headroom at 1.08 V
+xm1 dp gp vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+xm2 dn gn vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+
+* neutralization varactors, cross-coupled
+* 9 fingers of the same 2 um geometry give 17 fF depleted and 28 fF inverted against a cgd near 19 fF
+xmv1 ctlp gp ctlp vss sg13_lv_nmos w=18u l=0.13u ng=9
+xmv2 ctln gn ctln vss sg13_lv_nmos w=18u l=0.13u ng=9
+
+* dc blocks, 198 fF, seven times the inverted varactor
+xcb1 dn ctlp cap_cmim w=11.5u l=11.5u
+xcb2 dp ctln cap_cmim w=11.5u l=11.5u
+
+* control feeds, about 20 kohm
+xrf1 ctlp vctrl vss rhigh w=0.5u l=6.7u
+xrf2 ctln vctrl vss rhigh w=0.5u l=6.7u
+
+.ends unavar_gain_cell
