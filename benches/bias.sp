@@ -1,25 +1,36 @@
 Unavar bias reference and gate-bias mirrors, operating point and power-up
 
-.subckt bias_stack vdd vss
+.param tramp_fast = 20n
+.param tramp_slow = 10u
+
+* the fast ramp time as a node voltage, so that the control block can read it
+vramp_time ramp_time 0 {tramp_fast}
+
+.subckt bias_stack vdd vss vdrain
 xref vdd vss ib1 ib2 iladder unavar_bias_ref
 xmirror ib1 ib2 vg1 vg2 vss unavar_bias_mirror
-* ladder input stand-in, at about the gain device's current density
-xladder iladder iladder vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1
+* the ladder input does not depend on the code, so the code pins are held at 0
+xladder vdd vss iladder vss vss vss vctrl unavar_ctrl_ladder
+* gain cells as the gate-bias load, drains on their own supply so ibias counts the bias blocks alone
+xstage1 vg1 vg1 vdrain vdrain vctrl vss unavar_gain_cell
+xstage2 vg2 vg2 vdrain vdrain vctrl vss unavar_gain_cell
 .ends bias_stack
 
-* operating point and 100 ns ramp
-vfast supply_fast 0 dc {vdd} pwl(0 0 100n {vdd})
+* operating point and the amplifier's own 20 ns ramp
+vfast supply_fast 0 dc {vdd} pwl(0 0 {tramp_fast} {vdd})
 rbond_fast supply_fast bond_fast 0.5
 lbond_fast bond_fast vdd_fast 1n
-xdecouple_fast vdd_fast 0 cap_cmim w=120u l=120u
-xfast vdd_fast 0 bias_stack
+xdecouple_fast vdd_fast 0 cap_cmim w=116u l=116u
+vdrain_fast drain_fast 0 dc {vdd} pwl(0 0 {tramp_fast} {vdd})
+xfast vdd_fast 0 drain_fast bias_stack
 
 * 10 us ramp
-vslow supply_slow 0 dc {vdd} pwl(0 0 10u {vdd})
+vslow supply_slow 0 dc {vdd} pwl(0 0 {tramp_slow} {vdd})
 rbond_slow supply_slow bond_slow 0.5
 lbond_slow bond_slow vdd_slow 1n
-xdecouple_slow vdd_slow 0 cap_cmim w=120u l=120u
-xslow vdd_slow 0 bias_stack
+xdecouple_slow vdd_slow 0 cap_cmim w=116u l=116u
+vdrain_slow drain_slow 0 dc {vdd} pwl(0 0 {tramp_slow} {vdd})
+xslow vdd_slow 0 drain_slow bias_stack
 
 .control
 set num_threads=1
@@ -29,8 +40,9 @@ let iref_op_ua = @n.xfast.xref.xmn1.nsg13_lv_nmos[ids]*1e6
 let vg1_v = v(xfast.vg1)
 let vg2_v = v(xfast.vg2)
 let ib1_ua = @n.xfast.xref.xmp3.nsg13_lv_pmos[ids]*1e6
-let iladder_ua = @n.xfast.xladder.nsg13_lv_nmos[ids]*1e6
+let iladder_ua = @n.xfast.xref.xmp5.nsg13_lv_pmos[ids]*1e6
 let vladder_v = v(xfast.iladder)
+let ladder_headroom_v = v(vdd_fast) - v(xfast.iladder)
 let ibias_ma = -i(vfast)*1e3
 echo "iref_op_ua = $&iref_op_ua"
 echo "vg1_v = $&vg1_v"
@@ -38,25 +50,58 @@ echo "vg2_v = $&vg2_v"
 echo "ib1_ua = $&ib1_ua"
 echo "iladder_ua = $&iladder_ua"
 echo "vladder_v = $&vladder_v"
+echo "ladder_headroom_v = $&ladder_headroom_v"
 echo "ibias_ma = $&ibias_ma"
 
-* power-up from all nodes at 0 v
+* saturation margin of the pmos outputs, vsd above vdsat
+let margin_ib1 = abs(@n.xfast.xref.xmp3.nsg13_lv_pmos[vds]) - abs(@n.xfast.xref.xmp3.nsg13_lv_pmos[vdss])
+let margin_ladder = abs(@n.xfast.xref.xmp5.nsg13_lv_pmos[vds]) - abs(@n.xfast.xref.xmp5.nsg13_lv_pmos[vdss])
+let out_margin_mv = margin_ib1*1e3
+if margin_ladder lt margin_ib1
+  let out_margin_mv = margin_ladder*1e3
+end
+echo "out_margin_mv = $&out_margin_mv"
+let vg1_final = vg1_v
+let ramp_end_s = v(ramp_time)
+
+* power-up from all nodes at 0 v, fine steps for the settling of the fast ramp
 * device currents are kept in a transient only when saved by name
-save @n.xfast.xref.xmn1.nsg13_lv_nmos[ids] @n.xslow.xref.xmn1.nsg13_lv_nmos[ids]
-tran 2n 12u uic
+save v(xfast.vg1) @n.xfast.xref.xmn1.nsg13_lv_nmos[ids]
+tran 0.1n 400n 0 0.5n uic
+let vg1_error = abs(v(xfast.vg1) - op1.vg1_final) - 0.01*op1.vg1_final
+
+* settling is the last step from outside the 1% band to inside it, interpolated
+* a trace that ends outside the band, or never leaves it, has no settling time
+let outside = vg1_error gt 0
+let index = vector(length(outside))
+let last_out = vecmax(outside*index)
+if last_out ge length(outside) - 1 | outside[0] = 0
+  echo "error: vg1 did not settle within 1% of its operating point"
+else
+  let before = time[last_out]
+  let after = time[last_out + 1]
+  let vg_settle_s = before + (after - before)*vg1_error[last_out]/(vg1_error[last_out] - vg1_error[last_out + 1])
+  let vg_settle_ns = (vg_settle_s - op1.ramp_end_s)*1e9
+  echo "vg_settle_ns = $&vg_settle_ns"
+end
+
 let iref_fast = @n.xfast.xref.xmn1.nsg13_lv_nmos[ids]*1e6
+let iref_fast_ua = -1
+meas tran iref_fast_ua find iref_fast at=400n
+
+save @n.xslow.xref.xmn1.nsg13_lv_nmos[ids]
+tran 2n 12u uic
 let iref_slow = @n.xslow.xref.xmn1.nsg13_lv_nmos[ids]*1e6
 
 * a failed measure keeps the value it had, so an unmeasured ramp stays at -1
-let iref_fast_ua = -1
 let iref_slow_ua = -1
-meas tran iref_fast_ua find iref_fast at=2.1u
 meas tran iref_slow_ua find iref_slow at=12u
-if iref_fast_ua = -1 | iref_slow_ua = -1
+if tran1.iref_fast_ua = -1 | iref_slow_ua = -1
   echo "error: a ramp's settled reference current was not measured"
 else
+  let iref_fast_ua = tran1.iref_fast_ua
   let iref_ua = iref_fast_ua
-  if iref_slow_ua < iref_fast_ua
+  if iref_slow_ua lt iref_fast_ua
     let iref_ua = iref_slow_ua
   end
   echo "iref_ua = $&iref_ua"

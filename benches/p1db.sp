@@ -49,7 +49,7 @@ foreach index 0 1 2 3 4 5 6 7 8 9
   tran 0.5p 5n 0 1p
   let vs = v(srcp) - v(srcn)
   let vout = v(outp) - v(outn)
-  wrdata p1db_$index.dat vs vout
+  wrdata p1db_{$index}.dat vs vout
 end
 .endc
 .end

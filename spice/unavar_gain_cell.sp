@@ -6,7 +6,7 @@ xm1 dp gp vss vss sg13_lv_nmos w=48u l=0.13u ng=24
 xm2 dn gn vss vss sg13_lv_nmos w=48u l=0.13u ng=24
 
 * neutralization varactors, cross-coupled
-* 9 fingers of the same 2 um geometry give 17 fF depleted and 28 fF inverted against a cgd near 19 fF
+* 9 fingers of the same 2 um geometry give 15 fF depleted and 25 fF inverted through the block against a cgd near 19 fF
 xmv1 ctlp gp ctlp vss sg13_lv_nmos w=18u l=0.13u ng=9
 xmv2 ctln gn ctln vss sg13_lv_nmos w=18u l=0.13u ng=9
 
