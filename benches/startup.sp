@@ -45,8 +45,10 @@ if pdc_mw = -1
 end
 
 * 10 us ramp from all nodes at 0 v
+* reset clears the save list
 alterparam tramp = 10u
 reset
+save @n.xamp.xref.xmn1.nsg13_lv_nmos[ids]
 tran 5n 12u uic
 let iref = @n.xamp.xref.xmn1.nsg13_lv_nmos[ids]*1e6
 let iref_slow_ua = -1

@@ -9,11 +9,11 @@ xmn2 vp vn vr vss sg13_lv_nmos w=80u l=1u ng=16
 xr1 vr vss vss rppd w=2u l=13.6u b=0
 
 * pmos mirror
-* 8.4u fingers of 0.35u keep the overdrive near 0.08 v at 27 c with an eighth of the gate area of 1u fingers, so vp settles in tens of ns
+* 8.4u fingers of 0.35u hold the overdrive near 0.08 v at 27 c with an eighth of the gate area of 1u fingers, so vp settles within tens of ns
 xmp1 vp vp vdd vdd sg13_lv_pmos w=42u l=0.35u ng=5
 * same as xmp1, feeds xmn1
 xmp2 vn vp vdd vdd sg13_lv_pmos w=42u l=0.35u ng=5
-* 23 fingers against 5 give 0.22 ma into each replica diode, one more than the ratio because the short channel loses current at the replica's vds
+* 23 fingers against 5 give 0.22 ma into each replica diode, one finger over 4.4 times because the replica's low vds costs the short channel about 6%
 xmp3 ib1 vp vdd vdd sg13_lv_pmos w=193.2u l=0.35u ng=23
 * same as xmp3, for stage 2
 xmp4 ib2 vp vdd vdd sg13_lv_pmos w=193.2u l=0.35u ng=23
@@ -21,12 +21,11 @@ xmp4 ib2 vp vdd vdd sg13_lv_pmos w=193.2u l=0.35u ng=23
 xmp5 iladder vp vdd vdd sg13_lv_pmos w=42u l=0.35u ng=5
 
 * start-up
-* about 120 kohm, a pull-up of about 10 ua that follows the reference current over temperature as rhigh falls when hot
+* about 120 kohm, a pull-up of about 10 ua that tracks the reference current over temperature because rhigh falls when hot
 xr2 vdd vstart vss rhigh w=0.5u l=37u b=0
-* half of xmn1, sinks about 5 times the pull-up once running, so vstart sits below 50 mv
+* half of xmn1, so it overcomes the pull-up once the reference reaches about 40% of its current, and holds vstart below 50 mv when running
 xmn3 vstart vn vss vss sg13_lv_nmos w=10u l=1u ng=2
-* pulls vp down with tens of ua until the reference carries about a third of its current
-* its source on vr leaves its gate below its source once running, so it is off
+* draws about 0.2 ma from vp while vstart is high, and its source on vr puts its gate below its source once running
 xmn4 vp vstart vr vss sg13_lv_nmos w=2u l=1u
 
 .ends unavar_bias_ref

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A second reading added two more cases (R10 and R11). Every finding below held for the plan. The covers named in the last column exist unless the row says otherwise, and the rows named there are held by ``signoff run signoff/unavar.toml`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Ladder taps that are fractions of the gate bias barely move with temperature, while the constant-gm overdrive doubles from 27 C to 125 C, so a fixed code crosses the varactor's inversion edge and S11 drifts by more than it tolerates.
+     - Blocks S11
+     - Taps 1 to 6 are drops of a copy of the constant-gm current across rppd, 60 mV a step at 27 C, so they scale with the overdrive. Tap 0 is ground and tap 7 a replica of the gate bias.
+     - The s11 and k rows at every corner with the table code. The trim search that reports the neutralization error over the grid is not built yet and stands in the pending list.
+   * - R2
+     - A 10-finger varactor of 1 um fingers barely brackets Cgd at the slow cold corner once wiring is added.
+     - Costs margin, can block S11 and K
+     - The varactor has 9 fingers of the gain transistor's 2 um geometry. Through its 198 fF block it spans 14.8 to 24.6 fF against a Cgd of 19.0 fF at typical.
+     - Rows bracket_code0 and bracket_code7 (R11).
+   * - R3
+     - Headroom binds at 1.08 V and 125 C on the fast and typical corners as well as at the slow cold corner.
+     - Costs margin
+     - Overdrives of the reference and its PMOS mirrors are kept near 0.1 V at 27 C. The ladder input keeps at least 0.45 V from the supply.
+     - The startup row at every corner and the reference-current rows of every bench at every grid point.
+   * - R4
+     - The control row passes with the reference off, because every node then sits at 0 V.
+     - A dead circuit passes a row
+     - The start-up acts at DC. The control measurement fails when the reference current is below 1 uA, and every bench prints iref_ua.
+     - Row iref_control and the other iref rows. The measurement's own test with a dead reference.
+   * - R5
+     - signoff takes a control error near 0.03 mV against a 10 mV limit for a unit slip.
+     - Blocks the control row
+     - The control bench lists the figure in as_printed.
+     - The measurement's tests, which read offsets of 0.2 mV and 20 mV back to 1 uV.
+   * - R6
+     - Port-level Rollett K cannot see a mode that the ports cannot excite, and a symmetric noiseless transient never starts a differential oscillation.
+     - Blocks stability
+     - The sparam bench checks the driving points at the interstage and output in both modes and at vdd, vg1 and vg2, from 0.5 to 60 GHz. The tran bench kicks the interstage differentially and in common mode and prints the decay 2 ns later. The first cut had exactly such a mode, which the check found (see the design failures).
+     - Rows drive_flags, kick_dd and kick_cc (R10).
+   * - R7
+     - Kind models runs no DRC or LVS, and the estimated wire loads would sit beside an extracted core.
+     - Blocks the drawn-core requirements
+     - The core gets a configuration of kind analog once drawn, and the wire loads leave the top with that change.
+     - Not built yet. The layout, signoff/unavar_core.toml and the layout fault stand in the pending list.
+   * - R8
+     - The code register's reset and load never run at transistor level, so a wrong reset value would pass.
+     - Blocks the whole-circuit requirement once the register exists
+     - The tran bench will run the routed register on the kit's standard-cell SPICE.
+     - Not built yet. The register and its rows stand in the pending list.
+   * - R9
+     - Compression over every code and grid point would take hours, so the model bench sets the CI time.
+     - Costs the CI target
+     - The model bench runs eight jobs at a time and compresses only at the table code. The tran bench stays under 3 minutes a corner.
+     - The model is not built yet and stands in the pending list.
+   * - R10
+     - The internal stability checks only printed, so an interstage common-mode pole could grow while every limits-table row passed.
+     - An oscillating amplifier passes sign-off
+     - The driving-point flag count and both kick decays are binding project rows, with the common-mode kick injected at the interstage inside the transformers.
+     - Rows drive_flags (27 points), kick_dd and kick_cc (every corner), each at most -10 dB of decay in 2 ns.
+   * - R11
+     - Nothing printed the varactor capacitance through its block against Cgd at codes 0 and 7, so the bracket could be lost at a corner while every row passed.
+     - Costs margin, can block S11
+     - The bracket bench drives each drain of the core and reads both gate currents, so Cgd and the varactor path come from port currents and still serve on the extracted core.
+     - Rows bracket_code0 (at least 1) and bracket_code7 (at most 1) at all 27 points.
