@@ -7,9 +7,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 typical:
-	signoff sim signoff/unavar.toml sparam --corner tt | grep -E '^sparam|s21_db|s12_db|s11_db|iref_ua'
-	signoff sim signoff/unavar.toml noise --corner tt | grep -E 'nf_db'
-	signoff sim signoff/unavar.toml startup --corner tt | grep -E 'pdc_mw|iref_ua'
+	signoff sim signoff/unavar.toml sparam noise startup --corner tt --at vdd=1.2 --at temp=27 --samples 0 \
+	  | tr ',:' '\n\n' | grep -E '^ *(s21_db|s12_db|s11_db|nf_db|pdc_mw|iref_ua)=' | sort -u
 
 signoff:
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
