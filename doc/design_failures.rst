@@ -15,7 +15,12 @@ Over-neutralized codes were unstable
 
 With the retuned design, codes 0 to 3 still gave K below 1 near 16 GHz at typical, and at the fast corner, -40 C and 1.32 V even the mid-scale code 4 did (K of -0.47), although the code register will reset to mid-scale at every power-up. The varactor then exceeds Cgd by 15 to 30%, and the stage sees positive feedback below its resonance, where the drain load is inductive. The bracket needs code 0 at least 15% above Cgd, so the varactor range could not be narrowed.
 
-The fix is loss where the second stage meets its neighbours: 600 ohm of rppd across the second stage's gates and 500 ohm across its drains, with the output transformer's secondary retuned from 430 to 552 pH. S21 at typical fell from 23.1 to 17.9 dB, and K now stays above 1.1 at every code at the fast cold corner and above 11 at every code at the fast hot corner.
+The fix is loss where the second stage meets its neighbours: 600 ohm of rppd across the second stage's gates and 500 ohm across its drains, with the output transformer's secondary retuned from 430 to 552 pH. A first try left code 0 at the fast corner, -40 C and 1.32 V with K of 0.89 near 32 GHz once the transformers were centred (below), and lowering the first stage's drain damping from 1.5 to 1 kOhm raised that to 2.7. S21 at typical fell from 23.1 to 17.9 dB. K now stays above 2.6 at every code at the fast and slow corners at -40 C and 1.32 V, and above 4.8 at every code at typical.
+
+Response centred below the band
+-------------------------------
+
+With the damping in place, S21 peaked near 22.7 GHz and S11 had its minimum near 23.3 GHz, so S11 at the band edge reached -7.6 dB at the fast corner, 125 C and 1.08 V. Every transformer inductance was scaled by 0.93, which moves both up by about 0.8 GHz. The worst S11 over the 27 points improved to -9.7 dB.
 
 Gate common-mode oscillation near 16 GHz
 ----------------------------------------

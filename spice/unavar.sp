@@ -4,13 +4,13 @@
 .subckt unavar inp inn outp outn vdd vss code0 code1 code2
 
 * input transformer, port centre tap grounded
-xtin inp inn vss g1p g1n vg1 unavar_xfmr lp=280p ls=1018p k=0.7
+xtin inp inn vss g1p g1n vg1 unavar_xfmr lp=260p ls=947p k=0.7
 
 * interstage transformer
-xtmid d1p d1n vdd g2p g2n vg2 unavar_xfmr lp=1947p ls=2500p k=0.7
+xtmid d1p d1n vdd g2p g2n vg2 unavar_xfmr lp=1811p ls=2325p k=0.7
 
 * output transformer, port centre tap grounded
-xtout d2p d2n vdd outp outn vss unavar_xfmr lp=1281p ls=552p k=0.7
+xtout d2p d2n vdd outp outn vss unavar_xfmr lp=1191p ls=513p k=0.7
 
 * core
 xcore g1p g1n d1p d1n g2p g2n d2p d2n vg1 vg2 ib1 ib2 vctrl vss unavar_core
