@@ -34,6 +34,11 @@ xslow vdd_slow 0 drain_slow bias_stack
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* print and wrdata keep 13 digits this way, while echo keeps 6
+set numdgt=12
 
 op
 let iref_op_ua = @n.xfast.xref.xmn1.nsg13_lv_nmos[ids]*1e6
@@ -61,50 +66,40 @@ if margin_ladder lt margin_ib1
   let out_margin_mv = margin_ladder*1e3
 end
 echo "out_margin_mv = $&out_margin_mv"
-let vg1_final = vg1_v
+
+* settling band around the operating point
+let vg1_final_v = vg1_v
 let ramp_end_s = v(ramp_time)
+print vg1_final_v > bias_setup.txt
+print ramp_end_s >> bias_setup.txt
+echo "band 0.01" >> bias_setup.txt
 
 * power-up from all nodes at 0 v, fine steps for the settling of the fast ramp
 * device currents are kept in a transient only when saved by name
 save v(xfast.vg1) @n.xfast.xref.xmn1.nsg13_lv_nmos[ids]
 tran 0.1n 400n 0 0.5n uic
-let vg1_error = abs(v(xfast.vg1) - op1.vg1_final) - 0.01*op1.vg1_final
+let vg1 = v(xfast.vg1)
+wrdata bias_vg1.dat vg1
 
-* settling is the last step from outside the 1% band to inside it, interpolated
-* a trace that ends outside the band, or never leaves it, has no settling time
-let outside = vg1_error gt 0
-let index = vector(length(outside))
-let last_out = vecmax(outside*index)
-if last_out ge length(outside) - 1 | outside[0] = 0
-  echo "error: vg1 did not settle within 1% of its operating point"
-else
-  let before = time[last_out]
-  let after = time[last_out + 1]
-  let vg_settle_s = before + (after - before)*vg1_error[last_out]/(vg1_error[last_out] - vg1_error[last_out + 1])
-  let vg_settle_ns = (vg_settle_s - op1.ramp_end_s)*1e9
-  echo "vg_settle_ns = $&vg_settle_ns"
-end
-
+* a failed measure keeps the value it had, so an unmeasured ramp stays at -1
 let iref_fast = @n.xfast.xref.xmn1.nsg13_lv_nmos[ids]*1e6
 let iref_fast_ua = -1
 meas tran iref_fast_ua find iref_fast at=400n
+if iref_fast_ua = -1
+  echo "error: the settled reference current of the 20 ns ramp was not measured"
+else
+  print iref_fast_ua >> bias_setup.txt
+end
 
 save @n.xslow.xref.xmn1.nsg13_lv_nmos[ids]
 tran 2n 12u uic
 let iref_slow = @n.xslow.xref.xmn1.nsg13_lv_nmos[ids]*1e6
-
-* a failed measure keeps the value it had, so an unmeasured ramp stays at -1
 let iref_slow_ua = -1
 meas tran iref_slow_ua find iref_slow at=12u
-if tran1.iref_fast_ua = -1 | iref_slow_ua = -1
-  echo "error: a ramp's settled reference current was not measured"
+if iref_slow_ua = -1
+  echo "error: the settled reference current of the 10 us ramp was not measured"
 else
-  let iref_fast_ua = tran1.iref_fast_ua
-  let iref_ua = iref_fast_ua
-  if iref_slow_ua lt iref_fast_ua
-    let iref_ua = iref_slow_ua
-  end
-  echo "iref_ua = $&iref_ua"
+  print iref_slow_ua >> bias_setup.txt
 end
 .endc
 

@@ -12,7 +12,7 @@ rcode0 cdrv0 code0 1k
 rcode1 cdrv1 code1 1k
 rcode2 cdrv2 code2 1k
 
-* source and load resistors are noiseless; the source's own 290 K noise is added below
+* source and load resistors are noiseless, and the post script adds the source's 290 K noise,
 * because an instance temperature of 290 K cannot follow the corner's temperature here
 vin srcp srcn dc 0 ac 1
 rsrcp srcp inp 50 noisy=0
@@ -33,7 +33,7 @@ echo "iref_ua = $&iref_ua"
 
 noise v(outp,outn) vin lin 19 23G 25.25G
 setplot noise1
-let inoise = sqrt(inoise_spectrum^2 + 4*1.380649e-23*290*100)
-wrdata noise.dat inoise
+let inoise_circuit = inoise_spectrum
+wrdata noise.dat inoise_circuit
 .endc
 .end

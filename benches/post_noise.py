@@ -5,9 +5,9 @@ import rfmeasure as rf
 
 def main(argv):
     path = os.path.join(rf.run_folder(argv), "noise.dat")
-    arrays = rf.load_table(path, real=("frequency", "inoise"))
+    arrays = rf.load_table(path, real=("frequency", "inoise_circuit"))
     rf.check_frequency(path, arrays["frequency"])
-    return [("nf_db", rf.noise_figure_db(arrays["frequency"], arrays["inoise"], rf.CENTRE_HZ, path))]
+    return [("nf_db", rf.noise_figure_db(arrays["frequency"], arrays["inoise_circuit"], rf.CENTRE_HZ, path))]
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""RF figures from the tables that the sparam, noise, tran and p1db benches write."""
+"""Figures from the tables and setup files that the RF and power-up benches write."""
 
 import math
 import os
@@ -131,7 +131,10 @@ def load_wave(path, names):
 
 
 def read_setup(path, keys):
-    """Return {key: float} from lines of 'key value', with every key of keys present."""
+    """Return {key: float} from lines of 'key value' or 'key = value', with every key of keys present.
+
+    ngspice's print writes the second form, and keeps more digits than echo.
+    """
     try:
         with open(path) as handle:
             lines = handle.readlines()
@@ -142,6 +145,8 @@ def read_setup(path, keys):
         fields = line.split()
         if not fields:
             continue
+        if len(fields) == 3 and fields[1] == "=":
+            del fields[1]
         if len(fields) != 2:
             raise DataError(f"{path}:{number}: expected 'key value'")
         key, text = fields
@@ -219,24 +224,20 @@ def reactance_crossings(frequency, impedance):
 
 # noise
 
-def noise_figure_db(frequency, inoise, target=CENTRE_HZ, path=""):
-    """NF from the input-referred noise of the differential source voltage, source at 290 K."""
-    if np.any(inoise <= 0):
-        raise MeasureError(f"{path}: inoise is not positive everywhere")
+def noise_figure_db(frequency, inoise_circuit, target=CENTRE_HZ, path=""):
+    """NF from the circuit's own input-referred noise of the differential source voltage, source at 290 K."""
+    if np.any(inoise_circuit < 0):
+        raise MeasureError(f"{path}: inoise_circuit is negative")
     if not (frequency[0] * (1 - FREQUENCY_TOLERANCE) <= target <= frequency[-1] * (1 + FREQUENCY_TOLERANCE)):
         raise MeasureError(f"{path}: the sweep does not reach {target / 1e9:g} GHz")
-    density = inoise ** 2
+    density = inoise_circuit ** 2
     nearest = int(np.argmin(np.abs(frequency - target)))
     if abs(frequency[nearest] - target) <= FREQUENCY_TOLERANCE * target:
         power = density[nearest]
     else:
         power = float(np.interp(target, frequency, density))
-    factor = power / (4.0 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHM)
-
-    # added noise can never be negative, so a factor below 1 means the source noise is missing
-    if factor < 1.0 - 1e-6:
-        raise MeasureError(f"{path}: noise factor {factor:.4g} is below 1")
-    return 10.0 * math.log10(max(factor, 1.0))
+    factor = 1.0 + power / (4.0 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHM)
+    return 10.0 * math.log10(factor)
 
 
 # waveforms
@@ -258,6 +259,32 @@ def window(time, values, start, stop):
     edges = np.interp([start, stop], time, values)
     return (np.concatenate(([start], time[inside], [stop])),
             np.concatenate(([edges[0]], values[inside], [edges[1]])))
+
+
+def time_mean(time, values, start, stop):
+    """Mean over [start, stop] of the signal taken as linear between its time points."""
+    points, samples = window(time, values, start, stop)
+    return float(np.sum(np.diff(points) * (samples[:-1] + samples[1:])) / (2.0 * (stop - start)))
+
+
+def settling_time(time, values, final, band):
+    """Time of the last entry into final +- band * |final|, interpolated.
+
+    A trace that ends outside the band, or never leaves it, has no settling time.
+    """
+    if not 0 < band < 1:
+        raise MeasureError(f"band {band:g} is not a fraction between 0 and 1")
+    if final == 0:
+        raise MeasureError("the final value is 0, so the band is empty")
+    error = np.abs(values - final) - band * abs(final)
+    outside = np.nonzero(error > 0)[0]
+    if outside.size == 0:
+        raise MeasureError(f"the trace never leaves the {100 * band:g}% band around {final:.6g}")
+    last = outside[-1]
+    if last == time.size - 1:
+        raise MeasureError(f"the trace ends outside the {100 * band:g}% band around {final:.6g}")
+    fraction = error[last] / (error[last] - error[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
 
 
 def _segment_weights(theta):

@@ -26,6 +26,11 @@ xamp inp inn outp outn vdd_chip 0 code0 code1 code2 unavar
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* print and wrdata keep 13 digits this way, while echo keeps 6
+set numdgt=12
 
 * device currents are kept in a transient only when saved by name
 save v(vbond) i(vsupply) @n.xamp.xref.xmn1.nsg13_lv_nmos[ids]
@@ -35,14 +40,37 @@ tran 1n 1u uic
 let iref = @n.xamp.xref.xmn1.nsg13_lv_nmos[ids]*1e6
 let supply_mw = -v(vbond)*i(vsupply)*1e3
 
+* averaging window
+echo "window_start_s 0.8e-6" > startup_setup.txt
+echo "window_stop_s 1e-6" >> startup_setup.txt
+
 * a failed measure keeps the value it had, so an unmeasured figure stays at -1
 let iref_fast_ua = -1
-let pdc_mw = -1
+let pdc_avg_mw = -1
 meas tran iref_fast_ua find iref at=1u
-meas tran pdc_mw avg supply_mw from=0.8u to=1u
-if pdc_mw = -1
-  echo "error: supply power of the 100 ns ramp was not measured"
+meas tran pdc_avg_mw avg supply_mw from=0.8u to=1u
+if iref_fast_ua = -1
+  echo "error: the settled reference current of the 100 ns ramp was not measured"
+else
+  print iref_fast_ua >> startup_setup.txt
 end
+if pdc_avg_mw = -1
+  echo "error: supply power of the 100 ns ramp was not measured"
+else
+  print pdc_avg_mw >> startup_setup.txt
+end
+
+* supply power over the last 0.4 us, in a plot of its own so that wrdata sees one time axis
+let index = vector(length(time))
+let first = vecmax((time lt 0.6u)*index)
+let last = length(time) - 1
+let power_time = time[first,last]
+let power_trace = supply_mw[first,last]
+setplot new
+let time = tran1.power_time
+let power_mw = tran1.power_trace
+setscale time
+wrdata startup_power.dat power_mw
 
 * 10 us ramp from all nodes at 0 v
 * reset clears the save list
@@ -53,16 +81,10 @@ tran 5n 12u uic
 let iref = @n.xamp.xref.xmn1.nsg13_lv_nmos[ids]*1e6
 let iref_slow_ua = -1
 meas tran iref_slow_ua find iref at=12u
-
-if tran1.iref_fast_ua = -1 | iref_slow_ua = -1
-  echo "error: a ramp's settled reference current was not measured"
+if iref_slow_ua = -1
+  echo "error: the settled reference current of the 10 us ramp was not measured"
 else
-  let iref_fast_ua = tran1.iref_fast_ua
-  let iref_ua = iref_fast_ua
-  if iref_slow_ua lt iref_fast_ua
-    let iref_ua = iref_slow_ua
-  end
-  echo "iref_ua = $&iref_ua"
+  print iref_slow_ua >> startup_setup.txt
 end
 .endc
 

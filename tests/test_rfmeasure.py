@@ -437,13 +437,13 @@ def test_crossing_interpolation():
 # noise figure
 
 def attenuator_inoise(loss_db, z0=100.0):
-    """Input-referred noise of the source voltage for a matched T-pad at 290 K, noiseless load."""
+    """Input-referred noise of the source voltage for a matched T-pad at 290 K, noiseless source and load."""
     k = 10 ** (loss_db / 20)
     series = z0 * (k - 1) / (k + 1)
     shunt = 2 * z0 * k / (k * k - 1)
-    resistors = [(0, -1, z0), (0, 1, series), (1, -1, shunt), (1, 2, series)]
+    pad = [(0, 1, series), (1, -1, shunt), (1, 2, series)]
     y = np.zeros((3, 3))
-    for a, b, ohm in resistors + [(2, -1, z0)]:
+    for a, b, ohm in pad + [(0, -1, z0), (2, -1, z0)]:
         for p, q in ((a, b), (b, a)):
             if p >= 0:
                 y[p, p] += 1 / ohm
@@ -452,31 +452,39 @@ def attenuator_inoise(loss_db, z0=100.0):
     z = np.linalg.inv(y)
     gain = z[2, 0] / z0
     noise = 0.0
-    for a, b, ohm in resistors:
+    for a, b, ohm in pad:
         transfer = z[2, a] - (z[2, b] if b >= 0 else 0.0)
         noise += transfer ** 2 * 4 * 1.380649e-23 * 290 / ohm
     return math.sqrt(noise) / abs(gain)
 
 
-def noise_case(folder, frequency, inoise):
-    write_wrdata(folder / "noise.dat", "frequency", frequency, [("inoise", np.asarray(inoise, dtype=float))])
+def noise_case(folder, frequency, inoise_circuit):
+    write_wrdata(folder / "noise.dat", "frequency", frequency,
+                 [("inoise_circuit", np.asarray(inoise_circuit, dtype=float))])
     return folder
 
 
 def test_nf_of_attenuator(tmp_path):
+    # a matched pad adds noise of (L - 1) times the source's, so F = L
     frequency = 20e9 + 100e6 * np.arange(101)
     noise_case(tmp_path, frequency, np.full(frequency.size, attenuator_inoise(10.0)))
     figures = expect_pass("post_noise.py", tmp_path)
     assert figures["nf_db"] == pytest.approx(10.0, abs=1e-5)
 
 
-def test_nf_of_doubled_noise_power(tmp_path):
-    noise_case(tmp_path, MAIN_HZ, np.full(MAIN_HZ.size, math.sqrt(2 * KT0)))
+def test_nf_of_noise_equal_to_source(tmp_path):
+    noise_case(tmp_path, MAIN_HZ, np.full(MAIN_HZ.size, math.sqrt(KT0)))
     figures = expect_pass("post_noise.py", tmp_path)
     assert figures["nf_db"] == pytest.approx(3.0103, abs=1e-4)
 
 
-@pytest.mark.parametrize("low, high, expected", [(2.0, 4.0, 2.5), (4.0, 2.0, 3.5)])
+def test_nf_of_noiseless_circuit(tmp_path):
+    noise_case(tmp_path, MAIN_HZ, np.zeros(MAIN_HZ.size))
+    figures = expect_pass("post_noise.py", tmp_path)
+    assert figures["nf_db"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high, expected", [(2.0, 4.0, 3.5), (4.0, 2.0, 4.5)])
 def test_nf_interpolates_noise_power(tmp_path, low, high, expected):
     noise_case(tmp_path, [23.5e9, 24.0e9, 24.5e9, 25.0e9],
                np.sqrt(np.array([1.0, low, high, 1.0]) * KT0))
@@ -485,12 +493,18 @@ def test_nf_interpolates_noise_power(tmp_path, low, high, expected):
 
 
 def test_nf_off_the_sweep_fails(tmp_path):
-    noise_case(tmp_path, [20e9, 22e9, 24e9], np.full(3, math.sqrt(2 * KT0)))
+    noise_case(tmp_path, [20e9, 22e9, 24e9], np.full(3, math.sqrt(KT0)))
     expect_fail("post_noise.py", tmp_path)
 
 
-def test_nf_below_the_source_noise_fails(tmp_path):
-    noise_case(tmp_path, MAIN_HZ, np.full(MAIN_HZ.size, math.sqrt(0.5 * KT0)))
+@pytest.mark.parametrize("value", ["-1e-10", "nan"])
+def test_nf_of_negative_or_nan_noise_fails(tmp_path, value):
+    noise_case(tmp_path, MAIN_HZ, np.full(MAIN_HZ.size, math.sqrt(KT0)))
+    # the point that the figure reads, where a square would hide the sign
+    line = int(np.argmin(np.abs(MAIN_HZ - rf.CENTRE_HZ))) + 1
+    lines = (tmp_path / "noise.dat").read_text().splitlines()
+    lines[line] = f" {lines[line].split()[0]} {value}"
+    (tmp_path / "noise.dat").write_text("\n".join(lines) + "\n")
     expect_fail("post_noise.py", tmp_path)
 
 
@@ -712,8 +726,8 @@ TABLES = [
     ("post_sparam.py", sparam_case, "sparam_fine.dat", "S_4_2"),
     ("post_sparam.py", sparam_case, "drive_main.dat", "z_vdd"),
     ("post_sparam.py", sparam_case, "drive_fine.dat", "z_out_cc"),
-    ("post_noise.py", lambda folder: noise_case(folder, MAIN_HZ, np.full(MAIN_HZ.size, math.sqrt(2 * KT0))),
-     "noise.dat", "inoise"),
+    ("post_noise.py", lambda folder: noise_case(folder, MAIN_HZ, np.full(MAIN_HZ.size, math.sqrt(KT0))),
+     "noise.dat", "inoise_circuit"),
     ("post_tran.py", tran_case, "tran.dat", "vmid_cc"),
     ("post_p1db.py", lambda folder: p1db_case(folder, lambda x: 3 * x, [-40.0, -35.0]), "p1db_1.dat", "vout"),
 ]
