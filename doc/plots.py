@@ -25,7 +25,7 @@ def sparam_figure(spec, out):
     corners = (
         ("tt", "tt, 1.2 V, 27 C"),
         ("ss_cold_temp_125_vdd_1.08", "ss, 1.08 V, 125 C"),
-        ("ff_hot_temp_-40_vdd_1.32", "ff, 1.32 V, -40 C"),
+        ("ss_cold_temp_-40_vdd_1.32", "ss, 1.32 V, -40 C"),
     )
     figure, (gain, match) = plt.subplots(1, 2, figsize=(9, 3.4))
     for folder, label in corners:
@@ -40,6 +40,8 @@ def sparam_figure(spec, out):
         axes.set_xlabel("frequency (GHz)")
         axes.set_title(title, fontsize=10)
         axes.grid(alpha=0.3)
+    gain.set_ylim(-15, 25)
+    match.set_ylim(-15, 0)
     gain.legend(fontsize=8)
     match.axhline(-7, color="red", linewidth=0.6)
     figure.tight_layout()

@@ -24,17 +24,19 @@ All figures come from one run of `signoff run signoff/unavar.toml` on the schema
 | figure | limit | typical | worst over the corners | where the worst lies |
 | --- | --- | --- | --- | --- |
 | differential S21 at 24.125 GHz | at least 7 dB | 17.9 dB | 14.8 dB | ss, 125 C, 1.08 V |
-| differential S12 at 24.125 GHz | at most -25 dB | -79.4 dB | -53.9 dB | ss, -40 C, 1.08 V |
-| S12 over 30 fixed-seed mismatch samples | at most -25 dB | | -70.9 dB | tt, sample 21 |
-| worst S11 from 24.0 to 24.25 GHz | at most -7 dB | -10.0 dB | -7.6 dB | ff, 125 C, 1.08 V |
-| least Rollett K, differential mode, 1 to 60 GHz | above 1 | 441 | 28.8 | ss, -40 C, 1.32 V |
-| largest delta, differential mode | below 1 | 0.81 | 0.81 | |
-| least Rollett K, common mode | above 1 | 168 | 135 | ff, 125 C, 1.32 V |
+| differential S12 at 24.125 GHz | at most -25 dB | -79.0 dB | -54.1 dB | ss, -40 C, 1.08 V |
+| S12 over 30 fixed-seed mismatch samples at typical | at most -25 dB | | -70.6 dB | sample 21 |
+| worst S11 from 24.0 to 24.25 GHz | at most -7 dB | -11.8 dB | -9.7 dB | ss, -40 C, 1.32 V |
+| least Rollett K, differential mode, 1 to 60 GHz | above 1 | 442 | 30.1 | ss, -40 C, 1.32 V |
+| largest delta, differential mode | below 1 | 0.82 | 0.82 | |
+| least Rollett K, common mode | above 1 | 174 | 139 | ff, 125 C, 1.32 V |
+| largest delta, common mode | below 1 | 0.82 | 0.82 | |
 | noise figure at 24.125 GHz, 290 K source | at most 7.5 dB | 3.1 dB | 4.2 dB | ss, 125 C, 1.08 V |
 | control node against its tap, eight codes | at most 10 mV at ff, 125 C | | 0.031 mV | ff, 125 C, 1.32 V |
 | supply power, no input | at most 55 mW at typical | 28.0 mW | | |
 | reference current after power-up | at least 10 uA | 51.7 uA | 30.4 uA | ss, -40 C, 1.08 V |
-| transient gain after power-up | at least 7 dB | 17.2 dB | 14.6 dB | ss, -40 C, 1.08 V |
+| transient gain after power-up | at least 7 dB | 17.3 dB | 14.5 dB | ss, -40 C, 1.08 V |
+| S21 at typical (stretch) | at least 13 dB | 17.9 dB | | |
 | input P1dB (stretch) | at least -22 dBm | -16.0 dBm | | |
 
 The project's own rows in the same run:
@@ -42,11 +44,12 @@ The project's own rows in the same run:
 | figure | limit | typical | worst over the corners |
 | --- | --- | --- | --- |
 | driving-point flags, interstage and output in both modes, vdd, vg1, vg2 | 0 | 0 | 0 |
-| decay 2 ns after a differential kick at the interstage | at most -10 dB | -133 dB | -126 dB |
-| decay 2 ns after a common-mode kick at the interstage | at most -10 dB | -36.0 dB | -34.9 dB |
+| decay 2 ns after a differential kick at the interstage | at most -10 dB | -134 dB | -127 dB |
+| decay 2 ns after a common-mode kick at the interstage | at most -10 dB | -35.8 dB | -34.6 dB |
 | varactor through its block over Cgd, code 0 | above 1 | 1.30 | 1.24 |
 | varactor through its block over Cgd, code 7 | below 1 | 0.78 | 0.81 |
 | gate-bias settling after a 20 ns supply ramp | at most 100 ns | 34 ns | 52 ns |
+| reference current at every bench's operating point | at least 10 uA | 51.7 uA | 30.4 uA |
 
 The gain devices are simulated in the kit's plain sg13_lv_nmos model. The kit's RF mode of the same device predicts far less gain (see the design failures). The rows of the real-number model, the code register and its flow are not built yet and stand in signoff/pending with the layout, the extracted core and the trim search. Nothing is signed off until `signoff run` ends in `SIGNOFF PASS`.
 
@@ -68,4 +71,4 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | benches/ | ngspice testbenches and their measurement scripts |
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | tests/ | tests of the measurements, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review, design failures |
+| doc/ | datasheet, design review, design failures, and the generator of the datasheet's plots |
