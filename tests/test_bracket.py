@@ -1,10 +1,10 @@
 import math
 import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+from postrun import run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post_bracket.py"
@@ -47,17 +47,7 @@ def write_table(folder, rows, header=COLUMNS, name="bracket.dat"):
 
 
 def run(*arguments, folder=None):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        env["SIGNOFF_DIR"] = str(folder)
-    done = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
-    return done, figures
+    return run_post("post_bracket.py", folder, arguments, timeout=60)
 
 
 def passes(folder):

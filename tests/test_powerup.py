@@ -1,6 +1,5 @@
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(BENCHES))
 
 import rfmeasure as rf  # noqa: E402
+from postrun import corrupt_table, expect_fail, expect_pass, run_post  # noqa: E402
 
 NS = 1e-9
 
@@ -35,35 +35,6 @@ def write_setup(path, values, echoed=()):
                 handle.write(f"{key} {value!r}\n")
             else:
                 handle.write(f"{key} = {value:.12e}\n")
-
-
-def run_post(script, folder, env_folder=True):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if env_folder:
-        env["SIGNOFF_DIR"] = str(folder)
-    done = subprocess.run([sys.executable, str(BENCHES / script)], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
-    return done, figures
-
-
-def expect_pass(script, folder):
-    done, figures = run_post(script, folder)
-    assert done.returncode == 0, done.stderr
-    for value in figures.values():
-        assert math.isfinite(value)
-    return figures
-
-
-def expect_fail(script, folder):
-    done, _ = run_post(script, folder)
-    assert done.returncode != 0
-    assert done.stderr.strip()
-    assert " = " not in done.stdout
 
 
 def uneven_time(start, stop, shortest, longest, seed=3):
@@ -230,21 +201,6 @@ def test_lower_reference_current(tmp_path, script, fast, slow):
 
 # broken inputs
 
-def corrupt_table(path, how, name):
-    if how == "missing file":
-        os.remove(path)
-        return
-    lines = Path(path).read_text().splitlines()
-    header = lines[0].split()
-    if how == "missing column":
-        lines[0] = " " + " ".join(field + "_x" if field == name else field for field in header)
-    else:
-        row = lines[3].split()
-        row[header.index(name)] = {"garbled number": "8.1e-0q", "nan": "nan"}[how]
-        lines[3] = " " + " ".join(row)
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 def corrupt_setup(path, how, name):
     if how == "missing file":
         os.remove(path)
@@ -289,7 +245,7 @@ def test_broken_setup_fails(tmp_path, script, build, file_name, name, how):
 
 @pytest.mark.parametrize("script", list(CASES_BY_SCRIPT))
 def test_no_run_folder_fails(tmp_path, script):
-    done, _ = run_post(script, tmp_path, env_folder=False)
+    done, _ = run_post(script, None)
     assert done.returncode != 0
     assert " = " not in done.stdout
 

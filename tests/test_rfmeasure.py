@@ -1,6 +1,5 @@
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ BENCHES = ROOT / "benches"
 sys.path.insert(0, str(BENCHES))
 
 import rfmeasure as rf  # noqa: E402
+from postrun import corrupt_table as corrupt, expect_fail, expect_pass, run_post  # noqa: E402
 
 KT0 = 4 * 1.380649e-23 * 290 * 100
 MAIN_HZ = 1e9 + 125e6 * np.arange(473)
@@ -100,35 +100,6 @@ def sparam_case(folder, main=None, fine=None, drive_main=None, drive_fine=None):
     write_drive(folder / "drive_main.dat", MAIN_HZ, drive_main)
     write_drive(folder / "drive_fine.dat", FINE_HZ, drive_fine)
     return folder
-
-
-def run_post(script, folder, env_folder=True):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if env_folder:
-        env["SIGNOFF_DIR"] = str(folder)
-    done = subprocess.run([sys.executable, str(BENCHES / script)], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
-    return done, figures
-
-
-def expect_pass(script, folder):
-    done, figures = run_post(script, folder)
-    assert done.returncode == 0, done.stderr
-    for value in figures.values():
-        assert math.isfinite(value)
-    return figures
-
-
-def expect_fail(script, folder):
-    done, _ = run_post(script, folder)
-    assert done.returncode != 0
-    assert done.stderr.strip()
-    assert " = " not in done.stdout
 
 
 # resistor networks
@@ -691,21 +662,6 @@ def test_compression_point_picks_first_fall():
 
 # broken inputs
 
-def corrupt(path, how, name):
-    lines = Path(path).read_text().splitlines()
-    if how == "missing file":
-        os.remove(path)
-        return
-    header = lines[0].split()
-    if how == "missing column":
-        lines[0] = " " + " ".join(field + "_x" if field == name else field for field in header)
-    else:
-        row = lines[3].split()
-        row[header.index(name)] = {"garbled number": "1.5e-0q", "nan": "nan"}[how]
-        lines[3] = " " + " ".join(row)
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 def corrupt_setup(path, how, name):
     if how == "missing file":
         os.remove(path)
@@ -764,7 +720,7 @@ def test_real_column_where_complex_expected_fails(tmp_path):
 
 @pytest.mark.parametrize("script", ["post_sparam.py", "post_noise.py", "post_tran.py", "post_p1db.py"])
 def test_no_run_folder_fails(tmp_path, script):
-    done, _ = run_post(script, tmp_path, env_folder=False)
+    done, _ = run_post(script, None)
     assert done.returncode != 0
     assert " = " not in done.stdout
 
