@@ -4,12 +4,15 @@
 .subckt unavar inp inn outp outn vdd vss code0 code1 code2
 
 * input transformer, port centre tap grounded
+* 260 pH to 947 pH steps the 100 ohm source up to the first gates and resonates their 40 fF near 24 GHz
 xtin inp inn vss g1p g1n vg1 unavar_xfmr lp=260p ls=947p k=0.7
 
 * interstage transformer
+* both windings resonate their own side, the first drains and the second gates, across the band
 xtmid d1p d1n vdd g2p g2n vg2 unavar_xfmr lp=1811p ls=2325p k=0.7
 
 * output transformer, port centre tap grounded
+* 1191 pH resonates the second drains and 513 pH brings the 100 ohm load to them
 xtout d2p d2n vdd outp outn vss unavar_xfmr lp=1191p ls=513p k=0.7
 
 * core
@@ -21,6 +24,7 @@ xref vdd vss ib1 ib2 iladder unavar_bias_ref
 xladder vdd vss iladder code0 code1 code2 vctrl unavar_ctrl_ladder
 
 * supply decoupling, 20 pF in four plates
+* an ac ground for the drain centre taps, resonating with the 1 nH bond wire near 1.1 GHz, far below the band
 xcd1 vdd vss cap_cmim w=58u l=58u
 xcd2 vdd vss cap_cmim w=58u l=58u
 xcd3 vdd vss cap_cmim w=58u l=58u
