@@ -6,7 +6,6 @@ unavar tran: power-up, code load, kicks, then a -40 dBm tone at 24.125 GHz
 .param tkickdd = 150n
 .param tkickcc = 154n
 .param ttone = 158n
-.param tstop = 162n
 .param ftone = 24.125g
 * -40 dBm available from 100 ohm differential: amplitude sqrt(8*100*1e-7)
 .param atone = 8.944m

@@ -14,7 +14,7 @@ xmv2 ctln gn ctln vss sg13_lv_nmos w=18u l=0.13u ng=9
 xcb1 dn ctlp cap_cmim w=11.5u l=11.5u
 xcb2 dp ctln cap_cmim w=11.5u l=11.5u
 
-* control feeds, about 20 kohm
+* control feeds, about 22 kohm, so the blocks see a high impedance at 24 GHz and vctrl settles in tens of ns
 xrf1 ctlp vctrl vss rhigh w=0.5u l=6.7u
 xrf2 ctln vctrl vss rhigh w=0.5u l=6.7u
 

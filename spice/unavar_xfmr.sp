@@ -2,7 +2,7 @@
 + lp=400p ls=400p k=0.7 khalf=0.4 q=12 f0=24.125g cwind=4f cgnd=6f
 
 * each winding is two coupled halves, so a centre tap is a real node
-* a half has l*(1+khalf) of differential inductance, and the series loss sets q at f0
+* the halves add up to lp or ls in the differential mode, and the series loss sets q at f0
 .param lph={lp/(2*(1+khalf))} lsh={ls/(2*(1+khalf))}
 .param rph={2*3.14159265*f0*lph*(1+khalf)/q} rsh={2*3.14159265*f0*lsh*(1+khalf)/q}
 
@@ -27,6 +27,7 @@ kab lpa lsb {k*khalf}
 kba lpb lsa {k*khalf}
 
 * inter-winding and ground capacitance
+* estimates for stacked top-metal windings of about 100 um across
 cw1 p1 s1 {cwind}
 cw2 p2 s2 {cwind}
 cp1 p1 0 {cgnd}
