@@ -14,7 +14,7 @@ Unavar is a 24.125 GHz differential receive amplifier for an automotive radar re
  inp/inn | T_in |--->| gain_cell |--->| T_mid|--->| gain_cell |--->| T_out| outp/outn
          +------+    +-----------+    +------+    +-----------+    +------+
           ct: vg1                     ct: vdd, vg2                 ct: vdd
-                  core: gain cells, interstage damping, bias mirror (vg1, vg2)
+                  core: gain cells, damping resistors, bias mirror (vg1, vg2)
 ```
 
 ## Results
@@ -61,7 +61,7 @@ The gain devices are simulated in the kit's plain sg13_lv_nmos model. The kit's 
 | `make test` | the tests of the project's own measurements and of the kit's resistor noise |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 
-The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason. The project also needs ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3 with NumPy and pytest.
+The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason. The project also needs ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3 with NumPy and pytest. `.ci/run` installs those that are missing and runs `make test` and `make signoff`. The datasheet's plots are drawn with matplotlib by doc/plots.py.
 
 ## Layout of the project
 
