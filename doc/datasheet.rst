@@ -31,7 +31,7 @@ Ports
 Operating conditions
 --------------------
 
-The amplifier is specified from -40 to 125 C at 1.08 to 1.32 V on the typical, slow and fast corners of the kit. The gain transistors carry about 5.3 mA each at typical and draw their gate bias from replica mirrors of a constant-gm reference. The gate bias settles within 100 ns of the end of the supply ramp.
+The amplifier is specified from -40 to 125 C at 1.08 to 1.32 V on the typical, slow and fast corners of the kit. The gain transistors carry about 5.6 mA each at typical (28.0 mW from the supply in the startup bench, less 0.8 mA for the bias blocks in the bias bench) and draw their gate bias from replica mirrors of a constant-gm reference. The gate bias settles within 100 ns of the end of the supply ramp.
 
 Neutralization code
 -------------------

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was designed, with its cause and its fix. Figures come from ngspice runs of the schematic at typical (tt, 1.2 V, 27 C) unless a note says otherwise.
+Each failure met while the first cut was designed, with its cause and its fix. Figures come from the project's benches (sparam, tran, bias and bracket) run on the schematic as the design stood at that step (with `signoff sim`, or as scratch copies of the same decks with stand-in bias and ladder blocks while those were not written yet), at typical (tt, 1.2 V, 27 C) unless the text names another point. The code-by-code K figures come from copies of the sparam deck rerun with each code in turn.
 
 Differential instability of the first tuning
 --------------------------------------------

@@ -1,7 +1,7 @@
 .subckt unavar_gain_cell gp gn dp dn vctrl vss
 
 * gain pair
-* 24 fingers of 2 um carry 5.3 mA at vgs 0.8 V, so the pmos feeds keep headroom at 1.08 V
+* 24 fingers of 2 um carry about 5.6 mA at vgs 0.82 V, so the pmos feeds keep headroom at 1.08 V
 xm1 dp gp vss vss sg13_lv_nmos w=48u l=0.13u ng=24
 xm2 dn gn vss vss sg13_lv_nmos w=48u l=0.13u ng=24
 
