@@ -1,14 +1,15 @@
 .subckt unavar_gain_cell gp gn dp dn vctrl vss
 
-* gain pair
-* 24 fingers of 2 um carry about 5.6 mA at vgs 0.82 V, so the pmos feeds keep headroom at 1.08 V
-xm1 dp gp vss vss sg13_lv_nmos w=48u l=0.13u ng=24
-xm2 dn gn vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+* gain pair, rf mode finger by finger as the extraction simulates it
+* m copies share one mismatch draw, so a one-finger spread covers the whole device, which is pessimistic
+* 24 fingers of 2 um carry about 5.6 mA at vgs 0.82 V
+xm1 dp gp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=24 rfmode=1
+xm2 dn gn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=24 rfmode=1
 
 * neutralization varactors, cross-coupled
 * 9 fingers of the same 2 um geometry give 15 fF depleted and 25 fF inverted through the block against a cgd near 19 fF
-xmv1 ctlp gp ctlp vss sg13_lv_nmos w=18u l=0.13u ng=9
-xmv2 ctln gn ctln vss sg13_lv_nmos w=18u l=0.13u ng=9
+xmv1 ctlp gp ctlp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=9 rfmode=1
+xmv2 ctln gn ctln vss sg13_lv_nmos w=2u l=0.13u ng=1 m=9 rfmode=1
 
 * dc blocks, 198 fF, seven times the inverted varactor
 xcb1 dn ctlp cap_cmim w=11.5u l=11.5u
