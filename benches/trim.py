@@ -1,0 +1,333 @@
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import rfmeasure as rf
+import post_bracket
+import post_sparam
+
+ROOT = Path(__file__).resolve().parents[1]
+SPARAM_DECK = ROOT / "benches" / "sparam.sp"
+BRACKET_DECK = ROOT / "benches" / "bracket.sp"
+CODE_TABLE = ROOT / "spice" / "code_table.sp"
+CONFIGS = (ROOT / "signoff" / "unavar.limits.toml", ROOT / "signoff" / "unavar.toml")
+
+SUPPLIES = (1.08, 1.2, 1.32)
+TEMPERATURES = (-40, 27, 125)
+CODES = tuple(range(8))
+PROCESS_INDICES = (0, 1, 2)
+JOBS = 8
+CHOICE_FILE = "trim_choice.txt"
+
+# rows that the code moves: figure of the sparam post script or of the bracket at that code
+SPARAM_ROWS = ("s21", "s12", "s11", "k_dd", "delta_dd", "k_cc", "delta_cc")
+BRACKET_ROWS = ("bracket_table_low", "bracket_table_high")
+STABILITY = ("k_dd", "delta_dd", "k_cc", "delta_cc")
+
+TABLE_LINE = re.compile(
+    r"^\.param table_code = \{process_index == 1 \? (\d) : \(process_index == 2 \? (\d) : (\d)\)\}$")
+
+
+class TrimError(Exception):
+    pass
+
+
+# limits
+
+def load_limits(paths=CONFIGS):
+    """Return {row: (figure, bound, limit)} for the rows that the code moves, bound 'min' or 'max'."""
+    rows = {}
+    for path in paths:
+        try:
+            with open(path, "rb") as handle:
+                config = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise TrimError(f"{path}: {error}") from None
+        for spec in config.get("spec", []):
+            name = spec.get("name")
+            if name not in SPARAM_ROWS + BRACKET_ROWS or "samples" in spec:
+                continue
+            bounds = [bound for bound in ("min", "max") if bound in spec]
+            if len(bounds) != 1:
+                raise TrimError(f"{path}: row {name} needs exactly one of min and max")
+            rows[name] = (spec["figure"].split(".", 1)[1], bounds[0], float(spec[bounds[0]]))
+    missing = [name for name in SPARAM_ROWS + BRACKET_ROWS if name not in rows]
+    if missing:
+        raise TrimError(f"no limit for {', '.join(missing)}")
+    return rows
+
+
+def margin_db(value, bound, limit, unit_db):
+    """Distance from the limit in dB, positive where the figure meets it.
+
+    A figure in dB gives its difference from the limit. A linear figure gives 20 log10 of its
+    ratio to the limit, and one of zero or below the floor where it must stay above a limit.
+    """
+    if unit_db:
+        return value - limit if bound == "min" else limit - value
+    if limit <= 0:
+        raise TrimError(f"a linear limit of {limit:g} has no ratio")
+    if value <= 0:
+        return rf.DB_FLOOR if bound == "min" else -rf.DB_FLOOR
+    ratio = value / limit if bound == "min" else limit / value
+    return 20.0 * math.log10(ratio)
+
+
+def least_margins(figures, limits):
+    """Return {code: least margin over every row and point}, figures being {(code, point): {figure: value}}."""
+    least = {}
+    for (code, point), values in figures.items():
+        for name, (figure, bound, limit) in limits.items():
+            if figure not in values:
+                raise TrimError(f"code {code} at {point} has no {figure}")
+            margin = margin_db(values[figure], bound, limit, figure.endswith("_db"))
+            least[code] = min(least.get(code, math.inf), margin)
+    missing = [code for code in CODES if code not in least]
+    if missing:
+        raise TrimError(f"no figures for code {', '.join(map(str, missing))}")
+    return least
+
+
+def choose(least):
+    """The code with the largest least margin, the lower code on a tie."""
+    return max(sorted(least), key=lambda code: least[code])
+
+
+# code table
+
+def code_params(code):
+    return [f".param table_code = {code}",
+            f".param table_bit0 = {code & 1}",
+            f".param table_bit1 = {(code >> 1) & 1}",
+            f".param table_bit2 = {(code >> 2) & 1}"]
+
+
+def read_table(path=CODE_TABLE):
+    """Return {process_index: code} from the code table that this script writes."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TrimError(f"{path}: {error.strerror}") from None
+    found = [TABLE_LINE.match(line.strip()) for line in lines if line.strip().startswith(".param table_code")]
+    if len(found) != 1 or found[0] is None:
+        raise TrimError(f"{path}: no table_code line in the form that the trim search writes")
+    slow, fast, typical = (int(text) for text in found[0].groups())
+    codes = {0: typical, 1: slow, 2: fast}
+    if any(code not in CODES for code in codes.values()):
+        raise TrimError(f"{path}: a code is outside 0 to 7")
+    return codes
+
+
+def write_table(codes):
+    if sorted(codes) != list(PROCESS_INDICES):
+        raise TrimError("the table needs a code for process indices 0, 1 and 2")
+    return "\n".join([
+        "* neutralization code of each process corner, by process_index (0 typical, 1 slow, 2 fast)",
+        "* generated by make trim (benches/trim.py table) from the trim search at each process corner",
+        f".param table_code = {{process_index == 1 ? {codes[1]} : (process_index == 2 ? {codes[2]} : {codes[0]})}}",
+        ".param table_bit0 = {table_code - 2*floor(table_code/2)}",
+        ".param table_bit1 = {floor(table_code/2) - 2*floor(table_code/4)}",
+        ".param table_bit2 = {floor(table_code/4)}",
+    ]) + "\n"
+
+
+def read_choices(folders):
+    """Return {process_index: code} from the choice files under folders, one for each index."""
+    codes = {}
+    for folder in folders:
+        for path in sorted(Path(folder).rglob(CHOICE_FILE)):
+            values = rf.read_setup(path, ("process_index", "code"))
+            index, code = int(values["process_index"]), int(values["code"])
+            if index not in PROCESS_INDICES or code not in CODES:
+                raise TrimError(f"{path}: process index {index} or code {code} is out of range")
+            if index in codes and codes[index] != code:
+                raise TrimError(f"{path}: process index {index} has two codes")
+            codes[index] = code
+    return codes
+
+
+# decks
+
+def flatten(path):
+    """Lines of a deck with its includes expanded in place and $ROOT resolved."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TrimError(f"{path}: {error.strerror}") from None
+    lines = []
+    for line in text.splitlines():
+        line = line.replace("$ROOT", str(ROOT))
+        match = re.match(r'\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.IGNORECASE)
+        if match:
+            target = Path(match.group(1))
+            lines += flatten(target if target.is_absolute() else Path(path).parent / target)
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_names(lines):
+    return {line.split()[1].lower() for line in lines if line.strip().lower().startswith(".subckt")}
+
+
+def drop_subckts(lines, names):
+    kept = []
+    dropping = False
+    for line in lines:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and words[1].lower() in names:
+            dropping = True
+        elif dropping and head == ".ends":
+            dropping = False
+            continue
+        if not dropping:
+            kept.append(line)
+    if dropping:
+        raise TrimError("a subcircuit has no .ends")
+    return kept
+
+
+def point_header(text, vdd, temperature, code):
+    """The corner's header at one supply, temperature and code, in place of its own point and code table."""
+    lines = []
+    found = set()
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".temp"):
+            lines.append(f".temp {temperature}")
+            found.add("temperature")
+        elif re.match(r"\.param\s+vdd\s*=", low):
+            lines.append(f".param vdd={vdd}")
+            found.add("supply")
+        elif low.startswith(".include") and "code_table.sp" in low:
+            lines += code_params(code)
+            found.add("code table")
+        else:
+            lines.append(line)
+    missing = [name for name in ("temperature", "supply", "code table") if name not in found]
+    if missing:
+        raise TrimError(f"the header sets no {', '.join(missing)}")
+    return lines
+
+
+def write_deck(folder, deck, header, netlist):
+    lines = flatten(deck)
+    with open(netlist) as handle:
+        cells = subckt_names(handle.read().splitlines())
+    body = drop_subckts(lines[1:], cells)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("\n".join([lines[0], *header, f'.include "{netlist}"', *body]) + "\n")
+
+
+def simulate(folder):
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise TrimError(f"{folder}: ngspice exited with {done.returncode}")
+    check_log(folder / "run.log")
+    return folder
+
+
+def check_log(path):
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if re.match(r"\s*(error\b|fatal\b)", line, re.IGNORECASE) or "interrupted due to error" in line:
+            raise TrimError(f"{path}: {line.strip()}")
+
+
+# search
+
+def point_name(vdd, temperature):
+    return f"vdd_{vdd:g}_temp_{temperature:g}"
+
+
+def search(folder, header_text, netlist, limits):
+    points = [(vdd, temperature) for vdd in SUPPLIES for temperature in TEMPERATURES]
+    jobs = []
+    for vdd, temperature in points:
+        place = folder / "bracket" / point_name(vdd, temperature)
+        write_deck(place, BRACKET_DECK, point_header(header_text, vdd, temperature, 0), netlist)
+        jobs.append(place)
+        for code in CODES:
+            place = folder / f"code_{code}" / point_name(vdd, temperature)
+            write_deck(place, SPARAM_DECK, point_header(header_text, vdd, temperature, code), netlist)
+            jobs.append(place)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        list(pool.map(simulate, jobs))
+
+    figures = {}
+    for vdd, temperature in points:
+        point = point_name(vdd, temperature)
+        capacitance = post_bracket.capacitances(str(folder / "bracket" / point / "bracket.dat"))
+        for code in CODES:
+            values = dict(post_sparam.main(["", str(folder / f"code_{code}" / point)]))
+            ratios = [cvar / cgd for (row_code, _, _), (cgd, cvar) in capacitance.items() if row_code == code]
+            if not ratios:
+                raise TrimError(f"the bracket at {point} has no code {code}")
+            values["bracket_table_min"] = min(ratios)
+            values["bracket_table_max"] = max(ratios)
+            figures[(code, point)] = values
+    return figures
+
+
+def summary(figures, limits, process_index, table):
+    least = least_margins(figures, limits)
+    code = choose(least)
+    others = [least[other] for other in CODES if other != code]
+    chosen = [values for (row_code, _), values in figures.items() if row_code == code]
+    result = [
+        ("table_code", code),
+        ("least_margin_db", least[code]),
+        ("runner_up_margin_db", max(others)),
+        ("table_differs", int(table[process_index] != code)),
+        ("ratio_min_chosen", min(values["bracket_table_min"] for values in chosen)),
+        ("ratio_max_chosen", max(values["bracket_table_max"] for values in chosen)),
+    ]
+    for name in STABILITY:
+        pick = min if name.startswith("k_") else max
+        result.append((f"{name}_all", pick(values[name] for values in figures.values())))
+    result.append(("drive_flags_all", sum(int(values["drive_flags"]) for values in figures.values())))
+    result += [(f"margin_code{other}_db", least[other]) for other in CODES]
+    return code, result
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise TrimError(f"{name} is not set")
+    return value
+
+
+def main(argv):
+    if len(argv) > 1 and argv[1] == "table":
+        codes = read_choices(argv[2:])
+        sys.stdout.write(write_table(codes))
+        return []
+    folder = Path(environment("SIGNOFF_DIR"))
+    header_text = Path(environment("SIGNOFF_HEADER")).read_text()
+    netlist = environment("SIGNOFF_NETLIST")
+    process_index = int(float(environment("SIGNOFF_PROCESS_INDEX")))
+    if process_index not in PROCESS_INDICES:
+        raise TrimError(f"process index {process_index} is none of 0, 1, 2")
+    limits = load_limits()
+    table = read_table()
+    figures = search(folder, header_text, netlist, limits)
+    code, result = summary(figures, limits, process_index, table)
+    (folder / CHOICE_FILE).write_text(f"process_index {process_index}\ncode {code}\n")
+    return result
+
+
+if __name__ == "__main__":
+    name = os.path.basename(sys.argv[0])
+    try:
+        lines = [rf.format_figure(figure, value) for figure, value in main(sys.argv)]
+    except (TrimError, rf.MeasureError, rf.DataError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+    for line in lines:
+        print(line)

@@ -1,0 +1,250 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import trim  # noqa: E402
+
+LIMITS = {
+    "s21": ("s21_db", "min", 7.0),
+    "s11": ("s11_db", "max", -7.0),
+    "k_dd": ("k_dd", "min", 1.0),
+    "delta_dd": ("delta_dd", "max", 1.0),
+    "bracket_table_low": ("bracket_table_min", "min", 0.9),
+    "bracket_table_high": ("bracket_table_max", "max", 1.1),
+}
+GOOD = {"s21_db": 12.0, "s11_db": -12.0, "k_dd": 10.0, "delta_dd": 0.5,
+        "bracket_table_min": 0.99, "bracket_table_max": 1.01}
+
+
+def figures_with(changes):
+    """Every code at two points with GOOD figures, changes mapping (code, point) to its own values."""
+    figures = {}
+    for code in trim.CODES:
+        for point in ("a", "b"):
+            values = dict(GOOD)
+            values.update(changes.get((code, point), {}))
+            figures[(code, point)] = values
+    return figures
+
+
+# margins
+
+def test_margin_of_db_figures():
+    assert trim.margin_db(9.0, "min", 7.0, True) == pytest.approx(2.0)
+    assert trim.margin_db(-10.0, "max", -7.0, True) == pytest.approx(3.0)
+    assert trim.margin_db(5.0, "min", 7.0, True) == pytest.approx(-2.0)
+
+
+def test_margin_of_linear_figures():
+    assert trim.margin_db(2.0, "min", 1.0, False) == pytest.approx(20 * math.log10(2))
+    assert trim.margin_db(0.5, "max", 1.0, False) == pytest.approx(20 * math.log10(2))
+    assert trim.margin_db(0.5, "min", 1.0, False) == pytest.approx(-20 * math.log10(2))
+    assert trim.margin_db(0.99, "min", 0.9, False) == pytest.approx(20 * math.log10(1.1))
+
+
+def test_negative_k_is_the_floor():
+    assert trim.margin_db(-0.3, "min", 1.0, False) == trim.rf.DB_FLOOR
+
+
+def test_least_margin_takes_the_worst_row_and_point():
+    figures = figures_with({(3, "b"): {"s21_db": 7.5}, (3, "a"): {"s11_db": -7.3}})
+    least = trim.least_margins(figures, LIMITS)
+    assert least[3] == pytest.approx(0.3)
+    assert least[4] == pytest.approx(20 * math.log10(1.1 / 1.01))
+
+    figures = figures_with({(3, "a"): {"s21_db": 7.3}, (3, "b"): {"s11_db": -7.5}})
+    assert trim.least_margins(figures, LIMITS)[3] == pytest.approx(0.3)
+
+
+def test_least_margin_across_units():
+    # a ratio of 0.95 against 0.9 is 0.47 dB, below the 1 dB of s21
+    figures = figures_with({(2, "a"): {"s21_db": 8.0, "bracket_table_min": 0.95}})
+    assert trim.least_margins(figures, LIMITS)[2] == pytest.approx(20 * math.log10(0.95 / 0.9))
+
+
+def test_missing_figure_fails():
+    figures = figures_with({})
+    del figures[(5, "a")]["k_dd"]
+    with pytest.raises(trim.TrimError):
+        trim.least_margins(figures, LIMITS)
+
+
+def test_missing_code_fails():
+    figures = figures_with({})
+    for point in ("a", "b"):
+        del figures[(6, point)]
+    with pytest.raises(trim.TrimError):
+        trim.least_margins(figures, LIMITS)
+
+
+# choice
+
+def test_choose_the_largest_least_margin_in_both_orders():
+    least = {code: 1.0 for code in trim.CODES}
+    least[2] = 3.0
+    least[6] = 2.0
+    assert trim.choose(least) == 2
+    least[2], least[6] = 2.0, 3.0
+    assert trim.choose(least) == 6
+
+
+def test_choose_lower_code_on_a_tie():
+    least = {code: 0.5 for code in trim.CODES}
+    least[3] = least[5] = 2.0
+    assert trim.choose(least) == 3
+
+
+def test_summary_reports_choice_and_worst_stability():
+    # code 2 sits closest to the neutral point, every other code is held by its bracket at 0.74 dB
+    centred = {"bracket_table_min": 0.995, "bracket_table_max": 1.005}
+    figures = figures_with({(2, "a"): centred, (2, "b"): centred, (1, "b"): {"k_dd": 1.5}, (6, "a"): {"delta_dd": 0.9}})
+    for values in figures.values():
+        values.update({"delta_cc": 0.4, "k_cc": 50.0, "drive_flags": 0})
+    figures[(7, "b")]["drive_flags"] = 2
+    figures[(0, "a")]["k_dd"] = 0.5
+    code, result = trim.summary(figures, LIMITS, 1, {0: 5, 1: 5, 2: 5})
+    values = dict(result)
+    assert code == 2
+    assert values["table_code"] == 2
+    assert values["table_differs"] == 1
+    assert values["k_dd_all"] == pytest.approx(0.5)
+    assert values["delta_dd_all"] == pytest.approx(0.9)
+    assert values["drive_flags_all"] == 2
+    assert values["margin_code0_db"] == pytest.approx(20 * math.log10(0.5))
+    assert values["least_margin_db"] == pytest.approx(20 * math.log10(1.1 / 1.005))
+    assert values["runner_up_margin_db"] == pytest.approx(20 * math.log10(1.1 / 1.01))
+    assert values["ratio_min_chosen"] == pytest.approx(0.995)
+    assert values["ratio_max_chosen"] == pytest.approx(1.005)
+
+    _, result = trim.summary(figures, LIMITS, 1, {0: 5, 1: 2, 2: 5})
+    assert dict(result)["table_differs"] == 0
+
+
+# code table
+
+def test_table_round_trip(tmp_path):
+    path = tmp_path / "code_table.sp"
+    path.write_text(trim.write_table({0: 4, 1: 2, 2: 6}))
+    assert trim.read_table(path) == {0: 4, 1: 2, 2: 6}
+
+
+def test_committed_table_reads():
+    assert set(trim.read_table()) == {0, 1, 2}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    ".param table_code = {process_index == 1 ? 5 : 5}\n",
+    ".param table_code = {process_index == 1 ? 9 : (process_index == 2 ? 5 : 5)}\n",
+])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "code_table.sp"
+    path.write_text(text)
+    with pytest.raises(trim.TrimError):
+        trim.read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(trim.TrimError):
+        trim.read_table(tmp_path / "none.sp")
+
+
+def test_table_needs_every_corner():
+    with pytest.raises(trim.TrimError):
+        trim.write_table({0: 4, 2: 6})
+
+
+def test_choices_from_run_folders(tmp_path):
+    for index, code in ((0, 4), (1, 2), (2, 6)):
+        folder = tmp_path / f"corner{index}"
+        folder.mkdir()
+        (folder / trim.CHOICE_FILE).write_text(f"process_index {index}\ncode {code}\n")
+    assert trim.read_choices([tmp_path]) == {0: 4, 1: 2, 2: 6}
+
+    (tmp_path / "corner1" / trim.CHOICE_FILE).write_text("process_index 1\ncode 8\n")
+    with pytest.raises(trim.TrimError):
+        trim.read_choices([tmp_path])
+
+    (tmp_path / "corner1" / trim.CHOICE_FILE).write_text("process_index 1\n")
+    with pytest.raises(trim.rf.DataError):
+        trim.read_choices([tmp_path])
+
+
+# decks
+
+HEADER = "* tt\n.lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n.param process_index=0\n.include \"/x/spice/code_table.sp\"\n"
+
+
+def test_point_header_sets_point_and_code():
+    lines = trim.point_header(HEADER, 1.08, -40, 6)
+    assert ".temp -40" in lines
+    assert ".param vdd=1.08" in lines
+    assert ".param table_code = 6" in lines
+    assert ".param table_bit0 = 0" in lines
+    assert ".param table_bit1 = 1" in lines
+    assert ".param table_bit2 = 1" in lines
+    assert not any("code_table" in line for line in lines)
+
+
+@pytest.mark.parametrize("drop", [".temp 27\n", ".param vdd=1.2\n", ".include \"/x/spice/code_table.sp\"\n"])
+def test_point_header_without_a_line_fails(drop):
+    with pytest.raises(trim.TrimError):
+        trim.point_header(HEADER.replace(drop, ""), 1.2, 27, 1)
+
+
+def test_deck_drops_the_cells_of_the_netlist(tmp_path):
+    (tmp_path / "inner.sp").write_text(".subckt cell_a a b\nr1 a b 1\n.ends cell_a\n.subckt top a\nx1 a 0 cell_a\n.ends top\n")
+    (tmp_path / "deck.sp").write_text("title line\n.include inner.sp\nx1 n top\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt CELL_A a b\nr1 a b 2\n.ends\n")
+    trim.write_deck(tmp_path / "run", tmp_path / "deck.sp", [".temp 27"], str(netlist))
+    lines = (tmp_path / "run" / "run.sp").read_text().splitlines()
+    assert lines[0] == "title line"
+    assert lines[1] == ".temp 27"
+    assert lines[2] == f'.include "{netlist}"'
+    assert ".subckt cell_a a b" not in lines
+    assert ".subckt top a" in lines
+    assert "r1 a b 1" not in lines
+
+
+def test_unclosed_subckt_fails():
+    with pytest.raises(trim.TrimError):
+        trim.drop_subckts([".subckt cell_a a b", "r1 a b 1"], {"cell_a"})
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n.include gone.sp\n")
+    with pytest.raises(trim.TrimError):
+        trim.flatten(tmp_path / "deck.sp")
+
+
+def test_log_with_an_error_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: x\nError: unknown subckt: x1\n")
+    with pytest.raises(trim.TrimError):
+        trim.check_log(tmp_path / "run.log")
+    (tmp_path / "run.log").write_text("Circuit: x\nNo. of Data Rows : 473\n")
+    trim.check_log(tmp_path / "run.log")
+
+
+# limits
+
+def test_limits_come_from_the_configurations(tmp_path):
+    locked = tmp_path / "limits.toml"
+    locked.write_text('[[spec]]\nname = "s21"\nfigure = "sparam.s21_db"\nmin = 7\n'
+                      '[[spec]]\nname = "s12_mismatch"\nfigure = "sparam.s12_db"\nmax = -30\nsamples = 30\n')
+    rows = "".join(f'[[spec]]\nname = "{name}"\nfigure = "x.{name}_f"\nmax = 1\n'
+                   for name in trim.SPARAM_ROWS + trim.BRACKET_ROWS if name != "s21")
+    project = tmp_path / "project.toml"
+    project.write_text(rows)
+    limits = trim.load_limits((locked, project))
+    assert limits["s21"] == ("s21_db", "min", 7.0)
+    assert limits["s12"] == ("s12_f", "max", 1.0)
+
+    project.write_text(rows.replace('name = "s11"', 'name = "s11_other"'))
+    with pytest.raises(trim.TrimError):
+        trim.load_limits((locked, project))
