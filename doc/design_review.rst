@@ -67,3 +67,28 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - Costs margin, can block S11
      - The bracket bench drives each drain of the core and reads both gate currents, so Cgd and the varactor path come from port currents and still serve on the extracted core.
      - Rows bracket_code0 (at least 1) and bracket_code7 (at most 1) at all 27 points.
+
+Review of the first cut
+-----------------------
+
+The first cut (every block as transistors, schematic, code 5 at every corner) was read as at a design review, with short runs on copies of its netlists. Two faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The gain figures rested on the kit's plain MOS mode, which carries almost no gate resistance at 24 GHz. One gain transistor's unilateral gain at 24.125 GHz is 20.6 dB in the plain mode and 14.8 dB in the RF mode written finger by finger, as the extraction simulates it. With the gain pairs and varactors in that form and nothing else changed, S21 fell from 17.9 to 7.5 dB and S11 rose from -11.8 to -3.9 dB at typical, because the added gate charge moved the S21 peak down to 19.6 GHz.
+     - Blocks S11 at typical, the published gain was 10 dB too high
+     - Gain pairs and varactors in the RF mode, finger by finger. Transformers, damping and bias retuned on that basis (see the design failures).
+     - Every row of signoff/unavar.toml on the RF-mode schematic, then on the extracted core.
+   * - R13
+     - The code did not follow temperature, and most of the control range lay where the varactor does not move. At code 5 the varactor through its block over Cgd went from 1.149 at ss, -40 C to 1.013 at ss, 125 C, codes 0 to 3 spanned only 1.30 to 1.22, and tap 7 sat 0.46 V above tap 6.
+     - Costs S12 and K margin, the one-code-per-corner requirement rested on loss
+     - Tap 0 at ground and tap 7 at the gate-bias replica as before. Taps 1 to 6 are placed across the varactor's C-V transition and derived from the gate bias and a threshold replica of the varactor.
+     - The bracket bench at every code, rows bracket_table_low and bracket_table_high (0.9 to 1.1 at the table code at all 27 points), and the trim search with its rows.
