@@ -1,7 +1,12 @@
 PYTHON ?= python3
+KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORE_GDS := build/layout/unavar_core.gds
 
-.PHONY: test typical signoff clean
+# the kit's PCells load from here, in KLayout's sg13g2 technology
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: test typical layout layout-png signoff clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -10,7 +15,18 @@ typical:
 	signoff sim signoff/unavar.toml sparam noise startup --corner tt --at vdd=1.2 --at temp=27 --samples 0 \
 	  | tr ',:' '\n\n' | grep -E '^ *(s21_db|s12_db|s11_db|nf_db|pdc_mw|iref_ua)=' | sort -u
 
-signoff:
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/unavar_core.py
+	mkdir -p $(dir $@)
+	UNAVAR_CORE_GDS=$@ $(KLAYOUT) -zz -r layout/unavar_core.py
+
+layout-png: doc/img/unavar_core_layout.png
+
+doc/img/unavar_core_layout.png: $(CORE_GDS) layout/core_png.py
+	UNAVAR_CORE_GDS=$(CORE_GDS) UNAVAR_CORE_PNG=$@ $(KLAYOUT) -zz -r layout/core_png.py
+
+signoff: layout
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 clean:
