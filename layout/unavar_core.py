@@ -250,8 +250,8 @@ def stage(x0, number, drain_damping, gate_damping):
         port(drain, "TopMetal2", x_end - 2.0, side * BUS[0], x_end, side * BUS[1])
 
         # cross-coupled column down to the opposite block
-        cuts("TopVia2", cross, side * BUS[0], cross + COLUMN, side * BUS[1])
-        rect("TopMetal1", cross, side * BUS[1], cross + COLUMN, -side * (BLOCK_BOTTOM + 1.0))
+        stack(cross, side * BUS[0], cross + COLUMN, side * BUS[1], "TopMetal1", "TopMetal2")
+        rect("TopMetal1", cross, side * BUS[0], cross + COLUMN, -side * (BLOCK_BOTTOM + 1.0))
 
         # varactor control bus, to the block's bottom plate
         stack(varactor_x, side * BUS[0], varactor_end, side * BUS[1], "Metal2", "Metal5")
