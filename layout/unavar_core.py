@@ -19,19 +19,22 @@ DECOUPLING_SIDE = 45.0
 # slot between the stages for the interstage transformer, which is drawn at the top level
 INTERSTAGE_GAP = 100.0
 
-# drain current density
-# the kit's limits (11 years at 105 C) are 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5,
-# 15 mA/um on TopMetal1, 16 mA/um on TopMetal2, 0.3 mA a contact, 0.4 mA a Via1 to Via4,
-# 1.4 mA a TopVia1 and 10 mA a TopVia2; every drain path below carries 12 mA within them
+# hot-corner current of one gain transistor
+# held to the kit's electromigration limits for 11 years at 105 C: 1 mA/um of Metal1 (0.36 mA up to 0.36 um),
+# 2 mA/um of Metal2 to Metal5, 15 mA/um of TopMetal1, 16 mA/um of TopMetal2, 0.3 mA a contact,
+# 0.4 mA a Via1 to Via4, 1.4 mA a TopVia1 and 10 mA a TopVia2
 DRAIN_CURRENT_MA = 12.0
+STRIP_CUTS = 5
+STRIP_CONTACTS = 6
+DRAIN_METAL3 = 0.6
+SOURCE_METAL2 = 0.38
 
 OUTPUT = os.environ.get("UNAVAR_CORE_GDS", "build/layout/unavar_core.gds")
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
-    "pSD": (14, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "EXTBlock": (111, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
@@ -57,13 +60,8 @@ def nm(value):
     return int(round(value * 1000))
 
 
-def layer(name, purpose=None):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, datatype if purpose is None else purpose)
-
-
 def rect(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+    top.shapes(layout.layer(*LAYERS[name])).insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
 
 
 def cuts(via, x1, y1, x2, y2):
@@ -162,10 +160,15 @@ GATE_CONTACT = (ROW + FINGER_WIDTH + 0.25, ROW + FINGER_WIDTH + 0.41)
 GATE_METAL = (ROW + FINGER_WIDTH + 0.20, ROW + FINGER_WIDTH + 0.70)
 BUS = (ROW + FINGER_WIDTH + 0.90, ROW + FINGER_WIDTH + 3.90)
 BLOCK_BOTTOM = BUS[1] + 1.70
-HALF_HEIGHT = BLOCK_BOTTOM + BLOCK_SIDE + 0.6 + 0.9
+FEED_Y = BLOCK_BOTTOM + 0.6
+FEED_TOP = FEED_Y + FEED[1] + 0.13
+HALF_HEIGHT = max(BLOCK_BOTTOM + BLOCK_SIDE + 0.6, FEED_TOP + 0.8) + 0.9
 
 TM_SPACE = 1.64
 COLUMN = 2.0
+
+# the nearer column passes the varactor's control bus, so it keeps more than the TopMetal1 space from it
+COLUMN_CLEARANCE = 3.5
 
 
 def gate_bar(x, fingers, side):
@@ -178,7 +181,7 @@ def gate_bar(x, fingers, side):
 
 
 def strip_vias(via, centre, side):
-    for i in range(5):
+    for i in range(STRIP_CUTS):
         y = ROW + 0.08 + 0.41 * i
         rect(via, centre - 0.095, side * y, centre + 0.095, side * (y + 0.19))
 
@@ -187,12 +190,13 @@ def gain_row(x, side):
     place(nmos(GAIN_FINGERS), x, side * ROW, mirror=side < 0)
     gate_bar(x, GAIN_FINGERS, side)
 
-    # a source strip carries 1 mA, more than Metal1 takes at this pitch, so Metal2 runs beside it
+    # a source strip carries two fingers' current, more than Metal1 takes at this pitch, so Metal2 runs beside it
     for k in range(0, GAIN_FINGERS + 1, 2):
         centre = strip_centre(x, k)
         rect("Metal1", centre - 0.16, side * (VSS_HALF - 0.1), centre + 0.16, side * (ROW + FINGER_WIDTH))
         strip_vias("Via1", centre, side)
-        rect("Metal2", centre - 0.19, side * (VSS_HALF - 0.3), centre + 0.19, side * (ROW + 1.96))
+        rect("Metal2", centre - SOURCE_METAL2 / 2, side * (VSS_HALF - 0.3), centre + SOURCE_METAL2 / 2,
+             side * (ROW + 1.96))
 
     # drains rise to Metal3 over the channel
     for k in range(1, GAIN_FINGERS + 1, 2):
@@ -201,7 +205,7 @@ def gain_row(x, side):
         strip_vias("Via1", centre, side)
         rect("Metal2", centre - 0.105, side * (ROW + 0.03), centre + 0.105, side * (ROW + 1.96))
         strip_vias("Via2", centre, side)
-        rect("Metal3", centre - 0.25, side * (ROW + 0.03), centre + 0.25, side * (BUS[0] + 0.5))
+        rect("Metal3", centre - DRAIN_METAL3 / 2, side * (ROW + 0.03), centre + DRAIN_METAL3 / 2, side * (BUS[0] + 0.5))
 
 
 def varactor_row(x, side):
@@ -221,7 +225,7 @@ def stage(x0, number, drain_damping, gate_damping):
     # columns along x
     varactor_x = x0 + 9.5
     varactor_end = varactor_x + active_length(VARACTOR_FINGERS)
-    column_a = varactor_end + TM_SPACE
+    column_a = varactor_end + COLUMN_CLEARANCE
     column_b = column_a + COLUMN + TM_SPACE
     gain_x = column_b + COLUMN + TM_SPACE
     gain_end = gain_x + active_length(GAIN_FINGERS)
@@ -229,7 +233,7 @@ def stage(x0, number, drain_damping, gate_damping):
     replica_x = spine + COLUMN + 0.3
     damping_x = replica_x + 4.0
     x_end = damping_x + 2.6
-    block_x = varactor_x + 2.0
+    block_x = column_b + COLUMN + 0.5 - BLOCK_SIDE
     feed_x = block_x - 0.6 - 1.5
     link_x = x0 + 4.0
 
@@ -259,17 +263,14 @@ def stage(x0, number, drain_damping, gate_damping):
 
         # dc block and feed
         place(cap(BLOCK_SIDE), block_x, side * BLOCK_BOTTOM + (0 if side > 0 else -BLOCK_SIDE))
-        feed = resistor("rhigh", *FEED)
-        feed_y = BLOCK_BOTTOM + 0.6
-        place(feed, feed_x, side * feed_y, mirror=side < 0)
-        stack(feed_x, side * (feed_y - 0.43), feed_x + FEED[0], side * (feed_y - 0.13), "Metal1", "Metal5")
-        rect("Metal5", feed_x, side * (feed_y - 0.43), block_x, side * (feed_y + 0.3))
-        top_contact = feed_y + FEED[1] + 0.13
-        stack(feed_x, side * top_contact, feed_x + FEED[0], side * (top_contact + 0.3), "Metal1", "Metal3")
-        rect("Metal3", link_x, side * top_contact, feed_x + FEED[0], side * (top_contact + 0.8))
+        place(resistor("rhigh", *FEED), feed_x, side * FEED_Y, mirror=side < 0)
+        stack(feed_x, side * (FEED_Y - 0.43), feed_x + FEED[0], side * (FEED_Y - 0.13), "Metal1", "Metal5")
+        rect("Metal5", feed_x, side * (FEED_Y - 0.43), block_x, side * (FEED_Y + 0.3))
+        stack(feed_x, side * FEED_TOP, feed_x + FEED[0], side * (FEED_TOP + 0.3), "Metal1", "Metal3")
+        rect("Metal3", link_x, side * FEED_TOP, feed_x + FEED[0], side * (FEED_TOP + 0.8))
 
     # vctrl link between the two feeds, down to the channel
-    rect("Metal3", link_x, HALF_HEIGHT - 4.0, link_x + 1.0, -(HALF_HEIGHT + 1.5))
+    rect("Metal3", link_x, FEED_TOP + 0.8, link_x + 1.0, -(HALF_HEIGHT + 1.5))
 
     # vss bus on the centre line with its substrate tie
     tie_x = varactor_x - 0.5
@@ -298,10 +299,11 @@ def stage(x0, number, drain_damping, gate_damping):
     place(feed, replica_x, feed_y)
     rect("Metal1", drain - STRIP / 2, feed_top - 0.1, drain + STRIP / 2, -FINGER_WIDTH / 2)
     bias_x = replica_x + BIAS_FEED[0] + 0.5
-    via1(replica_x + BIAS_FEED[0] - 0.3, feed_top - 0.13)
-    rect("Metal2", replica_x + BIAS_FEED[0] - 0.5, feed_top - 0.38, bias_x + 0.5, feed_top + 0.12)
-    gate_bias_x = replica_x + 0.5
+    via1(replica_x + BIAS_FEED[0] - 0.17, feed_top - 0.13)
+    rect("Metal2", replica_x + BIAS_FEED[0] - 0.32, feed_top - 0.38, bias_x + 0.5, feed_top + 0.12)
+    gate_bias_x = replica_x + 0.3
     via1(gate_bias_x + 0.25, feed_y - 0.28)
+
     # damping across the drains, centred on the line, up to the drain ports
     damping(drain_damping, damping_x, BUS[1])
     if gate_damping:
@@ -326,10 +328,9 @@ def channel_line(index):
     return top - 1.0, top
 
 
-def drop(x, index, via_top="Metal2"):
+def drop(x, index):
     low, high = channel_line(index)
-    rect(via_top, x, low, x + 0.5, high)
-    stack(x, low, x + 0.5, high, via_top, "Metal4")
+    stack(x, low, x + 0.5, high, "Metal2", "Metal4")
 
 
 def decoupling(x, gate_bias_x, gate_bias_y, index):
@@ -351,11 +352,21 @@ def decoupling(x, gate_bias_x, gate_bias_y, index):
     rect("TopMetal1", plate + 1.0, cap_top, plate + 3.0, -(HALF_HEIGHT + 2.5) - 0.5)
 
     # gate bias from the replica's feed down to its channel line
-    rect("Metal2", gate_bias_x, gate_bias_y + 0.25, gate_bias_x + 0.5, high)
+    rect("Metal2", gate_bias_x, BUS[1] + 0.4, gate_bias_x + 0.5, high)
     drop(gate_bias_x, index)
 
 
+def check_current():
+    strip = 2 * DRAIN_CURRENT_MA / GAIN_FINGERS
+    drain = min(STRIP_CONTACTS * 0.3, STRIP_CUTS * 0.4, DRAIN_METAL3 * 2.0)
+    source = min(STRIP_CONTACTS * 0.3, STRIP_CUTS * 0.4, SOURCE_METAL2 * 2.0 + 0.36)
+    bus = (BUS[1] - BUS[0]) * 16.0
+    if strip > min(drain, source) or DRAIN_CURRENT_MA > bus:
+        raise ValueError(f"{strip:.2f} mA a strip is over its limit of {min(drain, source):.2f} mA")
+
+
 def main():
+    check_current()
     first = stage(0.0, 1, "xrdamp1", None)
     second = stage(first["end"] + INTERSTAGE_GAP, 2, "xrdamp3", "xrdamp2")
     right = second["end"]
@@ -375,10 +386,11 @@ def main():
     for block in (first, second):
         rect("Metal3", block["link"], channel_line(0)[0], block["link"] + 1.0, -(HALF_HEIGHT + 1.5))
         stack(block["link"], channel_line(0)[0], block["link"] + 1.0, channel_line(0)[1], "Metal3", "Metal4")
+    # bias lines reach as far above the centre line as below it, so the two drains see the same metal
     for block, index in ((first, 1), (second, 3)):
-        rect("Metal2", block["bias"], channel_line(index)[1], block["bias"] + 0.5, -(FINGER_WIDTH / 2 + 0.9))
+        rect("Metal2", block["bias"], channel_line(index)[1], block["bias"] + 0.5, BUS[1] + 0.4)
         drop(block["bias"], index)
-    decoupling(1.5, first["gate_bias"], first["gate_bias_y"], 2)
+    decoupling(2.1, first["gate_bias"], first["gate_bias_y"], 2)
     decoupling(second["end"] - DECOUPLING_SIDE - 4.0, second["gate_bias"], second["gate_bias_y"], 4)
 
     os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
