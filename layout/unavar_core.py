@@ -152,7 +152,7 @@ def poly_centre(x, j):
     return x + 0.405 + PITCH * j
 
 
-# rows outward from the centre line: vss bus, channel, gate bar, drain bus
+# rows outward from the centre line: vss bus, fingers, gate bar, drain bus
 VSS_HALF = 1.05
 ROW = 1.30
 GATE_BAR = (ROW + FINGER_WIDTH + 0.18, ROW + FINGER_WIDTH + 0.50)
@@ -198,7 +198,7 @@ def gain_row(x, side):
         rect("Metal2", centre - SOURCE_METAL2 / 2, side * (VSS_HALF - 0.3), centre + SOURCE_METAL2 / 2,
              side * (ROW + 1.96))
 
-    # drains rise to Metal3 over the channel
+    # drains rise to Metal3 and over the gate bar
     for k in range(1, GAIN_FINGERS + 1, 2):
         centre = strip_centre(x, k)
         rect("Metal1", centre - 0.105, side * ROW, centre + 0.105, side * (ROW + FINGER_WIDTH))
