@@ -49,7 +49,7 @@ Every port is labelled in the top cell on the metal named below.
 Current density
 ---------------
 
-The drain wiring is sized for 12 mA a gain transistor, its current at the fast corner and 125 C, against the kit's electromigration limits for 11 years at 105 C (SG13G2 Process Specification, section 2.15, Maximum Current Densities): 1 mA/um of Metal1 (0.36 mA for widths up to 0.36 um), 2 mA/um of Metal2 to Metal5, 15 mA/um of TopMetal1, 16 mA/um of TopMetal2, 0.3 mA a contact, 0.4 mA a Via1 to Via4, 1.4 mA a TopVia1 and 10 mA a TopVia2. A strip between two fingers carries 1 mA. Each drain strip rises through five Via1 and five Via2 cuts to a 0.6 um Metal3 strip, and each source strip runs a 0.38 um Metal2 strip beside its Metal1, because Metal1 alone takes only 0.36 mA at the finger pitch. The drain bus and the drain ports are 3 um of TopMetal2. The script refuses to draw a layout whose strips would exceed these limits at the current in ``DRAIN_CURRENT_MA``.
+The drain wiring is sized for 12 mA a gain transistor, its current at the fast corner and 125 C, against the kit's electromigration limits for 11 years at 105 C (SG13G2 Process Specification, section 2.15, Maximum Current Densities): 1 mA/um of Metal1 (0.36 mA for widths up to 0.36 um), 2 mA/um of Metal2 to Metal5, 15 mA/um of TopMetal1, 16 mA/um of TopMetal2, 0.3 mA a contact, 0.4 mA a Via1 to Via4, 1.4 mA a TopVia1 and 10 mA a TopVia2. A strip between two fingers carries 1 mA. Each drain strip rises through five Via1 and five Via2 cuts to a 0.6 um Metal3 strip, and each source strip runs a 0.38 um Metal2 strip beside its Metal1, because Metal1 alone takes only 0.36 mA at the finger pitch. The drain bus and the drain ports are 3 um of TopMetal2. The script refuses to draw a layout whose strips or drain bus would exceed these limits at the finger current in ``FINGER_CURRENT_MA``, 0.5 mA at the hot corner, which the replica mirror holds whatever the finger count.
 
 Building and sign-off
 ---------------------

@@ -19,11 +19,11 @@ DECOUPLING_SIDE = 45.0
 # slot between the stages for the interstage transformer, which is drawn at the top level
 INTERSTAGE_GAP = 100.0
 
-# hot-corner current of one gain transistor
+# hot-corner current of a gain finger, 12 mA over 24 fingers, since the replica sets the current density
 # held to the kit's electromigration limits for 11 years at 105 C: 1 mA/um of Metal1 (0.36 mA up to 0.36 um),
 # 2 mA/um of Metal2 to Metal5, 15 mA/um of TopMetal1, 16 mA/um of TopMetal2, 0.3 mA a contact,
 # 0.4 mA a Via1 to Via4, 1.4 mA a TopVia1 and 10 mA a TopVia2
-DRAIN_CURRENT_MA = 12.0
+FINGER_CURRENT_MA = 0.5
 STRIP_CUTS = 5
 STRIP_CONTACTS = 6
 DRAIN_METAL3 = 0.6
@@ -259,7 +259,7 @@ def stage(x0, number, drain_damping, gate_damping):
 
         # varactor control bus, to the block's bottom plate
         stack(varactor_x, side * BUS[0], varactor_end, side * BUS[1], "Metal2", "Metal5")
-        rect("Metal5", varactor_x, side * BUS[1], varactor_end, side * (BLOCK_BOTTOM - 0.3))
+        rect("Metal5", varactor_x, side * BUS[1], max(varactor_end, block_x), side * (BLOCK_BOTTOM - 0.3))
 
         # dc block and feed
         place(cap(BLOCK_SIDE), block_x, side * BLOCK_BOTTOM + (0 if side > 0 else -BLOCK_SIDE))
@@ -357,11 +357,11 @@ def decoupling(x, gate_bias_x, gate_bias_y, index):
 
 
 def check_current():
-    strip = 2 * DRAIN_CURRENT_MA / GAIN_FINGERS
+    strip = 2 * FINGER_CURRENT_MA
     drain = min(STRIP_CONTACTS * 0.3, STRIP_CUTS * 0.4, DRAIN_METAL3 * 2.0)
     source = min(STRIP_CONTACTS * 0.3, STRIP_CUTS * 0.4, SOURCE_METAL2 * 2.0 + 0.36)
     bus = (BUS[1] - BUS[0]) * 16.0
-    if strip > min(drain, source) or DRAIN_CURRENT_MA > bus:
+    if strip > min(drain, source) or FINGER_CURRENT_MA * GAIN_FINGERS > bus:
         raise ValueError(f"{strip:.2f} mA a strip is over its limit of {min(drain, source):.2f} mA")
 
 
