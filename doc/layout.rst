@@ -78,9 +78,9 @@ Each RF transistor is extracted finger by finger as a separate instance (ng=1, w
      - 17.3 fF
      - 17.4 fF
 
-DRC finds no error, and LVS matches. The extracted wiring adds 338 fF in all, 34 fF from each drain to vss and 9.5 fF from each gate to vss. Cgd in the extracted core is 7.6 fF below the schematic's 24.9 fF at typical. The kit's model drops its own estimate of overlap and fringe capacitance when pre_layout=0, which takes one 24-finger device from 24.9 to 15.7 fF at the same bias, and the drawn wiring adds 1.6 fF back. The bench still loads the estimated wires of the schematic core, which add 1 fF from each gate to the opposite drain.
+DRC finds no error, and LVS matches. The extracted wiring adds 338 fF in all, 34 fF from each drain to vss and 9.5 fF from each gate to vss. Cgd in the extracted core is 7.6 fF below the schematic's 24.9 fF at typical. The kit's model drops its own estimate of overlap and fringe capacitance when pre_layout=0, which takes one 24-finger device from 24.9 to 15.7 fF at 0.8 V of gate bias, and the drawn wiring adds 1.6 fF back. The bench still loads the estimated wires of the schematic core, which add 1 fF from each gate to the opposite drain.
 
 Kit notes
 ---------
 
-The kit's KLayout PCells already draw EXTBlock on rppd and rhigh and nSD on rhigh, which Magic leaves out when it writes a layout, so the script adds neither. A TopVia2 with no TopMetal1 under it passes the kit's DRC deck as signoff runs it, and only LVS sees the open.
+The kit's KLayout PCells already draw EXTBlock on rppd and rhigh and nSD on rhigh, which Magic leaves out when it writes a layout, so the script adds neither. A TopVia2 with no TopMetal1 under it passes the kit's DRC deck as signoff runs it, and only LVS sees the open. Magic gives a varactor's shared diffusion to one finger and writes as=0 for the others, and the kit's model computes default junction areas wherever as is 0, so the control node carries about twice its drawn junction area (16 against 7.4 um2 for nine fingers) in simulation.
