@@ -1,9 +1,6 @@
 unavar bracket: varactor through its dc block against cgd at codes 0 and 7
 .include $ROOT/spice/unavar_core.sp
 
-* estimated wiring of the schematic core, removed when the core gets its layout
-.include $ROOT/spice/unavar_wires.sp
-
 .param code = 0
 .param drive = 0
 
@@ -41,7 +38,6 @@ vd2p d2p 0 dc {vdd} ac {drive == 3 ? 1 : 0}
 vd2n d2n 0 dc {vdd} ac {drive == 4 ? 1 : 0}
 
 xcore g1p g1n d1p d1n g2p g2n d2p d2n vg1 vg2 ib1 ib2 vctrl 0 unavar_core
-xwires g1p g1n d1p d1n g2p g2n d2p d2n 0 unavar_wires
 
 .control
 set num_threads=1

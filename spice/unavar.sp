@@ -1,5 +1,4 @@
 .include unavar_core.sp
-.include unavar_wires.sp
 
 .subckt unavar inp inn outp outn vdd vss code0 code1 code2
 
@@ -17,7 +16,6 @@ xtout d2p d2n vdd outp outn vss unavar_xfmr lp=1191p ls=513p k=0.7
 
 * core
 xcore g1p g1n d1p d1n g2p g2n d2p d2n vg1 vg2 ib1 ib2 vctrl vss unavar_core
-xwires g1p g1n d1p d1n g2p g2n d2p d2n vss unavar_wires
 
 * bias and control
 xref vdd vss ib1 ib2 iladder unavar_bias_ref
