@@ -8,12 +8,11 @@ vramp_time ramp_time 0 {tramp_fast}
 
 .subckt bias_stack vdd vss vdrain
 xref vdd vss ib1 ib2 iladder unavar_bias_ref
-xmirror ib1 ib2 vg1 vg2 vss unavar_bias_mirror
 * the ladder input does not depend on the code, so the code pins are held at 0
 xladder vdd vss iladder vss vss vss vctrl unavar_ctrl_ladder
-* gain cells as the gate-bias load, drains on their own supply so ibias counts the bias blocks alone
-xstage1 vg1 vg1 vdrain vdrain vctrl vss unavar_gain_cell
-xstage2 vg2 vg2 vdrain vdrain vctrl vss unavar_gain_cell
+* the core with its gates on their centre taps, as through the transformer windings at dc,
+* and its drains on their own supply so ibias counts the bias blocks alone
+xcore vg1 vg1 vdrain vdrain vg2 vg2 vdrain vdrain vg1 vg2 ib1 ib2 vctrl vss unavar_core
 .ends bias_stack
 
 * operating point and the amplifier's own 20 ns ramp

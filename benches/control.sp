@@ -57,10 +57,10 @@ foreach k 0 1 2 3 4 5 6 7
   else
     let {$table}.tap[$k] = v(xamp.xladder.tap{$k})
   end
-  let {$table}.stage1_ctlp[$k] = v(xamp.xcore.xstage1.ctlp)
-  let {$table}.stage1_ctln[$k] = v(xamp.xcore.xstage1.ctln)
-  let {$table}.stage2_ctlp[$k] = v(xamp.xcore.xstage2.ctlp)
-  let {$table}.stage2_ctln[$k] = v(xamp.xcore.xstage2.ctln)
+  let {$table}.stage1_ctlp[$k] = v(xamp.xcore.xstage1_ctlp)
+  let {$table}.stage1_ctln[$k] = v(xamp.xcore.xstage1_ctln)
+  let {$table}.stage2_ctlp[$k] = v(xamp.xcore.xstage2_ctlp)
+  let {$table}.stage2_ctln[$k] = v(xamp.xcore.xstage2_ctln)
   let {$table}.tap7[$k] = v(xamp.xladder.tap7)
   let {$table}.vg1[$k] = v(xamp.vg1)
   let {$table}.iref[$k] = $iref_probe
