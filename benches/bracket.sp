@@ -1,4 +1,4 @@
-unavar bracket: varactor through its dc block against cgd at codes 0 and 7
+unavar bracket: varactor through its dc block against cgd at every code
 .include $ROOT/spice/unavar_core.sp
 
 * estimated wiring of the schematic core, removed when the core gets its layout
@@ -16,11 +16,16 @@ lbond vwire vdd_chip 1n
 xref vdd_chip 0 ib1 ib2 iladder unavar_bias_ref
 xladder vdd_chip 0 iladder code0 code1 code2 vctrl unavar_ctrl_ladder
 
-* code pins through 1 kohm, all low for code 0 and all high for code 7
-vcode drive_code 0 {code == 7 ? vdd : 0}
-rcode0 drive_code code0 1k
-rcode1 drive_code code1 1k
-rcode2 drive_code code2 1k
+* code pins through 1 kohm
+vcode0 drive0 0 {vdd*(code - 2*floor(code/2))}
+vcode1 drive1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 drive2 0 {vdd*floor(code/4)}
+rcode0 drive0 code0 1k
+rcode1 drive1 code1 1k
+rcode2 drive2 code2 1k
+
+* the table code as a node voltage, so the control section can read it
+vtable table 0 {table_code}
 
 * gates held at their own centre tap, their currents read
 eg1p bias_g1p 0 vg1 0 1
@@ -52,21 +57,23 @@ set numdgt = 12
 op
 let iref_ua = @n.xref.xmn1.nsg13_lv_nmos[ids]*1e6
 echo "iref_ua = $&iref_ua"
+let table_code = v(table)
+echo "table_code $&table_code" > bracket_setup.txt
 
 * one row a code and driven drain
 setplot new
 set table = $curplot
-let code = vector(8)
-let stage = vector(8)
-let side = vector(8)
-let frequency = vector(8)
-let igp_re = vector(8)
-let igp_im = vector(8)
-let ign_re = vector(8)
-let ign_im = vector(8)
+let code = vector(32)
+let stage = vector(32)
+let side = vector(32)
+let frequency = vector(32)
+let igp_re = vector(32)
+let igp_im = vector(32)
+let ign_re = vector(32)
+let ign_im = vector(32)
 
 set row = 0
-foreach k 0 7
+foreach k 0 1 2 3 4 5 6 7
   alterparam code = $k
   foreach port 1 2 3 4
     alterparam drive = $port

@@ -6,7 +6,7 @@ import numpy as np
 import rfmeasure as rf
 
 COLUMNS = ("code", "stage", "side", "frequency", "igp_re", "igp_im", "ign_re", "ign_im")
-CODES = (0, 7)
+CODES = tuple(range(8))
 STAGES = (1, 2)
 
 # side 1 drives dp and side -1 drives dn
@@ -58,13 +58,20 @@ def capacitances(path):
     return found
 
 
+def table_code(path):
+    value = rf.read_setup(path, ("table_code",))["table_code"]
+    return member(value, CODES, "table_code", path)
+
+
 def main(argv):
-    path = os.path.join(rf.run_folder(argv), "bracket.dat")
-    found = capacitances(path)
+    folder = rf.run_folder(argv)
+    found = capacitances(os.path.join(folder, "bracket.dat"))
+    chosen = table_code(os.path.join(folder, "bracket_setup.txt"))
 
     ratio = {key: cvar / cgd for key, (cgd, cvar) in found.items()}
-    inverted = min(value for (code, _, _), value in ratio.items() if code == 0)
-    depleted = max(value for (code, _, _), value in ratio.items() if code == 7)
+
+    def at_code(code):
+        return [value for (each, _, _), value in ratio.items() if each == code]
 
     # datasheet values of stage 1, the mean of both sides
     first = {key: value for key, value in found.items() if key[1] == 1}
@@ -72,13 +79,20 @@ def main(argv):
     cvar0 = np.mean([cvar for (code, _, _), (_, cvar) in first.items() if code == 0])
     cvar7 = np.mean([cvar for (code, _, _), (_, cvar) in first.items() if code == 7])
 
-    return [
-        ("bracket_code0", inverted),
-        ("bracket_code7", depleted),
+    figures = [
+        ("bracket_code0", min(at_code(0))),
+        ("bracket_code7", max(at_code(7))),
+        ("bracket_table_min", min(at_code(chosen))),
+        ("bracket_table_max", max(at_code(chosen))),
+        ("table_code", chosen),
+    ]
+    figures += [(f"ratio_code{code}", np.mean(at_code(code))) for code in CODES]
+    figures += [
         ("cgd_ff", 1e15 * cgd),
         ("cvar0_ff", 1e15 * cvar0),
         ("cvar7_ff", 1e15 * cvar7),
     ]
+    return figures
 
 
 if __name__ == "__main__":

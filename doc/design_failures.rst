@@ -45,3 +45,30 @@ Gain devices in the kit's RF mode
 ---------------------------------
 
 This is an open risk rather than a failure met in a run of the design as it stands. The gain transistors are simulated as the kit's plain sg13_lv_nmos, which is what the layout's extraction returns. The kit also offers an RF mode of the same device (rfmode=1), which adds gate resistance, non-quasi-static charge and a substrate network. In that mode the unilateral gain of one gain transistor at 24.125 GHz is 5.6 dB against 20 dB in the plain mode, and the first tuned amplifier gave 5.4 dB of S21 at typical instead of 23 dB (ngspice, schematic, stand-in ladder). If silicon follows the RF mode, two stages cannot meet the S21 row with these transformer losses.
+
+Control taps that did not follow the varactor
+---------------------------------------------
+
+The first control ladder made taps 1 to 6 from the reference current, a long-channel constant-gm current, dropped across six equal rppd steps of about 60 mV, with tap 0 at ground and tap 7 at the gate-bias replica. The varactor's capacitance changes mostly where the gate bias less the control is near the varactor's own threshold (0.18 to 0.42 V of control at typical), and that point moves with temperature and process while the taps did not. With the bracket bench swept over all eight codes on the schematic, codes 0 to 3 spanned only 1.30 to 1.22 of Cgd, tap 7 sat 0.46 V above tap 6 (0.823 V against 0.365 V at tt, 27 C), a step of 0.27 of Cgd at ss, -40 C, and the ratio at code 5 fell from 1.149 at ss, -40 C to 1.013 at ss, 125 C (1.103 to 0.955 at ff), about one code step.
+
+The taps now come from a threshold replica. A source follower of five of the varactor's own fingers (2 um by 0.13 um, body at ground) has its gate on tap 7 and its source on tap 4, which therefore sits at the gate bias less the varactor's threshold with the body effect included, where the varactor is half-way in capacitance. Below tap 4 the string divides tap 4 to ground, because the taps that are even in capacitance stay within about 2% of fixed fractions of that centre from -40 to 125 C at every process corner. Above tap 4 an eighth of the reference current sets the two steps to taps 5 and 6. A half copy of the reference current drawn from tap 4 makes the follower's current follow the reference, so that its gate-source voltage drifts with temperature as the varactor's threshold does. The steps are even in capacitance at typical and stay even for a varactor of 7 to 14 fingers, since the transition voltage does not depend on the finger count.
+
+A step from code 0 to code 7 then took 130 ns to settle within 1 mV at ss, 1.08 V, -40 C. The transmission gates on the path to tap 7 conduct weakly there, because their PMOS sit near 0.8 V with the body at the supply, and the replica's current had to charge the 1 pF output bypass as well as the varactor nodes. Those three PMOS were widened from 8 to 24 um and the bypass reduced to 0.5 pF, which the control nodes do not need at 24 GHz behind their 22 kOhm feeds.
+
+The bracket bench gives the ratio of the varactor through its block to Cgd below (schematic, mean over both stages and sides, 1.2 V).
+
+======== ====== ===== ===== ===== ===== ===== ===== ===== =====
+corner   temp   code0 code1 code2 code3 code4 code5 code6 code7
+======== ====== ===== ===== ===== ===== ===== ===== ===== =====
+tt       -40 C  1.349 1.268 1.183 1.091 0.998 0.914 0.828 0.738
+tt       27 C   1.341 1.253 1.165 1.073 0.983 0.898 0.814 0.734
+tt       125 C  1.331 1.246 1.162 1.076 0.990 0.896 0.802 0.726
+ss       -40 C  1.370 1.287 1.200 1.103 1.004 0.919 0.831 0.743
+ss       27 C   1.362 1.272 1.181 1.084 0.990 0.903 0.819 0.739
+ss       125 C  1.356 1.268 1.180 1.089 0.998 0.903 0.810 0.734
+ff       -40 C  1.331 1.258 1.183 1.100 1.012 0.925 0.828 0.733
+ff       27 C   1.321 1.242 1.164 1.081 0.996 0.907 0.813 0.728
+ff       125 C  1.307 1.230 1.156 1.079 0.998 0.902 0.797 0.717
+======== ====== ===== ===== ===== ===== ===== ===== ===== =====
+
+A code step is now about 0.085 of Cgd, and the ratio at code 4 moves by at most 0.016 from -40 to 125 C at any corner. Over the nine supply and temperature points code 4 stays within 0.975 to 1.007 at tt, 0.982 to 1.012 at ss and 0.985 to 1.024 at ff. Code 5, the table code until the trim search runs, lies at 0.896 to 0.927. The control nodes sit within 0.04 mV of their tap at ff, 125 C (control bench), the step from code 0 to 7 settles in 94 ns at ss, 1.08 V, -40 C and in 60 ns at tt (ladder bench), and the ladder draws 214 uA from the supply at tt, 27 C (127 uA at ss, 1.08 V, -40 C, 363 uA at ff, 1.32 V, 125 C) besides the 51 uA reference current at its input.

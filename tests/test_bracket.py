@@ -1,5 +1,4 @@
 import math
-import os
 from pathlib import Path
 
 import pytest
@@ -7,14 +6,20 @@ import pytest
 from postrun import run_post
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "post_bracket.py"
 CASES = ROOT / "tests" / "cases"
 
 CENTRE_HZ = 24.125e9
 COLUMNS = ["code", "stage", "side", "frequency", "igp_re", "igp_im", "ign_re", "ign_im"]
-FIGURES = {"bracket_code0", "bracket_code7", "cgd_ff", "cvar0_ff", "cvar7_ff"}
-KEYS = [(code, stage, side) for code in (0, 7) for stage in (1, 2) for side in (1, -1)]
+CODES = range(8)
+PLACES = [(stage, side) for stage in (1, 2) for side in (1, -1)]
+KEYS = [(code, stage, side) for code in CODES for stage, side in PLACES]
+FIGURES = ({"bracket_code0", "bracket_code7", "bracket_table_min", "bracket_table_max", "table_code",
+            "cgd_ff", "cvar0_ff", "cvar7_ff"} | {f"ratio_code{code}" for code in CODES})
 FEMTO = 1e-15
+
+# varactor through its block at each code against a cgd of 19 fF, in fF
+CGD = 19.0
+CVAR = [25.0, 23.5, 22.0, 20.5, 19.5, 18.0, 16.5, 15.0]
 
 
 # tables
@@ -27,22 +32,24 @@ def currents(side, cgd, cvar, frequency=CENTRE_HZ, conductance=(2e-5, 3e-5)):
     return (own, opposite) if side == 1 else (opposite, own)
 
 
-def make_rows(cgd=19 * FEMTO, cvar0=25 * FEMTO, cvar7=15 * FEMTO, changes=None, frequency=CENTRE_HZ):
-    """One row a code, stage and side; changes maps a key to its own (cgd, cvar)."""
+def make_rows(changes=None, frequency=CENTRE_HZ):
+    """One row a code, stage and side; changes maps a key to its own (cgd, cvar) in fF."""
     rows = []
     for code, stage, side in KEYS:
-        own_cgd, own_cvar = (changes or {}).get((code, stage, side), (cgd, cvar0 if code == 0 else cvar7))
-        gp, gn = currents(side, own_cgd, own_cvar, frequency)
+        cgd, cvar = (changes or {}).get((code, stage, side), (CGD, CVAR[code]))
+        gp, gn = currents(side, cgd * FEMTO, cvar * FEMTO, frequency)
         rows.append([code, stage, side, frequency, gp.real, gp.imag, gn.real, gn.imag])
     return rows
 
 
-def write_table(folder, rows, header=COLUMNS, name="bracket.dat"):
+def write_table(folder, rows, header=COLUMNS, table_code="5"):
     text = " " + "".join(f"{column:<20s}" for column in header) + "\n"
     for row in rows:
         text += " " + "".join(f"{value:<20.12e}" if isinstance(value, (int, float)) else f"{value:<20s}"
                               for value in row) + "\n"
-    (folder / name).write_text(text)
+    (folder / "bracket.dat").write_text(text)
+    if table_code is not None:
+        (folder / "bracket_setup.txt").write_text(f"table_code {table_code}\n")
     return folder
 
 
@@ -73,9 +80,42 @@ def test_known_capacitances(tmp_path):
     assert figures["bracket_code7"] == pytest.approx(15 / 19, rel=1e-6)
     assert figures["bracket_code0"] == pytest.approx(1.3158, abs=1e-4)
     assert figures["bracket_code7"] == pytest.approx(0.7895, abs=1e-4)
+    assert figures["bracket_table_min"] == pytest.approx(18 / 19, rel=1e-6)
+    assert figures["bracket_table_max"] == pytest.approx(18 / 19, rel=1e-6)
+    assert figures["table_code"] == 5
     assert figures["cgd_ff"] == pytest.approx(19, rel=1e-6)
     assert figures["cvar0_ff"] == pytest.approx(25, rel=1e-6)
     assert figures["cvar7_ff"] == pytest.approx(15, rel=1e-6)
+
+
+def test_ratio_at_every_code(tmp_path):
+    figures = passes(write_table(tmp_path, make_rows()))
+    for code in CODES:
+        assert figures[f"ratio_code{code}"] == pytest.approx(CVAR[code] / CGD, rel=1e-6)
+    assert figures["ratio_code3"] == pytest.approx(1.0789, abs=1e-4)
+
+
+def test_ratio_is_the_mean_of_stages_and_sides(tmp_path):
+    values = [16.0, 18.0, 21.0, 23.0]
+    changes = {(3, stage, side): (20.0, cvar) for (stage, side), cvar in zip(PLACES, values)}
+    figures = passes(write_table(tmp_path, make_rows(changes)))
+    assert figures["ratio_code3"] == pytest.approx(sum(values) / 4 / 20, rel=1e-6)
+    assert figures["ratio_code2"] == pytest.approx(22 / 19, rel=1e-6)
+    assert figures["ratio_code4"] == pytest.approx(19.5 / 19, rel=1e-6)
+
+
+@pytest.mark.parametrize("code", CODES)
+def test_table_figures_follow_the_table_code(tmp_path, code):
+    figures = passes(write_table(tmp_path, make_rows(), table_code=str(code)))
+    assert figures["table_code"] == code
+    assert figures["bracket_table_min"] == pytest.approx(CVAR[code] / CGD, rel=1e-6)
+    assert figures["bracket_table_max"] == pytest.approx(CVAR[code] / CGD, rel=1e-6)
+
+
+def test_table_code_as_ngspice_prints_it(tmp_path):
+    write_table(tmp_path, make_rows(), table_code=None)
+    (tmp_path / "bracket_setup.txt").write_text("table_code = 4.00000e+00\n")
+    assert passes(tmp_path)["bracket_table_min"] == pytest.approx(19.5 / 19, rel=1e-6)
 
 
 def test_real_parts_play_no_part(tmp_path):
@@ -85,6 +125,7 @@ def test_real_parts_play_no_part(tmp_path):
         row[6] = 6e-3
     figures = passes(write_table(tmp_path, rows))
     assert figures["bracket_code0"] == pytest.approx(25 / 19, rel=1e-6)
+    assert figures["ratio_code5"] == pytest.approx(18 / 19, rel=1e-6)
     assert figures["cgd_ff"] == pytest.approx(19, rel=1e-6)
 
 
@@ -92,37 +133,63 @@ def test_row_order_plays_no_part(tmp_path):
     figures = passes(write_table(tmp_path, make_rows()[::-1]))
     assert figures["bracket_code0"] == pytest.approx(25 / 19, rel=1e-6)
     assert figures["bracket_code7"] == pytest.approx(15 / 19, rel=1e-6)
+    assert figures["ratio_code6"] == pytest.approx(16.5 / 19, rel=1e-6)
 
 
 def test_ngspice_table(tmp_path):
     # a table as ngspice wrote it at ff_hot, 125 C, 1.08 V
     (tmp_path / "bracket.dat").write_text((CASES / "bracket_ff_hot.dat").read_text())
+    (tmp_path / "bracket_setup.txt").write_text((CASES / "bracket_ff_hot_setup.txt").read_text())
     figures = passes(tmp_path)
     omega = 2 * math.pi * CENTRE_HZ
-    assert figures["cgd_ff"] == pytest.approx(3.036518404575e-03 / omega / FEMTO, rel=1e-3)
-    assert figures["cvar0_ff"] == pytest.approx(3.753540149083e-03 / omega / FEMTO, rel=1e-3)
+    assert figures["table_code"] == 5
+    assert figures["cgd_ff"] == pytest.approx(3.951451e-03 / omega / FEMTO, rel=1e-3)
+    assert figures["cvar0_ff"] == pytest.approx(5.055565e-03 / omega / FEMTO, rel=1e-3)
+    assert figures["ratio_code5"] == pytest.approx(0.9012, abs=1e-3)
+    assert figures["bracket_table_min"] == pytest.approx(0.9012, abs=1e-3)
     assert 1.2 < figures["bracket_code0"] < 1.3
-    assert 0.7 < figures["bracket_code7"] < 0.8
+    assert 0.7 < figures["bracket_code7"] < 0.75
+    ratios = [figures[f"ratio_code{code}"] for code in CODES]
+    assert all(high > low for high, low in zip(ratios, ratios[1:]))
 
 
-# worst of both stages and both sides
+# least and largest over both stages and both sides
 
-@pytest.mark.parametrize("stage, side", [(1, 1), (1, -1), (2, 1), (2, -1)])
+@pytest.mark.parametrize("stage, side", PLACES)
 def test_worst_ratio_in_every_place(tmp_path, stage, side):
-    changes = {(0, stage, side): (19 * FEMTO, 21 * FEMTO), (7, stage, side): (19 * FEMTO, 17 * FEMTO)}
-    figures = passes(write_table(tmp_path, make_rows(changes=changes)))
+    changes = {(0, stage, side): (19.0, 21.0), (7, stage, side): (19.0, 17.0)}
+    figures = passes(write_table(tmp_path, make_rows(changes)))
     assert figures["bracket_code0"] == pytest.approx(21 / 19, rel=1e-6)
     assert figures["bracket_code7"] == pytest.approx(17 / 19, rel=1e-6)
     assert figures["cvar0_ff"] == pytest.approx(23 if stage == 1 else 25, rel=1e-6)
     assert figures["cvar7_ff"] == pytest.approx(16 if stage == 1 else 15, rel=1e-6)
 
 
-@pytest.mark.parametrize("stage, side", [(1, 1), (1, -1), (2, 1), (2, -1)])
+@pytest.mark.parametrize("low, high", [(low, high) for low in PLACES for high in PLACES if low != high])
+def test_table_extremes_in_both_orders(tmp_path, low, high):
+    changes = {(5, *low): (19.0, 17.0), (5, *high): (19.0, 20.0)}
+    figures = passes(write_table(tmp_path, make_rows(changes)))
+    assert figures["bracket_table_min"] == pytest.approx(17 / 19, rel=1e-6)
+    assert figures["bracket_table_max"] == pytest.approx(20 / 19, rel=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [(PLACES[0], PLACES[3]), (PLACES[3], PLACES[0])])
+def test_end_codes_in_both_orders(tmp_path, low, high):
+    changes = {(0, *low): (19.0, 22.0), (0, *high): (19.0, 27.0),
+               (7, *low): (19.0, 13.0), (7, *high): (19.0, 17.5)}
+    figures = passes(write_table(tmp_path, make_rows(changes)))
+    assert figures["bracket_code0"] == pytest.approx(22 / 19, rel=1e-6)
+    assert figures["bracket_code7"] == pytest.approx(17.5 / 19, rel=1e-6)
+
+
+@pytest.mark.parametrize("stage, side", PLACES)
 def test_ratio_takes_its_own_cgd(tmp_path, stage, side):
-    changes = {(0, stage, side): (22 * FEMTO, 25 * FEMTO), (7, stage, side): (13 * FEMTO, 15 * FEMTO)}
-    figures = passes(write_table(tmp_path, make_rows(changes=changes)))
+    changes = {(0, stage, side): (22.0, 25.0), (7, stage, side): (13.0, 15.0), (5, stage, side): (15.0, 18.0)}
+    figures = passes(write_table(tmp_path, make_rows(changes)))
     assert figures["bracket_code0"] == pytest.approx(25 / 22, rel=1e-6)
     assert figures["bracket_code7"] == pytest.approx(15 / 13, rel=1e-6)
+    assert figures["bracket_table_max"] == pytest.approx(18 / 15, rel=1e-6)
+    assert figures["bracket_table_min"] == pytest.approx(18 / 19, rel=1e-6)
 
 
 def test_sides_read_opposite_gates(tmp_path):
@@ -134,11 +201,15 @@ def test_sides_read_opposite_gates(tmp_path):
     figures = passes(write_table(tmp_path, rows))
     assert figures["bracket_code0"] == pytest.approx(19 / 25, rel=1e-6)
     assert figures["bracket_code7"] == pytest.approx(19 / 15, rel=1e-6)
+    assert figures["bracket_table_min"] == pytest.approx(18 / 19, rel=1e-6)
+    assert figures["bracket_table_max"] == pytest.approx(19 / 18, rel=1e-6)
 
 
 # broken input
 
 def test_missing_file(tmp_path):
+    write_table(tmp_path, make_rows())
+    (tmp_path / "bracket.dat").unlink()
     assert "bracket.dat" in fails(tmp_path)
 
 
@@ -184,17 +255,16 @@ def test_header_only(tmp_path):
     fails(write_table(tmp_path, []))
 
 
-@pytest.mark.parametrize("cgd", [0.0, -19 * FEMTO])
-@pytest.mark.parametrize("key", [(0, 1, 1), (7, 2, -1)])
+@pytest.mark.parametrize("cgd", [0.0, -19.0])
+@pytest.mark.parametrize("key", [(0, 1, 1), (4, 2, 1), (7, 2, -1)])
 def test_cgd_not_positive(tmp_path, key, cgd):
-    cvar = 25 * FEMTO if key[0] == 0 else 15 * FEMTO
-    assert "cgd" in fails(write_table(tmp_path, make_rows(changes={key: (cgd, cvar)})))
+    assert "cgd" in fails(write_table(tmp_path, make_rows({key: (cgd, CVAR[key[0]])})))
 
 
-@pytest.mark.parametrize("cvar", [0.0, -25 * FEMTO])
-@pytest.mark.parametrize("key", [(0, 2, -1), (7, 1, 1)])
+@pytest.mark.parametrize("cvar", [0.0, -25.0])
+@pytest.mark.parametrize("key", [(0, 2, -1), (5, 1, -1), (7, 1, 1)])
 def test_varactor_not_positive(tmp_path, key, cvar):
-    assert "varactor" in fails(write_table(tmp_path, make_rows(changes={key: (19 * FEMTO, cvar)})))
+    assert "varactor" in fails(write_table(tmp_path, make_rows({key: (19.0, cvar)})))
 
 
 def test_missing_row(tmp_path):
@@ -202,13 +272,28 @@ def test_missing_row(tmp_path):
     assert "code 7, stage 2, side -1" in fails(write_table(tmp_path, rows))
 
 
+@pytest.mark.parametrize("code", CODES)
+def test_missing_code(tmp_path, code):
+    rows = [row for row in make_rows() if row[0] != code]
+    assert f"code {code}, stage 1, side 1" in fails(write_table(tmp_path, rows))
+
+
 def test_repeated_row(tmp_path):
     rows = make_rows()
-    rows.append(list(rows[0]))
+    rows.append(list(rows[9]))
     assert "repeats" in fails(write_table(tmp_path, rows))
 
 
-@pytest.mark.parametrize("index, value", [(0, 3), (1, 3), (2, 0)])
+def test_code_written_twice(tmp_path):
+    # code 3 in the place of code 4, as a dropped bit would give
+    rows = make_rows()
+    for row in rows:
+        if row[0] == 4:
+            row[0] = 3
+    assert "repeats" in fails(write_table(tmp_path, rows))
+
+
+@pytest.mark.parametrize("index, value", [(0, 8), (0, 2.5), (0, -1), (1, 3), (2, 0)])
 def test_unknown_code_stage_or_side(tmp_path, index, value):
     rows = make_rows()
     rows[4][index] = value
@@ -222,3 +307,27 @@ def test_other_frequency(tmp_path):
 def test_complex_column(tmp_path):
     rows = [row + [row[-1]] for row in make_rows()]
     assert "complex" in fails(write_table(tmp_path, rows, COLUMNS + ["ign_im"]))
+
+
+# missing or broken table code
+
+def test_missing_setup(tmp_path):
+    assert "bracket_setup.txt" in fails(write_table(tmp_path, make_rows(), table_code=None))
+
+
+@pytest.mark.parametrize("text", ["", "\n", "table 5\n", "table_code\n", "table_code 5 6\n"])
+def test_setup_without_table_code(tmp_path, text):
+    write_table(tmp_path, make_rows(), table_code=None)
+    (tmp_path / "bracket_setup.txt").write_text(text)
+    fails(tmp_path)
+
+
+@pytest.mark.parametrize("value", ["8", "-1", "4.5", "5x", "nan"])
+def test_table_code_out_of_range_or_garbled(tmp_path, value):
+    fails(write_table(tmp_path, make_rows(), table_code=value))
+
+
+def test_table_code_given_twice(tmp_path):
+    write_table(tmp_path, make_rows(), table_code=None)
+    (tmp_path / "bracket_setup.txt").write_text("table_code 5\ntable_code 4\n")
+    assert "repeats" in fails(tmp_path)
