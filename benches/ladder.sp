@@ -39,7 +39,7 @@ foreach k 0 1 2 3 4 5 6 7
     let tap = v(xladder.tap{$k})
   end
   let error = abs(v(vctrl) - tap)
-  foreach node xcore.xstage1.ctlp xcore.xstage1.ctln xcore.xstage2.ctlp xcore.xstage2.ctln
+  foreach node xcore.xstage1_ctlp xcore.xstage1_ctln xcore.xstage2_ctlp xcore.xstage2_ctln
     let far = abs(v($node) - tap)
     if far gt error
       let error = far
@@ -49,7 +49,7 @@ foreach k 0 1 2 3 4 5 6 7
     set worst = "$&error"
   end
   echo "tap{$k}_v = $&tap"
-  set final{$k} = "$&v(xcore.xstage1.ctlp)"
+  set final{$k} = "$&v(xcore.xstage1_ctlp)"
 end
 
 * headroom and current at the last code
@@ -77,7 +77,7 @@ echo "replica_copy_pct = $&replica_copy_pct"
 * code steps, each settled to 1 mV of its operating point
 alterparam code = 0
 reset
-save v(xcore.xstage1.ctlp)
+save v(xcore.xstage1_ctlp)
 tran 0.1n 1010n 0 0.2n
 set worst_settle = 0
 foreach step 1 2 3 4 5
@@ -106,7 +106,7 @@ foreach step 1 2 3 4 5
     set final = $final7
     set name = up7_from3
   end
-  let error = abs(v(xcore.xstage1.ctlp) - $final)
+  let error = abs(v(xcore.xstage1_ctlp) - $final)
   let inside = (time gt $start) * (time lt $start + 195n)
   let outside = vecmax(time * (error gt 1m) * inside)
   let residual = vecmax(error * (time gt $start + 185n) * (time lt $start + 195n))
