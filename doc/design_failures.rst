@@ -44,4 +44,48 @@ The first plan for the bracket measurement drove a gate and read the drain curre
 Gain devices in the kit's RF mode
 ---------------------------------
 
-This is an open risk rather than a failure met in a run of the design as it stands. The gain transistors are simulated as the kit's plain sg13_lv_nmos, which is what the layout's extraction returns. The kit also offers an RF mode of the same device (rfmode=1), which adds gate resistance, non-quasi-static charge and a substrate network. In that mode the unilateral gain of one gain transistor at 24.125 GHz is 5.6 dB against 20 dB in the plain mode, and the first tuned amplifier gave 5.4 dB of S21 at typical instead of 23 dB (ngspice, schematic, stand-in ladder). If silicon follows the RF mode, two stages cannot meet the S21 row with these transformer losses.
+The first cut simulated its gain transistors in the kit's plain MOS mode, which has almost no gate resistance at 24 GHz. The kit's RF mode of the same device (rfmode=1) adds gate resistance, non-quasi-static charge, a substrate network and gate-edge capacitance, and signoff's extraction gives it to every transistor that carries the signal. One gain transistor's unilateral gain at 24.125 GHz is 20.6 dB in the plain mode and 14.8 dB in RF mode written finger by finger (ng=1 with m fingers), against 5.8 dB as one 24-finger instance, whose gate resistance carries the mode's fixed 40 ohm offset once.
+
+The gain pairs and the varactors are now simulated in RF mode finger by finger, as the extraction simulates them, and every other MOS stays in the plain mode. With nothing else changed the sparam bench gave 7.5 dB of S21 at typical and code 5 (schematic), against 17.9 dB in the plain mode. The two sections below give the retuning that followed.
+
+Band moved down by the RF mode's gate charge
+--------------------------------------------
+
+Finger by finger, the RF mode gives each finger the gate charge of a one-finger device, so the transformers tuned for the plain mode resonated well below the band. At typical and code 5 the S21 peak (13.1 dB) sat at 19.6 GHz, S21 at 24.125 GHz was 7.5 dB and S11 in the band was -3.9 dB (sparam bench, schematic). Over the three corners and nine supply and temperature points the s11 row was missed everywhere (-3.4 dB at worst, at ff, 125 C and 1.32 V), and the s21 row was missed at the slow corner (4.0 dB at 125 C and 1.08 V).
+
+The six inductances were retuned by a search on scratch copies of the sparam and noise decks. The search maximized S21 at the slow corner (125 C, 1.08 V) and at typical, held the in-band S11 below -10.5 dB at five corner points, the NF at ss, 125 C and 1.08 V below 6.5 dB and Rollett K at code 0 above 1.8, and kept the S21 peak at typical within 70 MHz of 24.125 GHz. The damping and varactor changes of the next section were in place during the search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - transformer
+     - primary before
+     - primary now
+     - secondary before
+     - secondary now
+   * - input
+     - 260 pH
+     - 223 pH
+     - 947 pH
+     - 632 pH
+   * - interstage
+     - 1811 pH
+     - 2319 pH
+     - 2325 pH
+     - 1531 pH
+   * - output
+     - 1191 pH
+     - 902 pH
+     - 513 pH
+     - 316 pH
+
+At typical and code 5 the S21 peak is now at 24.1 GHz, S21 is 18.1 dB and S11 is -15.4 dB (sparam bench, schematic). At code 5 over all 27 points the worst S21 is 14.1 dB and the worst NF 6.1 dB (noise bench), both at ss, 125 C and 1.08 V, and the worst S11 is -11.0 dB at ss, -40 C and 1.08 V.
+
+Code 0 unstable without the damping
+-----------------------------------
+
+The damping resistors (1 kOhm across the first drains, 600 ohm across the second gates and 500 ohm across the second drains) were sized when each stage had about 20 dB of unilateral gain to spend. In RF mode, with every inductance at 0.66 of its old value, they cost 4.8 dB of S21 at typical (11.3 against 16.1 dB, schematic), and the slow corner kept only 7.7 dB at 125 C and 1.08 V.
+
+Without them the over-neutralized end of the control range oscillated. With the control node held at 0 V (code 0), K fell to -0.36 near 17.5 GHz at ff, -40 C and 1.32 V, and to 0.54 near 17 GHz at typical. These runs were scratch copies of the sparam deck with the ladder output replaced by a voltage source, so that the whole range from 0 to 1.1 V could be swept whatever the ladder's taps. Nine varactor fingers put code 0 from 28 to 40% above Cgd, and below its resonance, where the drain load is inductive, that much negative feedback capacitance gives each stage a negative input conductance. Keeping the first two resistors alone left K at 0.90 and cost 1.3 dB.
+
+The damping resistors were removed and the varactor was cut from nine fingers to eight. The bracket bench then gives at least 1.17 times Cgd at code 0 and at most 0.69 times at code 7 over all 27 points, so both ends stay 15% clear of Cgd. After the retune above, K over the control range from 0 to 1.1 V in eleven steps is at least 2.18 at all 27 points (ff, -40 C, 1.32 V, near 11.6 GHz, at the under-neutralized end), and code by code with the ladder it is at least 2.28 (ff, code 0). The common-mode K stays above 400 and no driving-point flag appears at any code.

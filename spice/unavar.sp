@@ -4,16 +4,16 @@
 .subckt unavar inp inn outp outn vdd vss code0 code1 code2
 
 * input transformer, port centre tap grounded
-* 260 pH to 947 pH steps the 100 ohm source up to the first gates and resonates their 40 fF near 24 GHz
-xtin inp inn vss g1p g1n vg1 unavar_xfmr lp=260p ls=947p k=0.7
+* 223 pH to 632 pH steps the 100 ohm source up to the first gates and resonates their rf-mode gate charge at 24.1 GHz
+xtin inp inn vss g1p g1n vg1 unavar_xfmr lp=223p ls=632p k=0.7
 
 * interstage transformer
 * both windings resonate their own side, the first drains and the second gates, across the band
-xtmid d1p d1n vdd g2p g2n vg2 unavar_xfmr lp=1811p ls=2325p k=0.7
+xtmid d1p d1n vdd g2p g2n vg2 unavar_xfmr lp=2319p ls=1531p k=0.7
 
 * output transformer, port centre tap grounded
-* 1191 pH resonates the second drains and 513 pH brings the 100 ohm load to them
-xtout d2p d2n vdd outp outn vss unavar_xfmr lp=1191p ls=513p k=0.7
+* 902 pH resonates the second drains and 316 pH brings the 100 ohm load to them
+xtout d2p d2n vdd outp outn vss unavar_xfmr lp=902p ls=316p k=0.7
 
 * core
 xcore g1p g1n d1p d1n g2p g2n d2p d2n vg1 vg2 ib1 ib2 vctrl vss unavar_core

@@ -13,10 +13,10 @@ xr1 vr vss vss rppd w=2u l=13.6u b=0
 xmp1 vp vp vdd vdd sg13_lv_pmos w=42u l=0.35u ng=5
 * same as xmp1, feeds xmn1
 xmp2 vn vp vdd vdd sg13_lv_pmos w=42u l=0.35u ng=5
-* 23 fingers against 5 give 0.22 ma into each replica diode, one finger over 4.4 times because the replica's low vds costs the short channel about 6%
-xmp3 ib1 vp vdd vdd sg13_lv_pmos w=193.2u l=0.35u ng=23
+* 21 fingers against 5 give 0.2 ma into each replica diode, so the gain cells draw about 25 mW at typical
+xmp3 ib1 vp vdd vdd sg13_lv_pmos w=176.4u l=0.35u ng=21
 * same as xmp3, for stage 2
-xmp4 ib2 vp vdd vdd sg13_lv_pmos w=193.2u l=0.35u ng=23
+xmp4 ib2 vp vdd vdd sg13_lv_pmos w=176.4u l=0.35u ng=21
 * 5 fingers give the reference current itself to the ladder
 xmp5 iladder vp vdd vdd sg13_lv_pmos w=42u l=0.35u ng=5
 

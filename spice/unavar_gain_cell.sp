@@ -2,16 +2,17 @@
 
 * gain pair, rf mode finger by finger as the extraction simulates it
 * m copies share one mismatch draw, so a one-finger spread covers the whole device, which is pessimistic
-* 24 fingers of 2 um carry about 5.6 mA at vgs 0.82 V
+* 24 fingers of 2 um carry about 5.2 mA at vgs 0.80 V
 xm1 dp gp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=24 rfmode=1
 xm2 dn gn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=24 rfmode=1
 
 * neutralization varactors, cross-coupled
-* 9 fingers of the same 2 um geometry give 15 fF depleted and 25 fF inverted through the block against a cgd near 19 fF
-xmv1 ctlp gp ctlp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=9 rfmode=1
-xmv2 ctln gn ctln vss sg13_lv_nmos w=2u l=0.13u ng=1 m=9 rfmode=1
+* 8 fingers of the same 2 um geometry give 16 fF depleted and 31 fF inverted through the block against a cgd of 24 to 26 fF
+* a ninth finger over-neutralized code 0 by a third, which oscillated near 17 GHz at ff and -40 C once the damping was gone
+xmv1 ctlp gp ctlp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=8 rfmode=1
+xmv2 ctln gn ctln vss sg13_lv_nmos w=2u l=0.13u ng=1 m=8 rfmode=1
 
-* dc blocks, 198 fF, seven times the inverted varactor
+* dc blocks, 198 fF, five times the inverted varactor
 xcb1 dn ctlp cap_cmim w=11.5u l=11.5u
 xcb2 dp ctln cap_cmim w=11.5u l=11.5u
 
