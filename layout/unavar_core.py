@@ -7,11 +7,10 @@ import pya
 FINGER_WIDTH = 2.0
 GATE_LENGTH = 0.13
 GAIN_FINGERS = 24
-VARACTOR_FINGERS = 9
+VARACTOR_FINGERS = 8
 REPLICA_FINGERS = 1
 BLOCK_SIDE = 11.5
 FEED = (0.5, 6.7)
-DAMPING = {"xrdamp1": (1.0, 3.6), "xrdamp2": (2.0, 4.35), "xrdamp3": (2.0, 3.6)}
 BIAS_FEED = (1.5, 0.96)
 BIAS_DAMPING = (4.0, 0.5)
 DECOUPLING_SIDE = 45.0
@@ -218,7 +217,7 @@ def varactor_row(x, side):
         rect("Metal2", centre - 0.125, side * (ROW + 0.03), centre + 0.125, side * (BUS[0] + 0.5))
 
 
-def stage(x0, number, drain_damping, gate_damping):
+def stage(x0, number):
     ports = {1: ("g1p", "g1n", "d1p", "d1n"), 2: ("g2p", "g2n", "d2p", "d2n")}[number]
     gp, gn, dp, dn = ports
 
@@ -231,8 +230,7 @@ def stage(x0, number, drain_damping, gate_damping):
     gain_end = gain_x + active_length(GAIN_FINGERS)
     spine = gain_end + 1.7
     replica_x = spine + COLUMN + 0.3
-    damping_x = replica_x + 4.0
-    x_end = damping_x + 2.6
+    x_end = replica_x + 6.6
     block_x = column_b + COLUMN + 0.5 - BLOCK_SIDE
     feed_x = block_x - 0.6 - 1.5
     link_x = x0 + 4.0
@@ -304,22 +302,8 @@ def stage(x0, number, drain_damping, gate_damping):
     gate_bias_x = replica_x + 0.3
     via1(gate_bias_x + 0.25, feed_y - 0.28)
 
-    # damping across the drains, centred on the line, up to the drain ports
-    damping(drain_damping, damping_x, BUS[1])
-    if gate_damping:
-        damping(gate_damping, x0 + 0.5, 2.75)
-
     return {"end": x_end, "spine": spine, "bias": bias_x, "gate_bias": gate_bias_x, "link": link_x,
             "gate_bias_y": feed_y - 0.28}
-
-
-def damping(name, x, reach):
-    width, length = DAMPING[name]
-    place(resistor("rppd", width, length), x, -length / 2)
-    left = x + width / 2 - max(width, COLUMN) / 2
-    right = left + max(width, COLUMN)
-    for side in (1, -1):
-        stack(left, side * (length / 2 + 0.13), right, side * reach, "Metal1", "TopMetal2" if reach > 5 else "Metal1")
 
 
 # channel under the stages, top to bottom: vss on TopMetal1, then vctrl, ib1, vg1, ib2, vg2 on Metal4
@@ -367,8 +351,8 @@ def check_current():
 
 def main():
     check_current()
-    first = stage(0.0, 1, "xrdamp1", None)
-    second = stage(first["end"] + INTERSTAGE_GAP, 2, "xrdamp3", "xrdamp2")
+    first = stage(0.0, 1)
+    second = stage(first["end"] + INTERSTAGE_GAP, 2)
     right = second["end"]
 
     # vss line
