@@ -1,9 +1,6 @@
 unavar bracket: varactor through its dc block against cgd at every code
 .include $ROOT/spice/unavar_core.sp
 
-.param code = 0
-.param drive = 0
-
 * supply through the bond wire
 vsupply vbond 0 {vdd}
 rbond vbond vwire 0.5
@@ -13,10 +10,10 @@ lbond vwire vdd_chip 1n
 xref vdd_chip 0 ib1 ib2 iladder unavar_bias_ref
 xladder vdd_chip 0 iladder code0 code1 code2 vctrl unavar_ctrl_ladder
 
-* code pins through 1 kohm
-vcode0 drive0 0 {vdd*(code - 2*floor(code/2))}
-vcode1 drive1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 drive2 0 {vdd*floor(code/4)}
+* code pins through 1 kohm, set code by code in the control section
+vcode0 drive0 0 0
+vcode1 drive1 0 0
+vcode2 drive2 0 0
 rcode0 drive0 code0 1k
 rcode1 drive1 code1 1k
 rcode2 drive2 code2 1k
@@ -34,13 +31,13 @@ vg1n g1n bias_g1n 0
 vg2p g2p bias_g2p 0
 vg2n g2n bias_g2n 0
 
-* drains at the supply, one of them driven at a time (drive 1 to 4: d1p d1n d2p d2n)
+* drains at the supply, one of them driven at a time (d1p d1n d2p d2n)
 * the drain is driven and the gate current read because the kit's mos capacitances are not
 * reciprocal, so a gate drive would read cdg (about 1.6 times cgd at typical) instead
-vd1p d1p 0 dc {vdd} ac {drive == 1 ? 1 : 0}
-vd1n d1n 0 dc {vdd} ac {drive == 2 ? 1 : 0}
-vd2p d2p 0 dc {vdd} ac {drive == 3 ? 1 : 0}
-vd2n d2n 0 dc {vdd} ac {drive == 4 ? 1 : 0}
+vd1p d1p 0 dc {vdd} ac 0
+vd1n d1n 0 dc {vdd} ac 0
+vd2p d2p 0 dc {vdd} ac 0
+vd2n d2n 0 dc {vdd} ac 0
 
 xcore g1p g1n d1p d1n g2p g2n d2p d2n vg1 vg2 ib1 ib2 vctrl 0 unavar_core
 
@@ -57,6 +54,11 @@ let table_code = v(table)
 echo "table_code $&table_code" > bracket_setup.txt
 
 * one row a code and driven drain
+* sources are switched with alter and only the gate currents kept, because a reset or a plot of every node
+* of the extracted core holds another 90 MB
+let supply = v(vbond)
+set supply = "$&supply"
+save vg1p#branch vg1n#branch vg2p#branch vg2n#branch
 setplot new
 set table = $curplot
 let code = vector(32)
@@ -70,10 +72,35 @@ let ign_im = vector(32)
 
 set row = 0
 foreach k 0 1 2 3 4 5 6 7
-  alterparam code = $k
+  alter vcode0 = 0
+  alter vcode1 = 0
+  alter vcode2 = 0
+  if $k % 2 = 1
+    alter vcode0 = $supply
+  end
+  if floor($k/2) % 2 = 1
+    alter vcode1 = $supply
+  end
+  if $k > 3
+    alter vcode2 = $supply
+  end
   foreach port 1 2 3 4
-    alterparam drive = $port
-    reset
+    alter @vd1p[acmag] = 0
+    alter @vd1n[acmag] = 0
+    alter @vd2p[acmag] = 0
+    alter @vd2n[acmag] = 0
+    if $port = 1
+      alter @vd1p[acmag] = 1
+    end
+    if $port = 2
+      alter @vd1n[acmag] = 1
+    end
+    if $port = 3
+      alter @vd2p[acmag] = 1
+    end
+    if $port = 4
+      alter @vd2n[acmag] = 1
+    end
     ac lin 1 24.125G 24.125G
     if $port < 3
       let gp = i(vg1p)

@@ -22,15 +22,14 @@ vp4 outn 0 dc 0 ac 0 portnum 4 z0 50
 
 xamp inp inn outp outn vdd_chip 0 code0 code1 code2 unavar
 
-* driving-point probes, one pair switched on at a time
-.param probe = 0
-izmidp 0 xamp.d1p dc 0 ac {probe == 1 ? 1 : (probe == 2 ? 0.5 : 0)}
-izmidn 0 xamp.d1n dc 0 ac {probe == 1 ? -1 : (probe == 2 ? 0.5 : 0)}
-izoutp 0 xamp.d2p dc 0 ac {probe == 3 ? 1 : (probe == 4 ? 0.5 : 0)}
-izoutn 0 xamp.d2n dc 0 ac {probe == 3 ? -1 : (probe == 4 ? 0.5 : 0)}
-izvdd 0 vdd_chip dc 0 ac {probe == 5 ? 1 : 0}
-izvg1 0 xamp.vg1 dc 0 ac {probe == 6 ? 1 : 0}
-izvg2 0 xamp.vg2 dc 0 ac {probe == 7 ? 1 : 0}
+* driving-point probes, off until the control section switches one pair on
+izmidp 0 xamp.d1p dc 0 ac 0
+izmidn 0 xamp.d1n dc 0 ac 0
+izoutp 0 xamp.d2p dc 0 ac 0
+izoutn 0 xamp.d2n dc 0 ac 0
+izvdd 0 vdd_chip dc 0 ac 0
+izvg1 0 xamp.vg1 dc 0 ac 0
+izvg2 0 xamp.vg2 dc 0 ac 0
 
 .control
 set num_threads=1
@@ -49,10 +48,46 @@ sp lin 151 0.5G 2G
 wrdata sparam_fine.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 
 * driving points: differential pairs read vp - vn, common pairs the mean
+* only the probed nodes are kept, because a plot of every node of the extracted core takes about 90 MB
+save xamp.d1p xamp.d1n xamp.d2p xamp.d2n vdd_chip xamp.vg1 xamp.vg2
 foreach sweep 1 2
   foreach k 1 2 3 4 5 6 7
-    alterparam probe = $k
-    reset
+    alter @izmidp[acmag] = 0
+    alter @izmidn[acmag] = 0
+    alter @izoutp[acmag] = 0
+    alter @izoutn[acmag] = 0
+    alter @izvdd[acmag] = 0
+    alter @izvg1[acmag] = 0
+    alter @izvg2[acmag] = 0
+    alter @izmidn[acphase] = 0
+    alter @izoutn[acphase] = 0
+    if $k eq 1
+      alter @izmidp[acmag] = 1
+      alter @izmidn[acmag] = 1
+      alter @izmidn[acphase] = 180
+    end
+    if $k eq 2
+      alter @izmidp[acmag] = 0.5
+      alter @izmidn[acmag] = 0.5
+    end
+    if $k eq 3
+      alter @izoutp[acmag] = 1
+      alter @izoutn[acmag] = 1
+      alter @izoutn[acphase] = 180
+    end
+    if $k eq 4
+      alter @izoutp[acmag] = 0.5
+      alter @izoutn[acmag] = 0.5
+    end
+    if $k eq 5
+      alter @izvdd[acmag] = 1
+    end
+    if $k eq 6
+      alter @izvg1[acmag] = 1
+    end
+    if $k eq 7
+      alter @izvg2[acmag] = 1
+    end
     if $sweep eq 1
       ac lin 473 1G 60G
     else
