@@ -30,8 +30,9 @@ signoff: layout
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 # trim search at every process corner, then the code table from its choices
+# signoff sim fails while the table differs from the search, and the table step fails unless every corner chose
 trim:
-	signoff sim signoff/unavar.toml trim --corner tt,ss_cold,ff_hot --samples 0 --out build/trim
+	-signoff sim signoff/unavar.toml trim --corner tt,ss_cold,ff_hot --samples 0 --out build/trim
 	$(PYTHON) benches/trim.py table build/trim > build/code_table.sp
 	mv build/code_table.sp spice/code_table.sp
 

@@ -116,3 +116,15 @@ ff       125 C  1.307 1.230 1.156 1.079 0.998 0.902 0.797 0.717
 ======== ====== ===== ===== ===== ===== ===== ===== ===== =====
 
 A code step is now about 0.085 of Cgd, and the ratio at code 4 moves by at most 0.016 from -40 to 125 C at any corner. Over the nine supply and temperature points code 4 stays within 0.975 to 1.007 at tt, 0.982 to 1.012 at ss and 0.985 to 1.024 at ff. Code 5, the table code until the trim search runs, lies at 0.896 to 0.927. The control nodes sit within 0.04 mV of their tap at ff, 125 C (control bench), the step from code 0 to 7 settles in 94 ns at ss, 1.08 V, -40 C and in 60 ns at tt (ladder bench), and the ladder draws 214 uA from the supply at tt, 27 C (127 uA at ss, 1.08 V, -40 C, 363 uA at ff, 1.32 V, 125 C) besides the 51 uA reference current at its input.
+
+Band moved up on the extracted core
+-----------------------------------
+
+Once the core was drawn and extracted, the transformer values found on the RF-mode schematic left S11 at -2.7 dB in the band and the S21 peak at 26.3 GHz at typical (sparam bench, extracted core, code 4). Signoff's extraction gives every gain and varactor finger pre_layout=0, and the kit's model then drops its own estimate of overlap and fringe capacitance, which the extraction is expected to supply. The extraction supplies only the drawn wiring. Cgd of a first-stage gain transistor fell from 24.9 to 17.3 fF (bracket bench), the gate and drain capacitances fell with it, and the drawn wiring added 34 fF from each drain and 9.5 fF from each gate to vss, against the 8 and 6 fF of the estimated wire loads that the schematic carried. The varactor has the gain transistor's finger geometry and lost its fringe estimate too, so the bracket survived (1.27 at code 0 and 0.64 at code 7 at typical), but the code nearest to Cgd moved from 4 to 3.
+
+The six inductances were searched again on the extracted core, on scratch copies of the sparam and noise decks, for the largest least margin of S21 at typical and at ss, 125 C, 1.08 V, the in-band S11 at six corner points, the NF at ss, 125 C, 1.08 V and Rollett K at code 0 at typical and at ff, -40 C, 1.32 V. The values in the top level are the result. With the table code of the moment (4) the sparam and noise benches on the extracted core then gave at least 13.6 dB of S21 (ss, -40 C, 1.08 V), at most -14.3 dB of S11 and at most 5.3 dB of NF (ss, 125 C, 1.08 V) over all 27 points, with K_dd of at least 18.
+
+Trim search stopped by the memory limit
+---------------------------------------
+
+The first trim search over the three process corners on the extracted core was stopped when the machine ran out of memory and killed an ngspice run. Each run of the sparam bench held about 1.5 GB and each run of the bracket bench about 2.9 GB, because every AC plot of the driving-point and bracket loops kept every node of the extracted core (about 90 MB a plot) and each reset of the bracket bench held another copy of the circuit. The trim search runs up to 24 of them at once. Both benches now switch their sources with alter instead of a parameter and a reset, and save only the nodes and branches that they read, which gives the same figures to the last digit at 0.22 GB and 0.04 GB a run.
