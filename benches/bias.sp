@@ -1,7 +1,6 @@
 Unavar bias reference and gate-bias mirrors, operating point and power-up
 
 .param tramp_fast = 20n
-.param tramp_slow = 10u
 
 * the fast ramp time as a node voltage, so that the control block can read it
 vramp_time ramp_time 0 {tramp_fast}
@@ -23,13 +22,6 @@ xdecouple_fast vdd_fast 0 cap_cmim w=116u l=116u
 vdrain_fast drain_fast 0 dc {vdd} pwl(0 0 {tramp_fast} {vdd})
 xfast vdd_fast 0 drain_fast bias_stack
 
-* 10 us ramp
-vslow supply_slow 0 dc {vdd} pwl(0 0 {tramp_slow} {vdd})
-rbond_slow supply_slow bond_slow 0.5
-lbond_slow bond_slow vdd_slow 1n
-xdecouple_slow vdd_slow 0 cap_cmim w=116u l=116u
-vdrain_slow drain_slow 0 dc {vdd} pwl(0 0 {tramp_slow} {vdd})
-xslow vdd_slow 0 drain_slow bias_stack
 
 .control
 set num_threads=1
@@ -90,16 +82,6 @@ else
   print iref_fast_ua >> bias_setup.txt
 end
 
-save @n.xslow.xref.xmn1.nsg13_lv_nmos[ids]
-tran 2n 12u uic
-let iref_slow = @n.xslow.xref.xmn1.nsg13_lv_nmos[ids]*1e6
-let iref_slow_ua = -1
-meas tran iref_slow_ua find iref_slow at=12u
-if iref_slow_ua = -1
-  echo "error: the settled reference current of the 10 us ramp was not measured"
-else
-  print iref_slow_ua >> bias_setup.txt
-end
 .endc
 
 .end

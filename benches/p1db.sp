@@ -46,7 +46,7 @@ echo "levels 10" >> p1db_setup.txt
 foreach index 0 1 2 3 4 5 6 7 8 9
   alterparam level = $index
   reset
-  tran 0.5p 5n 0 1p
+  tran 0.5p 5n 0 2p
   let vs = v(srcp) - v(srcn)
   let vout = v(outp) - v(outn)
   wrdata p1db_{$index}.dat vs vout

@@ -2,7 +2,7 @@ import os
 
 import rfmeasure as rf
 
-SETUP_KEYS = ("vg1_final_v", "ramp_end_s", "band", "iref_fast_ua", "iref_slow_ua")
+SETUP_KEYS = ("vg1_final_v", "ramp_end_s", "band", "iref_fast_ua")
 
 
 def main(argv):
@@ -15,8 +15,7 @@ def main(argv):
     if settle_ns < 0:
         raise rf.MeasureError(f"vg1 settles {-settle_ns:.6g} ns before the end of the ramp")
 
-    iref = min(setup["iref_fast_ua"], setup["iref_slow_ua"])
-    return [("vg_settle_ns", settle_ns), ("iref_ua", iref)]
+    return [("vg_settle_ns", settle_ns), ("iref_ua", setup["iref_fast_ua"])]
 
 
 if __name__ == "__main__":

@@ -128,3 +128,10 @@ Trim search stopped by the memory limit
 ---------------------------------------
 
 The first trim search over the three process corners on the extracted core was stopped when the machine ran out of memory and killed an ngspice run. Each run of the sparam bench held about 1.5 GB and each run of the bracket bench about 2.9 GB, because every AC plot of the driving-point and bracket loops kept every node of the extracted core (about 90 MB a plot) and each reset of the bracket bench held another copy of the circuit. The trim search runs up to 24 of them at once. Both benches now switch their sources with alter instead of a parameter and a reset, and save only the nodes and branches that they read, which gives the same figures to the last digit at 0.22 GB and 0.04 GB a run.
+
+Power-up stalled at the slow cold corner
+----------------------------------------
+
+The first sign-off run on the extracted core stopped the startup, tran and bias benches at ss, 1.08 V, -40 C after 30 minutes without a result, and the tran and p1db benches took 15 and 28 minutes at typical. On a copy of the startup deck, 40 ns of the 100 ns supply ramp took 2 s and 50 ns did not finish in 300 s. The stall came with the varactors in the kit's RF mode: with them in the plain mode the same 50 ns took 1 s, and the schematic core, whose varactors are one RF-mode instance with m copies, needed 55,000 time points for it. The gear integration that the first cut had chosen against 'timestep too small' was the cause. With trapezoidal integration and the same reltol of 1e-4 the 50 ns took 2.6 s, the whole startup deck at that corner 24 s, and the tran deck at typical 451 s instead of 938 s. Every configuration now integrates with the trapezoidal method. The AC, noise and operating-point benches do not depend on it.
+
+The bias bench's 10 us supply ramp carried a second copy of the extracted core and still had not finished after 15 minutes with trapezoidal integration. The startup bench already powers the whole amplifier up with a 10 us ramp and holds its reference current, so the bias bench now keeps the 20 ns ramp alone, for the gate-bias settling and its reference current.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A second reading added two more cases (R10 and R11). Every finding below held for the plan. The covers named in the last column exist unless the row says otherwise, and the rows named there are held by ``signoff run signoff/unavar.toml`` on the schematic.
+The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A second reading added two more cases (R10 and R11). Every finding below held for the plan. The covers named in the last column exist unless the row says otherwise, and the rows named there are held by ``signoff run signoff/unavar.toml`` on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +15,12 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
    * - R1
      - Ladder taps that are fractions of the gate bias barely move with temperature, while the constant-gm overdrive doubles from 27 C to 125 C, so a fixed code crosses the varactor's inversion edge and S11 drifts by more than it tolerates.
      - Blocks S11
-     - Taps 1 to 6 are drops of a copy of the constant-gm current across rppd, 60 mV a step at 27 C, so they scale with the overdrive. Tap 0 is ground and tap 7 a replica of the gate bias.
-     - The s11 and k rows at every corner with the table code. The trim search that reports the neutralization error over the grid is not built yet and stands in the pending list.
+     - Taps 1 to 6 were first made drops of a copy of the constant-gm current across rppd. That ladder still drifted (R13), and taps 1 to 6 now follow a threshold replica of the varactor. Tap 0 is ground and tap 7 a replica of the gate bias.
+     - The s11 and k rows at every corner with the table code, rows bracket_table_low and bracket_table_high, and the trim search.
    * - R2
      - A 10-finger varactor of 1 um fingers barely brackets Cgd at the slow cold corner once wiring is added.
      - Costs margin, can block S11 and K
-     - The varactor has 9 fingers of the gain transistor's 2 um geometry. Through its 198 fF block it spans 14.8 to 24.6 fF against a Cgd of 19.0 fF at typical.
+     - The varactor has 8 fingers of the gain transistor's 2 um geometry. On the extracted core, through its 198 fF block, it spans 0.64 to 1.27 times Cgd (17.3 fF) at typical.
      - Rows bracket_code0 and bracket_code7 (R11).
    * - R3
      - Headroom binds at 1.08 V and 125 C on the fast and typical corners as well as at the slow cold corner.
@@ -46,7 +46,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - Kind models runs no DRC or LVS, and the estimated wire loads would sit beside an extracted core.
      - Blocks the drawn-core requirements
      - The core gets a configuration of kind analog once drawn, and the wire loads leave the top with that change.
-     - Not built yet. The layout, signoff/unavar_core.toml and the layout fault stand in the pending list.
+     - signoff/unavar_core.toml (DRC, LVS, extraction and the bracket rows on the core alone) and the layout fault, which LVS catches. The models configuration simulates the extracted core.
    * - R8
      - The code register's reset and load never run at transistor level, so a wrong reset value would pass.
      - Blocks the whole-circuit requirement once the register exists

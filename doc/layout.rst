@@ -1,7 +1,7 @@
 Core layout
 ===========
 
-The core (``unavar_core``) holds both gain cells, the three damping resistors and the bias mirror. It is drawn by one klayout.db script, ``layout/unavar_core.py``, which places the kit's PCells from the SG13_dev library (nmos, cmim, rppd, rhigh, ptap1) and wires them with rectangles and via arrays. The transformers stay outside the core. The core measures 196.6 um by 111.8 um.
+The core (``unavar_core``) holds both gain cells and the bias mirror. It is drawn by one klayout.db script, ``layout/unavar_core.py``, which places the kit's PCells from the SG13_dev library (nmos, cmim, rppd, rhigh, ptap1) and wires them with rectangles and via arrays. The transformers stay outside the core. The core measures 196.6 um by 111.8 um.
 
 .. figure:: img/unavar_core_layout.png
 
@@ -12,7 +12,7 @@ Floorplan
 
 The signal runs from left to right along one horizontal centre line. The first stage sits at the input edge and the second at the output edge, with a 100 um slot between them for the interstage transformer, which is drawn with the top level. The first stage's drain ports and the second stage's gate ports face each other across the slot. Below both stages a channel carries vss and the control and bias lines to the input edge, and below the channel sit the two 3 pF gate-bias decoupling capacitors. The slot width and every device size are named constants at the top of the script, so a size change in the schematic is one line there.
 
-Each stage is mirror-symmetric about the centre line, the p half above and the n half below. Outward from the centre line each half has the vss bus with its substrate tie, the gain and varactor rows, the gate bar and the drain bus. The varactor row sits beside its gain row on the gate side, with the same 2 um by 0.13 um fingers in the same orientation, and both rows share one gate bar. The DC block is placed outward of the varactor row, and its rhigh feed beside the block. The bias replica is placed on the centre line beside the gain rows, with its rhigh feed below it, and the drain damping resistor straddles the centre line next to the drain ports.
+Each stage is mirror-symmetric about the centre line, the p half above and the n half below. Outward from the centre line each half has the vss bus with its substrate tie, the gain and varactor rows, the gate bar and the drain bus. The varactor row sits beside its gain row on the gate side, with the same 2 um by 0.13 um fingers in the same orientation, and both rows share one gate bar. The DC block is placed outward of the varactor row, and its rhigh feed beside the block. The bias replica is placed on the centre line beside the gain rows, with its rhigh feed below it.
 
 The cross-coupling runs through two TopMetal1 columns between the varactor row and the gain row. Each drain bus leaves on TopMetal2, drops to its own column and runs across the centre line to the opposite DC block's top plate. Both drains have the same lengths on each layer and one crossing each, because each TopMetal2 bus also runs over the other drain's column. The nearer column keeps 3.5 um from the varactor's control bus, so the residual coupling from each drain to the varactor on its own side is 0.19 fF on one side and 0.12 fF on the other. Metal that serves only one half (the vss spine and the bias lines) is drawn as far above the centre line as below it, so both drains see the same metal.
 
@@ -78,9 +78,9 @@ Each RF transistor is extracted finger by finger as a separate instance (ng=1, w
      - 17.3 fF
      - 17.4 fF
 
-DRC finds no error, and LVS matches. The extracted wiring adds 338 fF in all, 34 fF from each drain to vss and 9.5 fF from each gate to vss. Cgd in the extracted core is 7.6 fF below the schematic's 24.9 fF at typical. The kit's model drops its own estimate of overlap and fringe capacitance when pre_layout=0, which takes one 24-finger device from 24.9 to 15.7 fF at 0.8 V of gate bias, and the drawn wiring adds 1.6 fF back. The bench still loads the estimated wires of the schematic core, which add 1 fF from each gate to the opposite drain.
+DRC finds no error, and LVS matches. The extracted wiring adds 338 fF in all, 34 fF from each drain to vss and 9.5 fF from each gate to vss. Cgd in the extracted core is 7.6 fF below the schematic's 24.9 fF at typical. The kit's model drops its own estimate of overlap and fringe capacitance when pre_layout=0, which takes one 24-finger device from 24.9 to 15.7 fF at 0.8 V of gate bias, and the drawn wiring adds 1.6 fF back.
 
 Kit notes
 ---------
 
-The kit's KLayout PCells already draw EXTBlock on rppd and rhigh and nSD on rhigh, which Magic leaves out when it writes a layout, so the script adds neither. A TopVia2 with no TopMetal1 under it passes the kit's DRC deck as signoff runs it, and only LVS sees the open. Magic gives a varactor's shared diffusion to one finger and writes as=0 for the others, and the kit's model computes default junction areas wherever as is 0, so the control node carries about twice its drawn junction area (16 against 7.4 um2 for nine fingers) in simulation.
+The kit's KLayout PCells already draw EXTBlock on rppd and rhigh and nSD on rhigh, which Magic leaves out when it writes a layout, so the script adds neither. A TopVia2 with no TopMetal1 under it passes the kit's DRC deck as signoff runs it, and only LVS sees the open. Magic gives a varactor's shared diffusion to one finger and writes as=0 for the others, and the kit's model computes default junction areas wherever as is 0, so the control node carries about twice its drawn junction area (16 against 7.4 um2 for nine fingers, when the varactor had nine) in simulation.

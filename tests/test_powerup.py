@@ -47,8 +47,7 @@ def uneven_time(start, stop, shortest, longest, seed=3):
 
 FINAL_V = 0.8
 RAMP_END_S = 20 * NS
-BIAS_SETUP = {"vg1_final_v": FINAL_V, "ramp_end_s": RAMP_END_S, "band": 0.01,
-              "iref_fast_ua": 52.5, "iref_slow_ua": 47.25}
+BIAS_SETUP = {"vg1_final_v": FINAL_V, "ramp_end_s": RAMP_END_S, "band": 0.01, "iref_fast_ua": 52.5}
 BIAS_TIME = uneven_time(0.0, 400 * NS, 0.02 * NS, 0.1 * NS)
 
 
@@ -182,7 +181,7 @@ def test_power_window_outside_the_trace_fails(tmp_path, change):
     expect_fail("post_startup.py", tmp_path)
 
 
-# lower of the two ramps
+# reference current: the bias bench's one ramp, the lower of the startup bench's two
 
 CASES_BY_SCRIPT = {
     "post_bias.py": (bias_case, BIAS_SETUP, {"vg_settle_ns", "iref_ua"}),
@@ -191,12 +190,15 @@ CASES_BY_SCRIPT = {
 
 
 @pytest.mark.parametrize("fast, slow", [(52.5, 47.25), (47.25, 52.5)])
-@pytest.mark.parametrize("script", list(CASES_BY_SCRIPT))
-def test_lower_reference_current(tmp_path, script, fast, slow):
-    build, setup, _ = CASES_BY_SCRIPT[script]
-    build(tmp_path, setup={**setup, "iref_fast_ua": fast, "iref_slow_ua": slow})
-    figures = expect_pass(script, tmp_path)
+def test_lower_reference_current(tmp_path, fast, slow):
+    startup_case(tmp_path, setup={**STARTUP_SETUP, "iref_fast_ua": fast, "iref_slow_ua": slow})
+    figures = expect_pass("post_startup.py", tmp_path)
     assert figures["iref_ua"] == 47.25
+
+
+def test_bias_reference_current(tmp_path):
+    bias_case(tmp_path, setup={**BIAS_SETUP, "iref_fast_ua": 23.5})
+    assert expect_pass("post_bias.py", tmp_path)["iref_ua"] == 23.5
 
 
 # broken inputs

@@ -1,6 +1,6 @@
 # Unavar
 
-Unavar is a 24.125 GHz differential receive amplifier for an automotive radar receiver on IHP SG13G2. Two common-source differential stages in sg13_lv MOS are coupled by lumped transformers. Each stage is neutralized by a cross-coupled pair of MOS varactors with the gain transistors' finger geometry, tuned by a 3-bit code, so that the neutralization can follow Cgd from one process corner to the next. A constant-gm reference biases the gain transistors through replica mirrors, and a ladder of constant-gm taps sets the varactors' control voltage.
+Unavar is a 24.125 GHz differential receive amplifier for an automotive radar receiver on IHP SG13G2. Two common-source differential stages in sg13_lv MOS are coupled by lumped transformers. Each stage is neutralized by a cross-coupled pair of MOS varactors with the gain transistors' finger geometry, tuned by a 3-bit code, so that the neutralization can follow Cgd from one process corner to the next. A constant-gm reference biases the gain transistors through replica mirrors, and a control ladder whose taps follow a threshold replica of the varactor sets the varactors' control voltage. The core (both gain cells and the bias mirror) is drawn by a klayout.db script, and every row is judged on its extracted netlist between the lumped transformers.
 
 ```
                      code[2:0]
@@ -14,7 +14,7 @@ Unavar is a 24.125 GHz differential receive amplifier for an automotive radar re
  inp/inn | T_in |--->| gain_cell |--->| T_mid|--->| gain_cell |--->| T_out| outp/outn
          +------+    +-----------+    +------+    +-----------+    +------+
           ct: vg1                     ct: vdd, vg2                 ct: vdd
-                  core: gain cells, damping resistors, bias mirror (vg1, vg2)
+                  core: gain cells, bias mirror (vg1, vg2), drawn and extracted
 ```
 
 ## Results
@@ -59,16 +59,21 @@ The gain devices are simulated in the kit's plain sg13_lv_nmos model. The kit's 
 | --- | --- |
 | `make typical` | the whole amplifier at typical: prints S21, S12, S11, NF and supply power |
 | `make test` | the tests of the project's own measurements and of the kit's resistor noise |
-| `make signoff` | `signoff run` on every configuration in signoff/ |
+| `make layout` | the core's GDS in build/layout from layout/unavar_core.py |
+| `make signoff` | `signoff run` on every configuration in signoff/, after `make layout` |
+| `make trim` | the trim search at the three process corners, which writes spice/code_table.sp |
+| `make crossings` | each block's shortest bench at the corners beyond sign-off's (benches/crossings.toml) |
+| `make layout-png` | the layout's image in doc/img |
 
-The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason. The project also needs ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3 with NumPy and pytest. `.ci/run` installs those that are missing and runs `make test` and `make signoff`. The datasheet's plots are drawn with matplotlib by doc/plots.py.
+The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason. The project also needs ngspice, KLayout, the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3 with NumPy and pytest. `.ci/run` installs those that are missing from the package registries, stops with a message where signoff, KLayout or the PDK is missing, and runs `make test` and `make signoff`. The datasheet's plots are drawn with matplotlib by doc/plots.py.
 
 ## Layout of the project
 
 | folder | content |
 | --- | --- |
-| spice/ | one subcircuit a file: `unavar` (top), `unavar_core`, `unavar_gain_cell`, `unavar_bias_mirror`, `unavar_bias_ref`, `unavar_ctrl_ladder`, `unavar_xfmr`, the estimated wire loads and the code table |
-| benches/ | ngspice testbenches and their measurement scripts |
-| signoff/ | the locked limits, the project's configuration and the pending list |
+| spice/ | one subcircuit a file: `unavar` (top), `unavar_core`, `unavar_gain_cell`, `unavar_bias_mirror`, `unavar_bias_ref`, `unavar_ctrl_ladder`, `unavar_xfmr`, and the code table that `make trim` writes |
+| layout/ | the core's klayout.db script and the generator of its image |
+| benches/ | ngspice testbenches, their measurement scripts, the trim search and the configuration of the crossings |
+| signoff/ | the locked limits, the configurations of the amplifier and of the drawn core, and the pending list |
 | tests/ | tests of the measurements, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet, design review, design failures, and the generator of the datasheet's plots |
+| doc/ | datasheet, layout, design review, design failures, crossings, and the generator of the datasheet's plots |
