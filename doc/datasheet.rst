@@ -31,12 +31,14 @@ Ports
 Operating conditions
 --------------------
 
-The amplifier is specified from -40 to 125 C at 1.08 to 1.32 V on the typical, slow and fast corners of the kit. The gain transistors carry about 5.6 mA each at typical (28.0 mW from the supply in the startup bench, less 0.8 mA for the bias blocks in the bias bench) and draw their gate bias from replica mirrors of a constant-gm reference. The gate bias settles within 100 ns of the end of the supply ramp.
+The amplifier is specified from -40 to 125 C at 1.08 to 1.32 V on the typical, slow and fast corners of the kit. The gain transistors carry about 5.2 mA each at typical and draw their gate bias from replica mirrors of a constant-gm reference. The gate bias settles within 100 ns of the end of the supply ramp. The figures of every row are in the README's table of results, from the sign-off run on the extracted core.
 
 Neutralization code
 -------------------
 
-Code 0 puts the varactor control at ground, where the varactors are inverted and their capacitance through the DC block is largest (about 1.3 times Cgd at typical). Codes 1 to 6 step the control up by the drop of a constant-gm current across rppd, 60 mV a step at 27 C. Code 7 puts the control at a replica of the gate bias, where the varactors are depleted (about 0.78 times Cgd). The first release uses code 5 at every corner. The rows hold that code only, but Rollett K stays above 2.6 at every code at the points that were swept code by code: typical, the slow and the fast corner at -40 C and 1.32 V, and the fast corner at 125 C and 1.08 V.
+Code 0 puts the varactor control at ground, where the varactors are inverted and their capacitance through the DC block is largest (about 1.27 times Cgd at typical on the extracted core). Code 7 puts the control at a replica of the gate bias, where the varactors are depleted (about 0.64 times Cgd). Codes 1 to 6 lie across the varactor's C-V transition, around a tap that a threshold replica of the varactor's own finger sets at the gate bias less the varactor's threshold, so a code keeps its place on the C-V curve over supply and temperature. A code step is about 0.1 of Cgd.
+
+The code of each process corner comes from the trim search (``make trim``), which runs all eight codes at the nine supply and temperature points of the corner and keeps the code with the largest least margin over S21, S12, S11, Rollett K and delta in both modes and the neutralization ratio. It chose code 3 at the typical, slow and fast corners. The trim bench's own rows hold Rollett K above 1, delta below 1 and no driving-point flag at every code, because the code register resets to mid-scale (code 4) and a load can pass through other codes.
 
 Main curves
 -----------
