@@ -1,0 +1,98 @@
+Crossings
+=========
+
+Each block's shortest bench was run once outside the sign-off corners, at the crossings that the specification's ranges allow, with ``make crossings`` (``signoff sim benches/crossings.toml bias startup control bracket sparam --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0``, here with ``-j 4``). The configuration benches/crossings.toml includes the sign-off configuration and adds three corners. Every figure is from the extracted core, with the reference, the ladder and the transformers as schematics, and the code table's code 3. Benches whose rows sweep supply and temperature (sparam, bracket, control) ran at each point of their rows, the others at the corner's own point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors and capacitors
+     - Supply
+     - Temperature
+     - Crossing
+   * - ss_cold
+     - ss
+     - wcs
+     - 1.08 V
+     - -40 C
+     - slow and cold
+   * - ff_hot_low
+     - ff
+     - bcs
+     - 1.08 V
+     - 125 C
+     - fast and hot at low supply
+   * - ss_bcs
+     - ss
+     - bcs
+     - 1.08 V
+     - -40 C
+     - slow transistors with fast passives
+   * - ff_wcs
+     - ff
+     - wcs
+     - 1.08 V
+     - 125 C
+     - fast transistors with slow passives
+
+Every block worked and every row held at all four corners. The worst figure of each row over the four corners is below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and bench
+     - Figure
+     - Worst
+     - Where
+   * - whole amplifier, sparam
+     - S21 at 24.125 GHz
+     - 14.4 dB
+     - ss_cold, 125 C, 1.08 V
+   * - whole amplifier, sparam
+     - worst S11 from 24.0 to 24.25 GHz
+     - -12.3 dB
+     - ss_cold, -40 C, 1.32 V
+   * - whole amplifier, sparam
+     - S12 at 24.125 GHz
+     - -66.8 dB
+     - ff_wcs, 125 C, 1.08 V
+   * - whole amplifier, sparam
+     - least Rollett K, differential and common mode
+     - 81.5 and 310
+     - ff_wcs, 27 C, 1.08 V and ff_hot_low, 27 C, 1.32 V
+   * - whole amplifier, sparam
+     - driving-point flags
+     - 0
+     -
+   * - gain cells, bracket
+     - varactor over Cgd at code 0 and code 7
+     - 1.209 and 0.672
+     - ss_bcs, 125 C, 1.08 V and ff_wcs, -40 C, 1.32 V
+   * - gain cells, bracket
+     - varactor over Cgd at code 3
+     - 0.937 to 1.009
+     - ff_wcs, 125 C, 1.08 V and ss_bcs, -40 C, 1.32 V
+   * - ladder, control
+     - control node against its tap, eight codes, 125 C
+     - 0.048 mV
+     - ss_bcs, 1.08 V
+   * - reference, startup
+     - reference current after power-up
+     - 30.4 uA
+     - ss_cold
+   * - reference and mirror, bias
+     - gate-bias settling after a 20 ns ramp
+     - 53 ns
+     - ss_cold
+   * - reference and mirror, bias
+     - saturation margin of the PMOS outputs
+     - 72 mV
+     - ff_hot_low
+   * - whole amplifier, startup
+     - supply power with no input
+     - 34.3 mW
+     - ff_hot_low
+
+The power row is specified at typical only and is shown here for the spread. The narrowest margin of the crossings is the PMOS output margin of the reference at ff_hot_low (72 mV above its saturation voltage, against 183 mV at ss_cold), where the constant-gm current is highest and the supply lowest.
