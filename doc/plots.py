@@ -41,7 +41,7 @@ def sparam_figure(spec, out):
         axes.set_title(title, fontsize=10)
         axes.grid(alpha=0.3)
     gain.set_ylim(-15, 25)
-    match.set_ylim(-15, 0)
+    match.set_ylim(-30, 0)
     gain.legend(fontsize=8)
     match.axhline(-7, color="red", linewidth=0.6)
     figure.tight_layout()

@@ -7,12 +7,13 @@ xm1 dp gp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=24 rfmode=1
 xm2 dn gn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=24 rfmode=1
 
 * neutralization varactors, cross-coupled
-* 8 fingers of the same 2 um geometry give 16 fF depleted and 31 fF inverted through the block against a cgd of 24 to 26 fF
+* 8 fingers of the same 2 um geometry give 11 fF depleted and 22 fF inverted through the block against a cgd of 17 fF
+* on the extracted core, and 16 and 31 fF against 25 fF with the model's own pre-layout estimate
 * a ninth finger over-neutralized code 0 by a third, which oscillated near 17 GHz at ff and -40 C once the damping was gone
 xmv1 ctlp gp ctlp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=8 rfmode=1
 xmv2 ctln gn ctln vss sg13_lv_nmos w=2u l=0.13u ng=1 m=8 rfmode=1
 
-* dc blocks, 198 fF, five times the inverted varactor
+* dc blocks, 198 fF, at least five times the inverted varactor
 xcb1 dn ctlp cap_cmim w=11.5u l=11.5u
 xcb2 dp ctln cap_cmim w=11.5u l=11.5u
 
