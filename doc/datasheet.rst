@@ -45,6 +45,6 @@ Main curves
 
 .. image:: img/sparam_corners.png
 
-Differential S21 and S11 at code 5 at typical and at the two points where S21 (ss, 1.08 V, 125 C) and S11 (ss, 1.32 V, -40 C) are worst, from the run folders of ``signoff run signoff/unavar.toml`` on the schematic, drawn by ``python3 doc/plots.py build/signoff/unavar/spec doc/img``.
+Differential S21 and S11 at code 3 at typical and at the two points where S21 (ss, 1.08 V, 125 C) and S11 (ss, 1.32 V, -40 C) are worst, on the extracted core, from the run folders of ``signoff run signoff/unavar.toml`` by ``.ci/run`` on a clean clone of commit abce120, drawn by ``python3 doc/plots.py build/signoff/unavar/spec doc/img``. S21 peaks near 22.5 GHz, and the band lies on its upper slope, where S11 has its minimum.
 
 The figures of every row, at typical and at the worst corner, are in the README's table of results.

@@ -1,7 +1,7 @@
 Core layout
 ===========
 
-The core (``unavar_core``) holds both gain cells and the bias mirror. It is drawn by one klayout.db script, ``layout/unavar_core.py``, which places the kit's PCells from the SG13_dev library (nmos, cmim, rppd, rhigh, ptap1) and wires them with rectangles and via arrays. The transformers stay outside the core. The core measures 196.6 um by 111.8 um.
+The core (``unavar_core``) holds both gain cells and the bias mirror. It is drawn by one klayout.db script, ``layout/unavar_core.py``, which places the kit's PCells from the SG13_dev library (nmos, cmim, rppd, rhigh, ptap1) and wires them with rectangles and via arrays. The transformers stay outside the core. The core measures 196.6 um by 111.8 um, of which signoff counts 21,868 um2 as drawn area.
 
 .. figure:: img/unavar_core_layout.png
 
@@ -66,19 +66,19 @@ Each RF transistor is extracted finger by finger as a separate instance (ng=1, w
      - ss, 1.08 V, -40 C
      - ff, 1.32 V, 125 C
    * - varactor through its block over Cgd, code 0 (at least 1)
-     - 1.454
-     - 1.453
-     - 1.452
+     - 1.267
+     - 1.262
+     - 1.269
    * - varactor through its block over Cgd, code 7 (at most 1)
-     - 0.762
-     - 0.758
-     - 0.758
+     - 0.636
+     - 0.632
+     - 0.634
    * - Cgd of a first-stage gain transistor
      - 17.3 fF
-     - 17.3 fF
+     - 17.2 fF
      - 17.4 fF
 
-DRC finds no error, and LVS matches. The extracted wiring adds 338 fF in all, 34 fF from each drain to vss and 9.5 fF from each gate to vss. Cgd in the extracted core is 7.6 fF below the schematic's 24.9 fF at typical. The kit's model drops its own estimate of overlap and fringe capacitance when pre_layout=0, which takes one 24-finger device from 24.9 to 15.7 fF at 0.8 V of gate bias, and the drawn wiring adds 1.6 fF back.
+The figures come from ``signoff run signoff/unavar_core.toml`` by ``.ci/run`` on a clean clone of commit abce120. DRC finds no error, and LVS matches. The extracted wiring adds 319 fF in all, 31 fF from each drain to vss, 9.3 fF from each gate to vss and 2.6 fF between the two drains of a stage. Cgd in the extracted core is 7.6 fF below the schematic's 24.9 fF at typical. The kit's model drops its own estimate of overlap and fringe capacitance when pre_layout=0, which takes one 24-finger device from 24.9 to 15.7 fF at 0.8 V of gate bias, and the drawn wiring adds 1.6 fF back.
 
 Kit notes
 ---------

@@ -19,39 +19,44 @@ Unavar is a 24.125 GHz differential receive amplifier for an automotive radar re
 
 ## Results
 
-All figures come from one run of `signoff run signoff/unavar.toml` on the schematic, with estimated wire loads on the core's RF ports and the code table's code 5 at every corner. The typical column is tt, 1.2 V, 27 C. The worst column is the worst of the 27 points of tt, ss and ff at 1.08, 1.2 and 1.32 V and -40, 27 and 125 C, where the row is held there.
+All figures come from one run of `signoff run signoff/unavar.toml` by `.ci/run` on a clean clone of commit abce120. Every row simulates the drawn core as extracted (capacitance only, every gain and varactor finger in the kit's RF mode), between the lumped transformers and beside the reference and the ladder, which are simulated as schematics. The code table holds code 3 at the typical, slow and fast corners, as the trim search chose. The typical column is tt, 1.2 V, 27 C. The worst column is the worst of the 27 points of tt, ss and ff at 1.08, 1.2 and 1.32 V and -40, 27 and 125 C, where the row is held there (ss carries the slow resistors and capacitors, ff the fast ones).
 
 | figure | limit | typical | worst over the corners | where the worst lies |
 | --- | --- | --- | --- | --- |
-| differential S21 at 24.125 GHz | at least 7 dB | 17.9 dB | 14.8 dB | ss, 125 C, 1.08 V |
-| differential S12 at 24.125 GHz | at most -25 dB | -79.0 dB | -54.1 dB | ss, -40 C, 1.08 V |
-| S12 over 30 fixed-seed mismatch samples at typical | at most -25 dB | | -70.6 dB | sample 21 |
-| worst S11 from 24.0 to 24.25 GHz | at most -7 dB | -11.8 dB | -9.7 dB | ss, -40 C, 1.32 V |
-| least Rollett K, differential mode, 1 to 60 GHz | above 1 | 442 | 30.1 | ss, -40 C, 1.32 V |
-| largest delta, differential mode | below 1 | 0.82 | 0.82 | |
-| least Rollett K, common mode | above 1 | 174 | 139 | ff, 125 C, 1.32 V |
-| largest delta, common mode | below 1 | 0.82 | 0.82 | |
-| noise figure at 24.125 GHz, 290 K source | at most 7.5 dB | 3.1 dB | 4.2 dB | ss, 125 C, 1.08 V |
-| control node against its tap, eight codes | at most 10 mV at ff, 125 C | | 0.031 mV | ff, 125 C, 1.32 V |
-| supply power, no input | at most 55 mW at typical | 28.0 mW | | |
+| differential S21 at 24.125 GHz | at least 7 dB | 18.2 dB | 14.4 dB | ss, 125 C, 1.08 V |
+| differential S12 at 24.125 GHz | at most -25 dB | -70.0 dB | -67.6 dB | tt, 27 C, 1.08 V |
+| S12 over 30 fixed-seed mismatch samples at typical | at most -25 dB | | -64.1 dB | sample 14 |
+| worst S11 from 24.0 to 24.25 GHz | at most -7 dB | -15.6 dB | -12.3 dB | ss, -40 C, 1.32 V |
+| least Rollett K, differential mode, 1 to 60 GHz | above 1 | 105 | 90.4 | tt, 27 C, 1.08 V |
+| largest delta, differential mode | below 1 | 0.873 | 0.873 | |
+| least Rollett K, common mode | above 1 | 378 | 310 | ff, 27 C, 1.32 V |
+| largest delta, common mode | below 1 | 0.873 | 0.873 | |
+| noise figure at 24.125 GHz, 290 K source | at most 7.5 dB | 3.9 dB | 5.2 dB | ss, 125 C, 1.08 V |
+| control node against its tap, eight codes | at most 10 mV at ff, 125 C | | 0.034 mV | ff, 125 C, 1.08 V |
+| supply power, no input | at most 55 mW at typical | 25.8 mW | | |
 | reference current after power-up | at least 10 uA | 51.7 uA | 30.4 uA | ss, -40 C, 1.08 V |
-| transient gain after power-up | at least 7 dB | 17.3 dB | 14.5 dB | ss, -40 C, 1.08 V |
-| S21 at typical (stretch) | at least 13 dB | 17.9 dB | | |
-| input P1dB (stretch) | at least -22 dBm | -16.0 dBm | | |
+| transient gain after power-up | at least 7 dB | 17.9 dB | 14.2 dB | ss, -40 C, 1.08 V |
+| S21 at typical (stretch) | at least 13 dB | 18.2 dB | | |
+| input P1dB (stretch) | at least -22 dBm | -15.0 dBm | | |
 
 The project's own rows in the same run:
 
 | figure | limit | typical | worst over the corners |
 | --- | --- | --- | --- |
 | driving-point flags, interstage and output in both modes, vdd, vg1, vg2 | 0 | 0 | 0 |
-| decay 2 ns after a differential kick at the interstage | at most -10 dB | -134 dB | -127 dB |
-| decay 2 ns after a common-mode kick at the interstage | at most -10 dB | -35.8 dB | -34.6 dB |
-| varactor through its block over Cgd, code 0 | above 1 | 1.30 | 1.24 |
-| varactor through its block over Cgd, code 7 | below 1 | 0.78 | 0.81 |
-| gate-bias settling after a 20 ns supply ramp | at most 100 ns | 34 ns | 52 ns |
+| decay 2 ns after a differential kick at the interstage | at most -10 dB | -126 dB | -120 dB |
+| decay 2 ns after a common-mode kick at the interstage | at most -10 dB | -38.4 dB | -37.1 dB |
+| varactor through its block over Cgd, code 0 | above 1 | 1.27 | 1.22 |
+| varactor through its block over Cgd, code 7 | below 1 | 0.64 | 0.65 |
+| varactor through its block over Cgd, table code | 0.9 to 1.1 | 0.948 | 0.937 to 1.002 |
+| code table against the trim search | 0 | 0 | 0 |
+| least Rollett K over all eight codes, differential and common mode | above 1 | 2.57 and 325 | 1.95 and 269 |
+| largest delta over all eight codes | below 1 | 0.883 | 0.884 |
+| driving-point flags over all eight codes | 0 | 0 | 0 |
+| gate-bias settling after a 20 ns supply ramp | at most 100 ns | 34 ns | 53 ns |
 | reference current at every bench's operating point | at least 10 uA | 51.7 uA | 30.4 uA |
 
-The gain devices are simulated in the kit's plain sg13_lv_nmos model. The kit's RF mode of the same device predicts far less gain (see the design failures). The rows of the real-number model, the code register and its flow are not built yet and stand in signoff/pending with the layout, the extracted core and the trim search. Nothing is signed off until `signoff run` ends in `SIGNOFF PASS`.
+The drawn core has a configuration of its own, `signoff/unavar_core.toml`, whose run in the same `.ci/run` gave zero DRC errors, an LVS match and the bracket rows on the extracted core alone. The rows of the real-number model, the code register and its flow are not built yet and stand in signoff/pending. Nothing is signed off until `signoff run` ends in `SIGNOFF PASS`.
 
 ## Using it
 
