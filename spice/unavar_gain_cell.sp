@@ -2,6 +2,7 @@
 
 * gain pair, rf mode finger by finger as the extraction simulates it
 * m copies share one mismatch draw, so a one-finger spread covers the whole device, which is pessimistic
+* the extracted core, which the rows simulate, has each finger as its own instance with its own draw
 * 24 fingers of 2 um carry about 5.2 mA at vgs 0.80 V
 xm1 dp gp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=24 rfmode=1
 xm2 dn gn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=24 rfmode=1
