@@ -2,8 +2,8 @@
 
 .subckt unavar inp inn outp outn vdd vss code0 code1 code2
 
-* the six inductances were fixed at typical on the extracted core, by a search that kept the in-band s11 of
-* five corner points below -12 dB, the nf at ss, 125 c, 1.08 v near 5.2 dB and k at code 0 near 2 while raising s21
+* the six inductances were fixed on the extracted core at code 3, by a search that kept the in-band s11 of
+* six corner points below -12 dB, the nf at ss, 125 c, 1.08 v near 5.2 dB and k at code 0 near 2 while raising s21
 
 * input transformer, port centre tap grounded
 * 272 pH to 859 pH steps the 100 ohm source up to the first gates and resonates them across the band
