@@ -1,5 +1,8 @@
 unavar bracket: varactor through its dc block against cgd at every code
-.include $ROOT/spice/unavar_core.sp
+.include $ROOT/spice/unavar.sp
+
+* klu, because the amplifier beside the core tripled the time of the default solver
+.options klu
 
 * supply through the bond wire
 vsupply vbond 0 {vdd}
@@ -18,6 +21,22 @@ rcode0 drive0 code0 1k
 rcode1 drive1 code1 1k
 rcode2 drive2 code2 1k
 
+* the whole amplifier at the same point, for the drain voltages
+* its own bond wire from the same supply, code pins and ports as in the sparam bench
+rbondamp vbond vwireamp 0.5
+lbondamp vwireamp vdd_amp 1n
+vampcode0 ampdrive0 0 {vdd*table_bit0}
+vampcode1 ampdrive1 0 {vdd*table_bit1}
+vampcode2 ampdrive2 0 {vdd*table_bit2}
+rampcode0 ampdrive0 ampcode0 1k
+rampcode1 ampdrive1 ampcode1 1k
+rampcode2 ampdrive2 ampcode2 1k
+rinp inp 0 50
+rinn inn 0 50
+routp outp 0 50
+routn outn 0 50
+xamp inp inn outp outn vdd_amp 0 ampcode0 ampcode1 ampcode2 unavar
+
 * the table code as a node voltage, so the control section can read it
 vtable table 0 {table_code}
 
@@ -31,7 +50,7 @@ vg1n g1n bias_g1n 0
 vg2p g2p bias_g2p 0
 vg2n g2n bias_g2n 0
 
-* drains at the supply, one of them driven at a time (d1p d1n d2p d2n)
+* drains held at the amplifier's drain voltages once its operating point is known, one of them driven at a time
 * the drain is driven and the gate current read because the kit's mos capacitances are not
 * reciprocal, so a gate drive would read cdg (about 1.6 times cgd at typical) instead
 vd1p d1p 0 dc {vdd} ac 0
@@ -53,6 +72,12 @@ echo "iref_ua = $&iref_ua"
 let table_code = v(table)
 echo "table_code $&table_code" > bracket_setup.txt
 
+* the windings drop the amplifier's drains below the supply
+alter @vd1p[dc] = v(xamp.d1p)
+alter @vd1n[dc] = v(xamp.d1n)
+alter @vd2p[dc] = v(xamp.d2p)
+alter @vd2n[dc] = v(xamp.d2n)
+
 * one row a code and driven drain
 * sources are switched with alter and only the gate currents kept, because a reset or a plot of every node
 * of the extracted core holds another 90 MB
@@ -69,6 +94,8 @@ let igp_re = vector(32)
 let igp_im = vector(32)
 let ign_re = vector(32)
 let ign_im = vector(32)
+let supply_v = vector(32)
+let drain_v = vector(32)
 
 set row = 0
 foreach k 0 1 2 3 4 5 6 7
@@ -102,6 +129,16 @@ foreach k 0 1 2 3 4 5 6 7
       alter @vd2n[acmag] = 1
     end
     ac lin 1 24.125G 24.125G
+    let drain = @vd1p[dc]
+    if $port = 2
+      let drain = @vd1n[dc]
+    end
+    if $port = 3
+      let drain = @vd2p[dc]
+    end
+    if $port = 4
+      let drain = @vd2n[dc]
+    end
     if $port < 3
       let gp = i(vg1p)
       let gn = i(vg1n)
@@ -117,13 +154,15 @@ foreach k 0 1 2 3 4 5 6 7
     let {$table}.igp_im[$row] = imag(gp)
     let {$table}.ign_re[$row] = real(gn)
     let {$table}.ign_im[$row] = imag(gn)
+    let {$table}.supply_v[$row] = $supply
+    let {$table}.drain_v[$row] = drain
     let next = $row + 1
     set row = "$&next"
   end
 end
 
 setplot $table
-wrdata bracket.dat stage side frequency igp_re igp_im ign_re ign_im
+wrdata bracket.dat stage side frequency igp_re igp_im ign_re ign_im supply_v drain_v
 .endc
 
 .end

@@ -1,14 +1,10 @@
 unavar p1db: input 1 dB compression from a stepped power sweep at 24.125 GHz
-.include $ROOT/spice/unavar.sp
 
-.param ftone = 24.125g
-.param omega = {2*3.141592653589793*ftone}
-
-* a level every 20 cycles, reached in 2 and read over the last 12
+* a level every 20 cycles, reached in 2 and read over the last 12, the first held for two segments from the cold start
 * the last level is written twice, because pwl carries its last slope on past its last point
-* the response settles within 0.5 ns of a cold start at -11 dbm, so 6 cycles are enough after a step
-.param tseg = {20/ftone}
-.param tedge = {2/ftone}
+.param tseg = {20/24.125g}
+.param tedge = {2/24.125g}
+.param thold = {tseg}
 
 * open-circuit differential amplitude of each level, from its available power into 100 ohm
 * levels in dbm: -40, -30, -25, -22, -20, -18, -16, -14, -12, -10
@@ -23,27 +19,13 @@ unavar p1db: input 1 dB compression from a stepped power sweep at 24.125 GHz
 .param a8 = {sqrt(0.8*pwr(10, -12/10))}
 .param a9 = {sqrt(0.8*pwr(10, -10/10))}
 
-vsupply vbond 0 {vdd}
-rbond vbond vwire 0.5
-lbond vwire vdd_chip 1n
+benvelope envelope 0 v = pwl(time, 0, {a0}, {thold+1*tseg}, {a0}, {thold+1*tseg+tedge}, {a1}, {thold+2*tseg}, {a1},
++ {thold+2*tseg+tedge}, {a2}, {thold+3*tseg}, {a2}, {thold+3*tseg+tedge}, {a3}, {thold+4*tseg}, {a3},
++ {thold+4*tseg+tedge}, {a4}, {thold+5*tseg}, {a4}, {thold+5*tseg+tedge}, {a5}, {thold+6*tseg}, {a5},
++ {thold+6*tseg+tedge}, {a6}, {thold+7*tseg}, {a6}, {thold+7*tseg+tedge}, {a7}, {thold+8*tseg}, {a7},
++ {thold+8*tseg+tedge}, {a8}, {thold+9*tseg}, {a8}, {thold+9*tseg+tedge}, {a9}, {thold+10*tseg+10p}, {a9})
 
-vcode0 cdrv0 0 {vdd*table_bit0}
-vcode1 cdrv1 0 {vdd*table_bit1}
-vcode2 cdrv2 0 {vdd*table_bit2}
-rcode0 cdrv0 code0 1k
-rcode1 cdrv1 code1 1k
-rcode2 cdrv2 code2 1k
-
-* stepped tone, half the amplitude on each side, 50 ohm each
-benvelope envelope 0 v = pwl(time, 0, {a0}, {1*tseg}, {a0}, {1*tseg+tedge}, {a1}, {2*tseg}, {a1}, {2*tseg+tedge}, {a2}, {3*tseg}, {a2}, {3*tseg+tedge}, {a3}, {4*tseg}, {a3}, {4*tseg+tedge}, {a4}, {5*tseg}, {a4}, {5*tseg+tedge}, {a5}, {6*tseg}, {a5}, {6*tseg+tedge}, {a6}, {7*tseg}, {a6}, {7*tseg+tedge}, {a7}, {8*tseg}, {a7}, {8*tseg+tedge}, {a8}, {9*tseg}, {a8}, {9*tseg+tedge}, {a9}, {10*tseg+10p}, {a9})
-btonep srcp 0 v = 0.5*v(envelope)*sin({omega}*time)
-btonen srcn 0 v = -0.5*v(envelope)*sin({omega}*time)
-rsrcp srcp inp 50
-rsrcn srcn inn 50
-rloadp outp 0 50
-rloadn outn 0 50
-
-xamp inp inn outp outn vdd_chip 0 code0 code1 code2 unavar
+.include $ROOT/benches/rf_drive.sp
 
 .control
 set num_threads=1
@@ -57,11 +39,15 @@ echo "iref_ua = $&iref_ua"
 
 echo "tone_hz 24.125e9" > p1db_setup.txt
 echo "levels 10" >> p1db_setup.txt
+echo "hold_s 0.8290155440414508e-9" >> p1db_setup.txt
 echo "segment_s 0.8290155440414508e-9" >> p1db_setup.txt
 echo "window_s 0.4974093264248705e-9" >> p1db_setup.txt
 
-* ten levels, and 5 ps more so that the last window lies inside the data
-tran 0.5p 8.29516n 0 2p
+* eleven segments, and 5 ps more so that the last window lies inside the data
+* the step is held to 0.5 ps, because the trapezoidal rule answers a tone of frequency f as the circuit does at
+* tan(pi f h)/(pi h), which for the 2 ps step that a -40 dbm tone is otherwise given lies at 24.31 ghz, 0.3 db down
+* the band's upper skirt, and 0.5 ps reads within 0.02 db of 0.25 ps
+tran 0.5p 9.12417n 0 0.5p
 let vs = v(srcp) - v(srcn)
 let vout = v(outp) - v(outn)
 * gain transistors' terminals, sources on ground

@@ -6,6 +6,7 @@ import numpy as np
 import rfmeasure as rf
 
 COLUMNS = ("code", "stage", "side", "frequency", "igp_re", "igp_im", "ign_re", "ign_im")
+DRAIN_COLUMNS = ("code", "stage", "side", "supply_v", "drain_v")
 CODES = tuple(range(8))
 STAGES = (1, 2)
 
@@ -17,6 +18,24 @@ def member(value, allowed, name, path):
     if value not in allowed:
         raise rf.MeasureError(f"{path}: {name} {value:g} is none of {', '.join(map(str, allowed))}")
     return int(value)
+
+
+def row_keys(arrays, path):
+    """Return the (code, stage, side) of every row, which must name every code, stage and side once."""
+    keys = []
+    for row in range(arrays["code"].size):
+        code = member(arrays["code"][row], CODES, "code", path)
+        stage = member(arrays["stage"][row], STAGES, "stage", path)
+        side = member(arrays["side"][row], SIDES, "side", path)
+        if (code, stage, side) in keys:
+            raise rf.MeasureError(f"{path}: code {code}, stage {stage}, side {side} repeats")
+        keys.append((code, stage, side))
+
+    missing = [key for key in ((c, s, d) for c in CODES for s in STAGES for d in SIDES) if key not in keys]
+    if missing:
+        listed = "; ".join(f"code {c}, stage {s}, side {d}" for c, s, d in missing)
+        raise rf.MeasureError(f"{path}: no row for {listed}")
+    return keys
 
 
 def capacitances(path):
@@ -33,14 +52,8 @@ def capacitances(path):
     omega = 2.0 * math.pi * frequency
 
     found = {}
-    for row in range(frequency.size):
-        code = member(arrays["code"][row], CODES, "code", path)
-        stage = member(arrays["stage"][row], STAGES, "stage", path)
-        side = member(arrays["side"][row], SIDES, "side", path)
-        key = (code, stage, side)
-        if key in found:
-            raise rf.MeasureError(f"{path}: code {code}, stage {stage}, side {side} repeats")
-
+    for row, key in enumerate(row_keys(arrays, path)):
+        code, stage, side = key
         own = arrays["igp_im"][row] / omega[row]
         opposite = arrays["ign_im"][row] / omega[row]
         cgd, cvar = (own, opposite) if side == 1 else (opposite, own)
@@ -50,11 +63,25 @@ def capacitances(path):
         if not cvar > 0:
             raise rf.MeasureError(f"{path}: varactor {cvar:.4g} F is not positive at {where}")
         found[key] = (cgd, cvar)
+    return found
 
-    missing = [key for key in ((c, s, d) for c in CODES for s in STAGES for d in SIDES) if key not in found]
-    if missing:
-        listed = "; ".join(f"code {c}, stage {s}, side {d}" for c, s, d in missing)
-        raise rf.MeasureError(f"{path}: no row for {listed}")
+
+def drain_voltages(path):
+    """Return {(code, stage, side): volts} at which the driven drain was held.
+
+    The windings carry the drain current from the supply, so a drain at or above the supply was
+    not taken from the amplifier's operating point.
+    """
+    arrays = rf.load_table(path, real=DRAIN_COLUMNS)
+    found = {}
+    for row, key in enumerate(row_keys(arrays, path)):
+        drain = arrays["drain_v"][row]
+        supply = arrays["supply_v"][row]
+        if not 0 < drain < supply:
+            code, stage, side = key
+            raise rf.MeasureError(f"{path}: drain held at {drain:.6g} V, outside 0 to the supply's {supply:.6g} V, "
+                                  f"at code {code}, stage {stage}, side {side}")
+        found[key] = drain
     return found
 
 
@@ -66,6 +93,7 @@ def table_code(path):
 def main(argv):
     folder = rf.run_folder(argv)
     found = capacitances(os.path.join(folder, "bracket.dat"))
+    drains = drain_voltages(os.path.join(folder, "bracket.dat"))
     chosen = table_code(os.path.join(folder, "bracket_setup.txt"))
 
     ratio = {key: cvar / cgd for key, (cgd, cvar) in found.items()}
@@ -92,6 +120,10 @@ def main(argv):
         ("cvar0_ff", 1e15 * cvar0),
         ("cvar7_ff", 1e15 * cvar7),
     ]
+
+    # lowest drain voltage of each stage at the table code
+    figures += [(f"drain{stage}_v", min(volts for (code, each, _), volts in drains.items()
+                                        if code == chosen and each == stage)) for stage in STAGES]
     return figures
 
 

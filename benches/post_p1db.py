@@ -5,7 +5,7 @@ import numpy as np
 
 import rfmeasure as rf
 
-SETUP_KEYS = ("tone_hz", "levels", "segment_s", "window_s")
+SETUP_KEYS = ("tone_hz", "levels", "hold_s", "segment_s", "window_s")
 SIDES = (("gate1p", "drain1p"), ("gate1n", "drain1n"), ("gate2p", "drain2p"), ("gate2n", "drain2n"))
 
 
@@ -17,12 +17,15 @@ def main(argv):
     if levels != int(levels) or levels < 2:
         raise rf.MeasureError(f"{setup_path}: levels must be a whole number of at least 2")
     tone = setup["tone_hz"]
+    hold = setup["hold_s"]
     segment = setup["segment_s"]
     window = setup["window_s"]
     if not 0 < window < segment:
         raise rf.MeasureError(f"{setup_path}: the window must be shorter than a level and above zero")
+    if hold < 0:
+        raise rf.MeasureError(f"{setup_path}: the first level's extra hold is negative")
 
-    # gain over the end of each level
+    # gain over the end of each level, the first held longer
     path = os.path.join(folder, "p1db.dat")
     wave = rf.load_wave(path, ("vs", "vout") + tuple(name for side in SIDES for name in side))
     input_dbm = []
@@ -30,7 +33,7 @@ def main(argv):
     drain_peak = []
     drain_gate_peak = []
     for level in range(int(levels)):
-        stop = (level + 1) * segment
+        stop = hold + (level + 1) * segment
         start = stop - window
         drive = abs(rf.tone_phasor(wave["time"], wave["vs"], tone, start, stop))
         if drive == 0:

@@ -5,6 +5,20 @@ import numpy as np
 import rfmeasure as rf
 
 
+def band_figures(frequency, sdd, path=""):
+    """S21 and S12 at the centre, worst S11 and S22 over the band, of the differential mode."""
+    centre = rf.grid_index(frequency, rf.CENTRE_HZ, path)
+    for edge in rf.BAND_HZ:
+        rf.grid_index(frequency, edge, path)
+    band = rf.within(frequency, *rf.BAND_HZ)
+    return [
+        ("s21_db", rf.db20(sdd[centre, 1, 0])),
+        ("s12_db", rf.db20(sdd[centre, 0, 1])),
+        ("s11_db", rf.db20(np.abs(sdd[band, 0, 0]).max())),
+        ("s22_db", rf.db20(np.abs(sdd[band, 1, 1]).max())),
+    ]
+
+
 def main(argv):
     folder = rf.run_folder(argv)
     main_path = os.path.join(folder, "sparam_main.dat")
@@ -15,9 +29,6 @@ def main(argv):
 
     # grid points
     centre = rf.grid_index(frequency, rf.CENTRE_HZ, main_path)
-    for edge in rf.BAND_HZ:
-        rf.grid_index(frequency, edge, main_path)
-    band = rf.within(frequency, *rf.BAND_HZ)
     rf.require_span(frequency, *rf.STABILITY_HZ, main_path)
     in_range = rf.within(frequency, *rf.STABILITY_HZ)
     fine_in_range = rf.within(fine_frequency, *rf.STABILITY_HZ)
@@ -48,12 +59,7 @@ def main(argv):
                 least = float(real.min())
                 least_real = least if least_real is None else min(least_real, least)
 
-    result = [
-        ("s21_db", rf.db20(sdd[centre, 1, 0])),
-        ("s12_db", rf.db20(sdd[centre, 0, 1])),
-        ("s11_db", rf.db20(np.abs(sdd[band, 0, 0]).max())),
-        ("s22_db", rf.db20(np.abs(sdd[band, 1, 1]).max())),
-    ]
+    result = band_figures(frequency, sdd, main_path)
     for name in ("k_dd", "delta_dd", "k_cc", "delta_cc", "k_dd_fine", "delta_dd_fine", "k_cc_fine", "delta_cc_fine"):
         result.append((name, figures[name]))
     result.append(("s21_dc_db", rf.db20(sdc[centre, 1, 0])))

@@ -1,17 +1,18 @@
-Unavar start-up from zero with a 100 ns and a 10 us supply ramp, and supply power
+Unavar start-up from zero with a 100 ns and a 10 us supply ramp, from the reference's zero-current state, and supply power
 .include $ROOT/spice/unavar.sp
 
 .param tramp = 100n
+.param held = 0
 
-* supply ramp through the bond wire
-vsupply vbond 0 pwl(0 0 {tramp} {vdd})
+* supply ramp through the bond wire, or the supply up from the start when held
+vsupply vbond 0 pwl(0 {held*vdd} {tramp} {vdd})
 rbond vbond vwire 0.5
 lbond vwire vdd_chip 1n
 
 * code pins through 1 kohm, 1 ns edges after the supply is up
-vcode0 cdrv0 0 pwl(0 0 {tramp+50n} 0 {tramp+51n} {vdd*table_bit0})
-vcode1 cdrv1 0 pwl(0 0 {tramp+50n} 0 {tramp+51n} {vdd*table_bit1})
-vcode2 cdrv2 0 pwl(0 0 {tramp+50n} 0 {tramp+51n} {vdd*table_bit2})
+vcode0 cdrv0 0 pwl(0 {held*vdd*table_bit0} {tramp+50n} {held*vdd*table_bit0} {tramp+51n} {vdd*table_bit0})
+vcode1 cdrv1 0 pwl(0 {held*vdd*table_bit1} {tramp+50n} {held*vdd*table_bit1} {tramp+51n} {vdd*table_bit1})
+vcode2 cdrv2 0 pwl(0 {held*vdd*table_bit2} {tramp+50n} {held*vdd*table_bit2} {tramp+51n} {vdd*table_bit2})
 rcode0 cdrv0 code0 1k
 rcode1 cdrv1 code1 1k
 rcode2 cdrv2 code2 1k
@@ -23,6 +24,11 @@ routp outp 0 50
 routn outn 0 50
 
 xamp inp inn outp outn vdd_chip 0 code0 code1 code2 unavar
+
+* zero-current state of the reference, mirror gate at the supply, diode and resistor at ground
+* the ramps run with uic and start from zero as before. The release runs without uic, so its operating
+* point is solved with these nodes held and the supply and decoupling up, and they are let go at time zero.
+.ic v(xamp.xref.vp)={held*vdd} v(xamp.xref.vn)=0 v(xamp.xref.vr)=0
 
 .control
 set num_threads=1
@@ -86,6 +92,30 @@ if iref_slow_ua = -1
 else
   print iref_slow_ua >> startup_setup.txt
 end
+
+* release from the zero-current state, without uic
+alterparam held = 1
+reset
+save v(vdd_chip) @n.xamp.xref.xmn1.nsg13_lv_nmos[ids] @n.xamp.xref.xmp2.nsg13_lv_pmos[ids]
+tran 2n 2u
+let iref = @n.xamp.xref.xmn1.nsg13_lv_nmos[ids]*1e6
+let iref_release_ua = -1
+meas tran iref_release_ua find iref at=2u
+if iref_release_ua = -1
+  echo "error: the reference current 2 us after the release was not measured"
+else
+  print iref_release_ua >> startup_setup.txt
+end
+
+* the held state itself, diode and mirror without current and the supply up
+let iref_held_ua = abs(iref[0])
+let mirror_held_ua = abs(@n.xamp.xref.xmp2.nsg13_lv_pmos[ids][0])*1e6
+let supply_held_v = v(vdd_chip)[0]
+let supply_released_v = v(vdd_chip)[length(time)-1]
+print iref_held_ua >> startup_setup.txt
+print mirror_held_ua >> startup_setup.txt
+print supply_held_v >> startup_setup.txt
+print supply_released_v >> startup_setup.txt
 .endc
 
 .end

@@ -1,14 +1,15 @@
 unavar tran: power-up with the code register, code load, kicks, then a -30 dBm tone at 24.125 GHz
 .include $ROOT/spice/unavar_top.sp
 
-* rst_n is held through the supply ramp, the table code is loaded at the clock edge of 60 ns,
+* rst_n is held through the supply ramp, the table code is loaded at the clock edge of 120 ns,
 * and two more edges with the inverted code on code_in show that the register holds
+* the load waits until the control node has settled at mid-scale, which takes until about 110 ns at ss, -40 c
 .param tramp = 20n
 .param trelease = 30n
 .param tcode = 35n
-.param tload = 50n
-.param tunload = 70n
-.param tflip = 72n
+.param tload = 110n
+.param tunload = 130n
+.param tflip = 132n
 .param tkickdd = 210n
 .param tkickcc = 214n
 .param ttone = 218n
@@ -28,9 +29,9 @@ rbond vbond vwire 0.5
 lbond vwire vdd_chip 1n
 
 * digital pins through 1 kohm, 1 ns edges
-* four clock cycles of 20 ns, rising at 40, 60, 80 and 100 ns, then the clock stops low
-vclk clkdrv 0 pwl(0 0 39n 0 40n {vdd} 49n {vdd} 50n 0 59n 0 60n {vdd} 69n {vdd} 70n 0
-+ 79n 0 80n {vdd} 89n {vdd} 90n 0 99n 0 100n {vdd} 109n {vdd} 110n 0)
+* four clock pulses of 10 ns, rising at 40, 120, 160 and 180 ns, then the clock stops low
+vclk clkdrv 0 pwl(0 0 39n 0 40n {vdd} 49n {vdd} 50n 0 119n 0 120n {vdd} 129n {vdd} 130n 0
++ 159n 0 160n {vdd} 169n {vdd} 170n 0 179n 0 180n {vdd} 189n {vdd} 190n 0)
 vrst rstdrv 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
 vload loaddrv 0 pwl(0 0 {tload} 0 {tload+1n} {vdd} {tunload} {vdd} {tunload+1n} 0)
 vcodein0 cin0 0 pwl(0 0 {tcode} 0 {tcode+1n} {vdd*table_bit0} {tflip} {vdd*table_bit0} {tflip+1n} {vdd*(1-table_bit0)})
@@ -65,6 +66,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(srcp) v(srcn) v(outp) v(outn) v(xtop.xamp.d1p) v(xtop.xamp.d1n) v(vdd_chip) v(table_ref) v(xtop.code0) v(xtop.code1) v(xtop.code2) v(xtop.xamp.vctrl) @n.xtop.xamp.xref.xmn1.nsg13_lv_nmos[ids]
++ v(xtop.xamp.xladder.tap1) v(xtop.xamp.xladder.tap2) v(xtop.xamp.xladder.tap3) v(xtop.xamp.xladder.tap4)
++ v(xtop.xamp.xladder.tap5) v(xtop.xamp.xladder.tap6) v(xtop.xamp.xladder.tap7)
 
 * no maximum step, so the step grows to 20 ps while the supply and the code settle
 tran 20p 222n
@@ -81,7 +84,14 @@ let code0 = v(xtop.code0)
 let code1 = v(xtop.code1)
 let code2 = v(xtop.code2)
 let vctrl = v(xtop.xamp.vctrl)
-wrdata tran.dat vs vout vmid_dd vmid_cc supply table code0 code1 code2 vctrl
+let tap1 = v(xtop.xamp.xladder.tap1)
+let tap2 = v(xtop.xamp.xladder.tap2)
+let tap3 = v(xtop.xamp.xladder.tap3)
+let tap4 = v(xtop.xamp.xladder.tap4)
+let tap5 = v(xtop.xamp.xladder.tap5)
+let tap6 = v(xtop.xamp.xladder.tap6)
+let tap7 = v(xtop.xamp.xladder.tap7)
+wrdata tran.dat vs vout vmid_dd vmid_cc supply table code0 code1 code2 vctrl tap1 tap2 tap3 tap4 tap5 tap6 tap7
 
 * 48 whole cycles end at the stop time
 echo "tone_hz 24.125e9" > tran_setup.txt
@@ -90,10 +100,12 @@ echo "window_stop_s 222e-9" >> tran_setup.txt
 echo "kick_dd_s 210e-9" >> tran_setup.txt
 echo "kick_cc_s 214e-9" >> tran_setup.txt
 echo "decay_after_s 2e-9" >> tran_setup.txt
+* each code is read where the control node has settled, against its tap within the control row's tolerance
 echo "reset_code 4" >> tran_setup.txt
-echo "reset_read_s 55e-9" >> tran_setup.txt
-echo "load_read_s 70e-9" >> tran_setup.txt
+echo "reset_read_s 118e-9" >> tran_setup.txt
+echo "load_read_s 158e-9" >> tran_setup.txt
 echo "hold_read_s 205e-9" >> tran_setup.txt
+echo "tap_tolerance_v 10e-3" >> tran_setup.txt
 echo "settle_from_s 190e-9" >> tran_setup.txt
 .endc
 .end

@@ -246,6 +246,15 @@ def point_name(vdd, temperature):
     return f"vdd_{vdd:g}_temp_{temperature:g}"
 
 
+def bracket_ratios(path):
+    """Return {code: [cvar / cgd over both stages and sides]} of a bracket run held at the amplifier's drain voltages."""
+    post_bracket.drain_voltages(path)
+    ratios = {}
+    for (code, _, _), (cgd, cvar) in post_bracket.capacitances(path).items():
+        ratios.setdefault(code, []).append(cvar / cgd)
+    return ratios
+
+
 def search(folder, header_text, netlist, limits):
     points = [(vdd, temperature) for vdd in SUPPLIES for temperature in TEMPERATURES]
     jobs = []
@@ -263,14 +272,13 @@ def search(folder, header_text, netlist, limits):
     figures = {}
     for vdd, temperature in points:
         point = point_name(vdd, temperature)
-        capacitance = post_bracket.capacitances(str(folder / "bracket" / point / "bracket.dat"))
+        ratios = bracket_ratios(str(folder / "bracket" / point / "bracket.dat"))
         for code in CODES:
             values = dict(post_sparam.main(["", str(folder / f"code_{code}" / point)]))
-            ratios = [cvar / cgd for (row_code, _, _), (cgd, cvar) in capacitance.items() if row_code == code]
-            if not ratios:
+            if code not in ratios:
                 raise TrimError(f"the bracket at {point} has no code {code}")
-            values["bracket_table_min"] = min(ratios)
-            values["bracket_table_max"] = max(ratios)
+            values["bracket_table_min"] = min(ratios[code])
+            values["bracket_table_max"] = max(ratios[code])
             figures[(code, point)] = values
     return figures
 

@@ -13,7 +13,8 @@ xmn_replica tap7 tap7 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 1u at 100 ua sits
 
 * threshold replica
 * the varactor's own finger with its body at ground, so tap 4 sits at the gate bias less the varactor's threshold, body effect included
-* tap 7 runs about 14 mv above vg at -40 c and level with it at 125 c, and the finger count was chosen with that drift in place
+* tap 7 runs 27 mv above vg1 at -40 c, 24 mv at 27 c and 21 mv at 125 c (control bench, tt, 1.2 v),
+* and the finger count was chosen with that drift in place
 xmn_follower vdd tap7 tap4 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=5 ; 5 fingers at about 50 ua put tap 4 where the varactor is half-way in capacitance
 
 * tap string

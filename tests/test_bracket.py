@@ -9,17 +9,21 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 CENTRE_HZ = 24.125e9
-COLUMNS = ["code", "stage", "side", "frequency", "igp_re", "igp_im", "ign_re", "ign_im"]
+COLUMNS = ["code", "stage", "side", "frequency", "igp_re", "igp_im", "ign_re", "ign_im", "supply_v", "drain_v"]
 CODES = range(8)
 PLACES = [(stage, side) for stage in (1, 2) for side in (1, -1)]
 KEYS = [(code, stage, side) for code in CODES for stage, side in PLACES]
 FIGURES = ({"bracket_code0", "bracket_code7", "bracket_table_min", "bracket_table_max", "table_code",
-            "cgd_ff", "cvar0_ff", "cvar7_ff"} | {f"ratio_code{code}" for code in CODES})
+            "cgd_ff", "cvar0_ff", "cvar7_ff", "drain1_v", "drain2_v"} | {f"ratio_code{code}" for code in CODES})
 FEMTO = 1e-15
 
 # varactor through its block at each code against a cgd of 19 fF, in fF
 CGD = 19.0
 CVAR = [25.0, 23.5, 22.0, 20.5, 19.5, 18.0, 16.5, 15.0]
+
+# drains below a 1.2 V supply, as the windings leave them
+SUPPLY = 1.2
+DRAIN = {1: 1.08, 2: 1.15}
 
 
 # tables
@@ -32,13 +36,14 @@ def currents(side, cgd, cvar, frequency=CENTRE_HZ, conductance=(2e-5, 3e-5)):
     return (own, opposite) if side == 1 else (opposite, own)
 
 
-def make_rows(changes=None, frequency=CENTRE_HZ):
-    """One row a code, stage and side; changes maps a key to its own (cgd, cvar) in fF."""
+def make_rows(changes=None, frequency=CENTRE_HZ, drains=None):
+    """One row a code, stage and side; changes maps a key to its own (cgd, cvar) in fF, drains to its drain voltage."""
     rows = []
     for code, stage, side in KEYS:
         cgd, cvar = (changes or {}).get((code, stage, side), (CGD, CVAR[code]))
         gp, gn = currents(side, cgd * FEMTO, cvar * FEMTO, frequency)
-        rows.append([code, stage, side, frequency, gp.real, gp.imag, gn.real, gn.imag])
+        drain = (drains or {}).get((code, stage, side), DRAIN[stage])
+        rows.append([code, stage, side, frequency, gp.real, gp.imag, gn.real, gn.imag, SUPPLY, drain])
     return rows
 
 
@@ -142,13 +147,15 @@ def test_ngspice_table(tmp_path):
     (tmp_path / "bracket_setup.txt").write_text((CASES / "bracket_ff_hot_setup.txt").read_text())
     figures = passes(tmp_path)
     omega = 2 * math.pi * CENTRE_HZ
-    assert figures["table_code"] == 5
-    assert figures["cgd_ff"] == pytest.approx(3.951451e-03 / omega / FEMTO, rel=1e-3)
-    assert figures["cvar0_ff"] == pytest.approx(5.055565e-03 / omega / FEMTO, rel=1e-3)
-    assert figures["ratio_code5"] == pytest.approx(0.9012, abs=1e-3)
-    assert figures["bracket_table_min"] == pytest.approx(0.9012, abs=1e-3)
-    assert 1.2 < figures["bracket_code0"] < 1.3
-    assert 0.7 < figures["bracket_code7"] < 0.75
+    assert figures["table_code"] == 3
+    assert figures["cgd_ff"] == pytest.approx(2.830179e-03 / omega / FEMTO, rel=1e-3)
+    assert figures["cvar0_ff"] == pytest.approx(3.327715e-03 / omega / FEMTO, rel=1e-3)
+    assert figures["ratio_code3"] == pytest.approx(0.9291, abs=1e-3)
+    assert figures["bracket_table_min"] == pytest.approx(0.9196, abs=1e-3)
+    assert figures["drain1_v"] == pytest.approx(0.90468, abs=1e-4)
+    assert figures["drain2_v"] == pytest.approx(1.00948, abs=1e-4)
+    assert 1.1 < figures["bracket_code0"] < 1.25
+    assert 0.55 < figures["bracket_code7"] < 0.65
     ratios = [figures[f"ratio_code{code}"] for code in CODES]
     assert all(high > low for high, low in zip(ratios, ratios[1:]))
 
@@ -305,8 +312,32 @@ def test_other_frequency(tmp_path):
 
 
 def test_complex_column(tmp_path):
-    rows = [row + [row[-1]] for row in make_rows()]
-    assert "complex" in fails(write_table(tmp_path, rows, COLUMNS + ["ign_im"]))
+    rows = [row[:8] + [row[7]] + row[8:] for row in make_rows()]
+    assert "complex" in fails(write_table(tmp_path, rows, COLUMNS[:8] + ["ign_im"] + COLUMNS[8:]))
+
+
+# drains held at the amplifier's operating point
+
+def test_known_drain_voltages(tmp_path):
+    figures = passes(write_table(tmp_path, make_rows()))
+    assert figures["drain1_v"] == pytest.approx(1.08, abs=1e-9)
+    assert figures["drain2_v"] == pytest.approx(1.15, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(1, -1), (-1, 1)])
+@pytest.mark.parametrize("stage", (1, 2))
+def test_lowest_drain_at_the_table_code_in_both_orders(tmp_path, stage, low, high):
+    drains = {(5, stage, low): 0.97, (5, stage, high): 1.01, (2, stage, low): 0.5}
+    figures = passes(write_table(tmp_path, make_rows(drains=drains)))
+    assert figures[f"drain{stage}_v"] == pytest.approx(0.97, abs=1e-9)
+    assert figures[f"drain{3 - stage}_v"] == pytest.approx(DRAIN[3 - stage], abs=1e-9)
+
+
+@pytest.mark.parametrize("drain", [SUPPLY, SUPPLY + 0.01, 0.0, -0.2])
+@pytest.mark.parametrize("key", [(0, 1, 1), (3, 2, -1), (7, 1, -1)])
+def test_drain_outside_the_supply_fails(tmp_path, key, drain):
+    # a drain at the supply was not taken from the amplifier's operating point
+    assert "drain held" in fails(write_table(tmp_path, make_rows(drains={key: drain})))
 
 
 # missing or broken table code

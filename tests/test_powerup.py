@@ -122,7 +122,9 @@ def test_bias_band_out_of_range_fails(tmp_path, band):
 # startup bench
 
 WINDOW = {"window_start_s": 800 * NS, "window_stop_s": 1000 * NS}
-STARTUP_SETUP = {**WINDOW, "pdc_avg_mw": 27.5, "iref_fast_ua": 52.5, "iref_slow_ua": 47.25}
+RELEASE = {"iref_held_ua": 2e-4, "mirror_held_ua": 3e-4, "supply_held_v": 1.2, "supply_released_v": 1.19}
+STARTUP_SETUP = {**WINDOW, "pdc_avg_mw": 27.5, "iref_fast_ua": 52.5, "iref_slow_ua": 47.25, "iref_release_ua": 49.5,
+                 **RELEASE}
 
 
 def startup_case(folder, time=None, power=None, setup=None):
@@ -181,19 +183,47 @@ def test_power_window_outside_the_trace_fails(tmp_path, change):
     expect_fail("post_startup.py", tmp_path)
 
 
-# reference current: the bias bench's one ramp, the lower of the startup bench's two
+# reference current: the bias bench's one ramp, the least of the startup bench's two ramps and release
 
 CASES_BY_SCRIPT = {
     "post_bias.py": (bias_case, BIAS_SETUP, {"vg_settle_ns", "iref_ua"}),
     "post_startup.py": (startup_case, STARTUP_SETUP, {"pdc_mw", "iref_ua"}),
 }
+IREF_KEYS = ("iref_fast_ua", "iref_slow_ua", "iref_release_ua")
 
 
-@pytest.mark.parametrize("fast, slow", [(52.5, 47.25), (47.25, 52.5)])
-def test_lower_reference_current(tmp_path, fast, slow):
-    startup_case(tmp_path, setup={**STARTUP_SETUP, "iref_fast_ua": fast, "iref_slow_ua": slow})
+@pytest.mark.parametrize("currents", [(52.5, 47.25, 49.5), (47.25, 52.5, 49.5), (52.5, 49.5, 47.25),
+                                      (49.5, 52.5, 47.25), (47.25, 49.5, 52.5)])
+def test_least_reference_current(tmp_path, currents):
+    startup_case(tmp_path, setup={**STARTUP_SETUP, **dict(zip(IREF_KEYS, currents))})
     figures = expect_pass("post_startup.py", tmp_path)
     assert figures["iref_ua"] == 47.25
+
+
+def test_reference_stuck_after_release_reads_its_own_current(tmp_path):
+    # both ramps start, the release stays near zero
+    startup_case(tmp_path, setup={**STARTUP_SETUP, "iref_release_ua": 2.3e-4})
+    assert expect_pass("post_startup.py", tmp_path)["iref_ua"] == 2.3e-4
+
+
+@pytest.mark.parametrize("change", [
+    {"iref_held_ua": 0.6},
+    {"mirror_held_ua": 0.6},
+    {"mirror_held_ua": -0.01},
+    {"supply_held_v": 0.0},
+    {"supply_held_v": 1.19 * 0.94},
+    {"supply_released_v": 0.0},
+], ids=["diode on", "mirror on", "mirror negative", "supply off", "supply low", "supply lost"])
+def test_release_not_from_zero_current_fails(tmp_path, change):
+    # 0.6 uA is above 1% of the ramps' 47.25 uA, 6% off the supply is beyond 5%
+    startup_case(tmp_path, setup={**STARTUP_SETUP, **change})
+    expect_fail("post_startup.py", tmp_path)
+
+
+def test_release_within_its_bounds_passes(tmp_path):
+    startup_case(tmp_path, setup={**STARTUP_SETUP, "iref_held_ua": 0.47, "mirror_held_ua": 0.0,
+                                  "supply_held_v": 1.19 * 1.04})
+    assert expect_pass("post_startup.py", tmp_path)["iref_ua"] == 47.25
 
 
 def test_bias_reference_current(tmp_path):
@@ -268,3 +298,16 @@ def test_setup_as_ngspice_writes_it():
     assert setup["ramp_end_s"] == 2e-8
     assert setup["band"] == 0.01
     assert setup["iref_fast_ua"] == setup["iref_slow_ua"] == 52.03718
+
+
+@pytest.mark.parametrize("case, least", [
+    ("startup_setup.txt", 51.71305),
+    ("startup_setup_no_startup.txt", 2.287438e-04),
+])
+def test_startup_setup_as_ngspice_writes_it(tmp_path, case, least):
+    # the design at typical, and a copy without the start-up device
+    (tmp_path / "startup_setup.txt").write_text((CASES / case).read_text())
+    time = uneven_time(599.5 * NS, 1000 * NS, 0.5 * NS, 2 * NS)
+    power = rf.read_setup(CASES / case, ("pdc_avg_mw",))["pdc_avg_mw"]
+    write_table(tmp_path / "startup_power.dat", ["time", "power_mw"], [time, np.full(time.size, power)])
+    assert expect_pass("post_startup.py", tmp_path)["iref_ua"] == least

@@ -505,10 +505,14 @@ TRAN_SETUP = {
     "reset_read_s": 0.8e-9,
     "load_read_s": 5.8e-9,
     "hold_read_s": 9e-9,
+    "tap_tolerance_v": 10e-3,
     "settle_from_s": 0.5e-9,
 }
 TRAN_SUPPLY = 1.2
 TRAN_LOAD_S = 5e-9
+
+# ladder taps 0 to 7 as at typical, tap 0 on ground
+TAP_VOLTS = (0.0, 0.183, 0.251, 0.293, 0.324, 0.353, 0.393, 0.823)
 
 
 def register_codes(time, reset=4, loaded=3, held=None):
@@ -519,8 +523,14 @@ def register_codes(time, reset=4, loaded=3, held=None):
     return codes
 
 
+def crossed(codes, first, second):
+    """Codes with two bits swapped, as a ladder wired to the wrong pins would see them."""
+    return (codes & ~((1 << first) | (1 << second))) | (((codes >> first) & 1) << second) | (
+        ((codes >> second) & 1) << first)
+
+
 def tran_case(folder, tau_dd=0.5e-9, tau_cc=1e-9, setup=None, table=3, codes=register_codes, levels=None,
-              vctrl_slope=0.0):
+              vctrl_slope=0.0, ladder=None, vctrl_offset=0.0, taps=TAP_VOLTS):
     time = uneven_time(12e-9)
     omega = 2 * math.pi * TONE_HZ
     amplitude = 2e-3
@@ -536,8 +546,13 @@ def tran_case(folder, tau_dd=0.5e-9, tau_cc=1e-9, setup=None, table=3, codes=reg
                ("vmid_cc", damped(time, 4e-9, tau_cc, 0.6)),
                ("supply", np.full(time.size, TRAN_SUPPLY)),
                ("table", np.full(time.size, float(table))),
-               ("code0", bits[0]), ("code1", bits[1]), ("code2", bits[2]),
-               ("vctrl", 0.3 + vctrl_slope * time)]
+               ("code0", bits[0]), ("code1", bits[1]), ("code2", bits[2])]
+
+    # the control node sits at the tap of the code that the ladder sees, and drifts from 0.5 ns to 1 ns
+    seen = code if ladder is None else ladder(time)
+    drift = vctrl_slope * (np.clip(time, 0.5e-9, 1e-9) - 0.5e-9)
+    columns.append(("vctrl", np.asarray(taps)[seen] + vctrl_offset + drift))
+    columns += [(f"tap{number}", np.full(time.size, taps[number])) for number in range(1, 8)]
     write_wrdata(folder / "tran.dat", "time", time, columns)
     write_setup(folder / "tran_setup.txt", setup or TRAN_SETUP)
     return folder
@@ -583,6 +598,63 @@ def test_tran_reads_the_register(tmp_path):
     figures = expect_pass("post_tran.py", tmp_path)
     assert (figures["reset_code"], figures["load_code"], figures["hold_code"]) == (4, 3, 3)
     assert figures["code_errors"] == 0
+    assert figures["reset_vctrl_mv"] == figures["load_vctrl_mv"] == figures["hold_vctrl_mv"] == 0
+
+
+@pytest.mark.parametrize("table", range(8))
+def test_tran_control_node_at_every_table_tap(tmp_path, table):
+    tran_case(tmp_path, table=table, codes=lambda time: register_codes(time, loaded=table))
+    assert expect_pass("post_tran.py", tmp_path)["code_errors"] == 0
+
+
+@pytest.mark.parametrize("ladder, errors", [
+    (lambda time: crossed(register_codes(time), 1, 2), 3),
+    (lambda time: crossed(register_codes(time), 0, 2), 3),
+    (lambda time: register_codes(time) ^ 1, 3),
+    (lambda time: register_codes(time) & 3, 1),
+    (lambda time: register_codes(time) | 4, 2),
+], ids=["bits 1 and 2 crossed", "bits 0 and 2 crossed", "bit 0 inverted", "bit 2 open low", "bit 2 stuck high"])
+def test_tran_ladder_off_the_register_code(tmp_path, ladder, errors):
+    # the register reads right, the ladder sees another code: 4 and 3 become 2 and 5, 1 and 6, 5 and 2,
+    # 0 and 3, 4 and 7
+    tran_case(tmp_path, ladder=ladder)
+    figures = expect_pass("post_tran.py", tmp_path)
+    assert (figures["reset_code"], figures["load_code"], figures["hold_code"]) == (4, 3, 3)
+    assert figures["code_errors"] == errors
+
+
+def test_tran_ladder_late_counts_the_load_alone(tmp_path):
+    # the ladder takes the loaded code at 6 ns, after the read at 5.8 ns
+    tran_case(tmp_path, ladder=lambda time: np.where(time < 6e-9, 4, 3))
+    figures = expect_pass("post_tran.py", tmp_path)
+    assert figures["code_errors"] == 1
+    assert figures["load_vctrl_mv"] == pytest.approx(31.0, abs=1e-6)
+    assert figures["reset_vctrl_mv"] == figures["hold_vctrl_mv"] == 0
+
+
+@pytest.mark.parametrize("offset, errors", [(9e-3, 0), (-9e-3, 0), (11e-3, 3), (-11e-3, 3)])
+def test_tran_control_node_tolerance(tmp_path, offset, errors):
+    tran_case(tmp_path, vctrl_offset=offset)
+    figures = expect_pass("post_tran.py", tmp_path)
+    assert figures["code_errors"] == errors
+    assert figures["hold_vctrl_mv"] == pytest.approx(abs(offset) * 1e3, abs=1e-6)
+
+
+def test_tran_dead_ladder_counts_every_code(tmp_path):
+    tran_case(tmp_path, taps=(0.0,) * 8)
+    figures = expect_pass("post_tran.py", tmp_path)
+    assert figures["code_errors"] == 3
+    assert not {"reset_vctrl_mv", "load_vctrl_mv", "hold_vctrl_mv"} & set(figures)
+
+
+def test_tran_taps_closer_than_the_tolerance_count(tmp_path):
+    # tap 5 within 5 mV of tap 4, so mid-scale can't be told from code 5
+    taps = list(TAP_VOLTS)
+    taps[5] = taps[4] + 5e-3
+    tran_case(tmp_path, taps=taps)
+    figures = expect_pass("post_tran.py", tmp_path)
+    assert figures["code_errors"] == 1
+    assert "reset_vctrl_mv" not in figures
 
 
 @pytest.mark.parametrize("table, loaded, errors", [(6, 6, 0), (3, 6, 2), (6, 3, 2)])
@@ -613,6 +685,14 @@ def test_tran_control_drift(tmp_path):
     tran_case(tmp_path, vctrl_slope=1e7)
     figures = expect_pass("post_tran.py", tmp_path)
     assert figures["vctrl_drift_mv"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["code_errors"] == 0
+
+
+@pytest.mark.parametrize("change", [{"tap_tolerance_v": 0.0}, {"tap_tolerance_v": -0.01}, {"reset_code": 4.5},
+                                    {"reset_code": 8}])
+def test_tran_bad_tolerance_or_reset_code_fails(tmp_path, change):
+    tran_case(tmp_path, setup={**TRAN_SETUP, **change})
+    expect_fail("post_tran.py", tmp_path)
 
 
 @pytest.mark.parametrize("table", [2.5, 8, -1])
@@ -665,16 +745,20 @@ def test_tran_window_outside_fails(tmp_path, change):
 P1DB_SEGMENT = 20 / TONE_HZ
 P1DB_WINDOW = 12 / TONE_HZ
 P1DB_EDGE = 2 / TONE_HZ
+P1DB_HOLD = P1DB_SEGMENT
 
 
-def p1db_case(folder, amplifier, levels_dbm, swinging="drain2p"):
-    """One stepped sweep as the p1db bench writes it: a level every 20 cycles, reached in 2."""
-    time = uneven_time(len(levels_dbm) * P1DB_SEGMENT + 0.01e-9, seed=11)
+def p1db_case(folder, amplifier, levels_dbm, swinging="drain2p", settle_s=0.0):
+    """One stepped sweep as the p1db bench writes it: a level every 20 cycles, reached in 2, the first held twice as long.
+
+    The output rises as 1 - exp(-t / settle_s) from the cold start where settle_s is above zero.
+    """
+    time = uneven_time(P1DB_HOLD + len(levels_dbm) * P1DB_SEGMENT + 0.01e-9, seed=11)
     amplitudes = [math.sqrt(8 * 100 * 1e-3 * 10 ** (dbm / 10)) for dbm in levels_dbm]
     corners = [0.0]
     values = [amplitudes[0]]
     for level in range(1, len(amplitudes)):
-        corners += [level * P1DB_SEGMENT, level * P1DB_SEGMENT + P1DB_EDGE]
+        corners += [P1DB_HOLD + level * P1DB_SEGMENT, P1DB_HOLD + level * P1DB_SEGMENT + P1DB_EDGE]
         values += [amplitudes[level - 1], amplitudes[level]]
     envelope = np.interp(time, corners, values)
     vs = envelope * np.cos(2 * math.pi * TONE_HZ * time)
@@ -684,10 +768,11 @@ def p1db_case(folder, amplifier, levels_dbm, swinging="drain2p"):
     if swinging.startswith("drain"):
         gate = swinging.replace("drain", "gate")
         terminals[gate] = terminals[gate] - vs
-    columns = [("vs", vs), ("vout", amplifier(vs / 2))]
+    rise = 1 - np.exp(-time / settle_s) if settle_s > 0 else 1.0
+    columns = [("vs", vs), ("vout", rise * amplifier(vs / 2))]
     columns += [(name, np.broadcast_to(value, time.shape)) for name, value in terminals.items()]
     write_wrdata(folder / "p1db.dat", "time", time, columns)
-    write_setup(folder / "p1db_setup.txt", {"tone_hz": TONE_HZ, "levels": len(levels_dbm),
+    write_setup(folder / "p1db_setup.txt", {"tone_hz": TONE_HZ, "levels": len(levels_dbm), "hold_s": P1DB_HOLD,
                                              "segment_s": P1DB_SEGMENT, "window_s": P1DB_WINDOW})
     return folder
 
@@ -769,7 +854,7 @@ def test_p1db_falling_levels_fail(tmp_path):
 @pytest.mark.parametrize("levels", [1, 2.5, 4])
 def test_p1db_bad_level_count_fails(tmp_path, levels):
     p1db_case(tmp_path, lambda x: 3 * x, [-40.0, -35.0, -30.0])
-    write_setup(tmp_path / "p1db_setup.txt", {"tone_hz": TONE_HZ, "levels": levels,
+    write_setup(tmp_path / "p1db_setup.txt", {"tone_hz": TONE_HZ, "levels": levels, "hold_s": P1DB_HOLD,
                                                "segment_s": P1DB_SEGMENT, "window_s": P1DB_WINDOW})
     expect_fail("post_p1db.py", tmp_path)
 
@@ -777,8 +862,26 @@ def test_p1db_bad_level_count_fails(tmp_path, levels):
 @pytest.mark.parametrize("window", [0.0, P1DB_SEGMENT, 2 * P1DB_SEGMENT])
 def test_p1db_window_beyond_its_level_fails(tmp_path, window):
     p1db_case(tmp_path, lambda x: 3 * x, [-40.0, -35.0, -30.0])
-    write_setup(tmp_path / "p1db_setup.txt", {"tone_hz": TONE_HZ, "levels": 3,
+    write_setup(tmp_path / "p1db_setup.txt", {"tone_hz": TONE_HZ, "levels": 3, "hold_s": P1DB_HOLD,
                                                "segment_s": P1DB_SEGMENT, "window_s": window})
+    expect_fail("post_p1db.py", tmp_path)
+
+
+def test_p1db_first_level_read_after_its_lead(tmp_path):
+    # a cold start that settles with 0.12 ns: 12 cycles after one segment read 0.13 dB low, after two within 0.001 dB
+    p1db_case(tmp_path, lambda x: 3 * x, [-40.0, -35.0, -30.0], settle_s=0.12e-9)
+    figures = expect_pass("post_p1db.py", tmp_path)
+    assert figures["gain_db_0"] == pytest.approx(20 * math.log10(3), abs=1e-3)
+
+    wave = rf.load_wave(tmp_path / "p1db.dat", ("vs", "vout"))
+    early = rf.tone_gain_db(wave["time"], wave["vs"], wave["vout"], TONE_HZ, P1DB_SEGMENT - P1DB_WINDOW, P1DB_SEGMENT)
+    assert early == pytest.approx(20 * math.log10(3) - 0.131, abs=0.01)
+
+
+def test_p1db_negative_lead_fails(tmp_path):
+    p1db_case(tmp_path, lambda x: 3 * x, [-40.0, -35.0, -30.0])
+    write_setup(tmp_path / "p1db_setup.txt", {"tone_hz": TONE_HZ, "levels": 3, "hold_s": -P1DB_SEGMENT,
+                                               "segment_s": P1DB_SEGMENT, "window_s": P1DB_WINDOW})
     expect_fail("post_p1db.py", tmp_path)
 
 
@@ -823,13 +926,18 @@ TABLES = [
      "noise.dat", "inoise_circuit"),
     ("post_tran.py", tran_case, "tran.dat", "vmid_cc"),
     ("post_tran.py", tran_case, "tran.dat", "code1"),
+    ("post_tran.py", tran_case, "tran.dat", "vctrl"),
+    ("post_tran.py", tran_case, "tran.dat", "tap4"),
     ("post_p1db.py", lambda folder: p1db_case(folder, lambda x: 3 * x, [-40.0, -35.0]), "p1db.dat", "vout"),
 ]
 SETUPS = [
     ("post_tran.py", tran_case, "tran_setup.txt", "decay_after_s"),
     ("post_tran.py", tran_case, "tran_setup.txt", "hold_read_s"),
+    ("post_tran.py", tran_case, "tran_setup.txt", "tap_tolerance_v"),
     ("post_p1db.py", lambda folder: p1db_case(folder, lambda x: 3 * x, [-40.0, -35.0]), "p1db_setup.txt",
      "window_s"),
+    ("post_p1db.py", lambda folder: p1db_case(folder, lambda x: 3 * x, [-40.0, -35.0]), "p1db_setup.txt",
+     "hold_s"),
 ]
 
 

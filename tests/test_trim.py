@@ -248,3 +248,67 @@ def test_limits_come_from_the_configurations(tmp_path):
     project.write_text(rows.replace('name = "s11"', 'name = "s11_other"'))
     with pytest.raises(trim.TrimError):
         trim.load_limits((locked, project))
+
+
+# bracket at the amplifier's drain voltages
+
+def write_bracket(path, drains=(1.08, 1.15), supply=1.2, columns=None):
+    """A bracket table with cvar / cgd of 1.3 - 0.1 code at stage 1 and 1.25 - 0.1 code at stage 2."""
+    omega = 2 * math.pi * trim.rf.CENTRE_HZ
+    names = columns or ["code", "stage", "side", "frequency", "igp_re", "igp_im", "ign_re", "ign_im",
+                        "supply_v", "drain_v"]
+    lines = [" ".join(names)]
+    for code in trim.CODES:
+        for stage in (1, 2):
+            for side in (1, -1):
+                cgd = 20e-15
+                cvar = cgd * ((1.3 if stage == 1 else 1.25) - 0.1 * code)
+                own, opposite = omega * cgd, omega * cvar
+                gp, gn = (own, opposite) if side == 1 else (opposite, own)
+                row = {"code": code, "stage": stage, "side": side, "frequency": trim.rf.CENTRE_HZ,
+                       "igp_re": 1e-5, "igp_im": gp, "ign_re": 1e-5, "ign_im": gn,
+                       "supply_v": supply, "drain_v": drains[stage - 1]}
+                lines.append(" ".join(f"{row[name]:.12e}" for name in names))
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_bracket_ratios_of_every_code(tmp_path):
+    ratios = trim.bracket_ratios(write_bracket(tmp_path / "bracket.dat"))
+    assert sorted(ratios) == list(trim.CODES)
+    for code in trim.CODES:
+        assert sorted(ratios[code]) == pytest.approx(sorted([1.25 - 0.1 * code] * 2 + [1.3 - 0.1 * code] * 2))
+    assert min(ratios[3]) == pytest.approx(0.95)
+    assert max(ratios[3]) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("drains", [(1.2, 1.15), (1.08, 1.2), (1.08, 1.25), (0.0, 1.15)])
+def test_bracket_with_a_drain_off_the_operating_point_fails(tmp_path, drains):
+    with pytest.raises(trim.rf.MeasureError):
+        trim.bracket_ratios(write_bracket(tmp_path / "bracket.dat", drains=drains))
+
+
+@pytest.mark.parametrize("missing", ["supply_v", "drain_v"])
+def test_bracket_without_drain_voltages_fails(tmp_path, missing):
+    columns = ["code", "stage", "side", "frequency", "igp_re", "igp_im", "ign_re", "ign_im", "supply_v", "drain_v"]
+    columns.remove(missing)
+    with pytest.raises(trim.rf.DataError):
+        trim.bracket_ratios(write_bracket(tmp_path / "bracket.dat", columns=columns))
+
+
+def test_missing_bracket_fails(tmp_path):
+    with pytest.raises(trim.rf.DataError):
+        trim.bracket_ratios(str(tmp_path / "bracket.dat"))
+
+
+def test_bracket_deck_holds_the_amplifier(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {name} a\n.ends\n" for name in
+                               ("unavar_core", "unavar_bias_ref", "unavar_ctrl_ladder", "unavar_xfmr")))
+    trim.write_deck(tmp_path / "run", trim.BRACKET_DECK, [".temp 27"], str(netlist))
+    lines = [line.split() for line in (tmp_path / "run" / "run.sp").read_text().lower().splitlines()]
+    heads = [words[0] for words in lines if words]
+    assert [".subckt", "unavar"] in [words[:2] for words in lines]
+    assert "xamp" in heads
+    assert ["alter", "@vd1p[dc]", "=", "v(xamp.d1p)"] in lines
+    assert ["alter", "@vd2n[dc]", "=", "v(xamp.d2n)"] in lines
