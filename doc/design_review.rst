@@ -92,3 +92,53 @@ The first cut (every block as transistors, schematic, code 5 at every corner) wa
      - Costs S12 and K margin, the one-code-per-corner requirement rested on loss
      - Tap 0 at ground and tap 7 at the gate-bias replica as before. Taps 1 to 6 are placed across the varactor's C-V transition and derived from the gate bias and a threshold replica of the varactor.
      - The bracket bench at every code, rows bracket_table_low and bracket_table_high (0.9 to 1.1 at the table code at all 27 points), and the trim search with its rows.
+
+Review of the signed-off design
+-------------------------------
+
+The design signed off on the extracted core with ideal-inductance transformers was read again, with copies of its sign-off decks rerun one change at a time. The figures held only on passives and device capacitances at their optimistic ends, and four benches could not fail where they should.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The interstage windings of 3.34 nH and 1.96 nH and the output primary of 1.12 nH carried a fixed 6 fF to ground and 4 fF to the other winding. The kit's own EM solution of a 2 nH octagon resonates near 22.7 GHz, and with each winding's capacitance scaled from it S21 fell to -7.3 dB at typical.
+     - Blocks S21 and S11
+     - A transformer model from each winding's geometry (current-sheet inductance, coupling of two loops, capacitance to the substrate and between windings from the kit's interconnect stack, series loss for a Q of 12), compared with the kit's EM solution. The windings are one or two turns of 470 to 830 pH, with capacitance added across the first gates, and the amplifier was retuned on them.
+     - tests/test_xfmr_em.py (inductance within 10%, self-resonance within 15%), row winding_srf (at least 1.5 times 24.125 GHz), every row on the new model.
+   * - R15
+     - With the kit's pre-layout device capacitance (pre_layout=1) on the extracted netlist, S21 fell to 2.1 dB at ss, -40 C, 1.08 V and S11 rose to about -5.4 dB. The band was centred on the extracted bound.
+     - Blocks S21 and S11 at the other bound
+     - The band centred between the two bounds and widened by loosely coupled interstage and output windings and 310 ohm across the second gates.
+     - Bench sparam_bound, rows s21_bound and s11_bound at every corner and grid point.
+   * - R16
+     - At -22 dBm of input the output drains peaked at 1.775 V at the fast corner, above the 1.65 V to which the kit characterizes its 1.2 V devices.
+     - Reliability limit
+     - The output transformer presents a lower drain load, chosen with the swing in the retune.
+     - Bench swing, row drain_swing (at most 1.65 V at every corner).
+   * - R17
+     - Both ramps of the startup bench began with the reference's PMOS mirror fully on, so the row passed with the start-up circuit removed.
+     - Blocks the start-up requirement
+     - A release from the zero-current state with the supply up, read 2 us later. Without the start-up device the reference stays off at typical and at the slow corner, and starts by junction leakage within about 100 ns at ff, 125 C.
+     - Row startup, with the planted start-up fault aimed at it (caught at tt and ss_cold).
+   * - R18
+     - The tran bench read only the register's outputs, so swapped code wiring between the register and the ladder passed.
+     - Blocks the whole-circuit requirement
+     - The control node is compared with the expected code's tap after reset, after the load and after two held edges.
+     - Row tran_code, with the planted fault of two crossed code bits.
+   * - R19
+     - The bracket bench held the drains at vdd while the windings drop them, which read the table code's least ratio 0.948 where it is 0.929 (tt, 1.2 V).
+     - Costs margin
+     - The bracket bench and the trim search take the drain voltages from an operating point of the whole amplifier in the same deck.
+     - Rows bracket_table_low and bracket_table_high, the trim search rerun.
+   * - R20
+     - The transient gain read 0.26 to 0.39 dB below the ac S21, and the P1dB reference level read low. The 2 ps time step put the tone, through the trapezoidal rule, at 24.31 GHz on the band's skirt.
+     - Cosmetic, the P1dB read 0.8 dB optimistic
+     - The p1db and swing benches step at 0.5 ps or less, with the first level held two segments.
+     - The p1db bench, a section of the design failures.
