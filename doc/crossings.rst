@@ -37,7 +37,7 @@ Each block's shortest bench was run once outside the sign-off corners, at the cr
      - 125 C
      - fast transistors with slow passives
 
-Every block worked and every row held at all four corners. The worst figure of each row over the four corners is below.
+Every block worked and every row held at all four corners. The worst figure of each row over the four corners is below. The figures come from ``make crossings`` on commit 3288b19, on the extracted core between the geometry-based transformer models.
 
 .. list-table::
    :header-rows: 1
@@ -48,38 +48,38 @@ Every block worked and every row held at all four corners. The worst figure of e
      - Where
    * - whole amplifier, sparam
      - S21 at 24.125 GHz
-     - 14.4 dB
-     - ss_cold, 125 C, 1.08 V
+     - 10.1 dB
+     - ss_cold, -40 C, 1.08 V
    * - whole amplifier, sparam
      - worst S11 from 24.0 to 24.25 GHz
-     - -12.3 dB
-     - ss_cold, -40 C, 1.32 V
+     - -8.7 dB
+     - ss_bcs, -40 C, 1.08 V
    * - whole amplifier, sparam
      - S12 at 24.125 GHz
-     - -66.8 dB
-     - ff_wcs, 125 C, 1.08 V
+     - -72.9 dB
+     - ff_wcs, 27 C, 1.08 V
    * - whole amplifier, sparam
      - least Rollett K, differential and common mode
-     - 81.5 and 310
-     - ff_wcs, 27 C, 1.08 V and ff_hot_low, 27 C, 1.32 V
+     - 271 and 61.8
+     - ff_wcs, 27 C, 1.08 V and ff_hot_low, -40 C, 1.32 V
    * - whole amplifier, sparam
      - driving-point flags
      - 0
      -
    * - gain cells, bracket
      - varactor over Cgd at code 0 and code 7
-     - 1.209 and 0.672
+     - 1.202 and 0.669
      - ss_bcs, 125 C, 1.08 V and ff_wcs, -40 C, 1.32 V
    * - gain cells, bracket
-     - varactor over Cgd at code 3
-     - 0.937 to 1.009
+     - varactor over Cgd at code 3, drains at the amplifier's operating point
+     - 0.930 to 1.005
      - ff_wcs, 125 C, 1.08 V and ss_bcs, -40 C, 1.32 V
    * - ladder, control
      - control node against its tap, eight codes, 125 C
      - 0.048 mV
      - ss_bcs, 1.08 V
    * - reference, startup
-     - reference current after power-up
+     - reference current after power-up and after release from the zero-current state
      - 30.4 uA
      - ss_cold
    * - reference and mirror, bias
@@ -92,7 +92,9 @@ Every block worked and every row held at all four corners. The worst figure of e
      - ff_hot_low
    * - whole amplifier, startup
      - supply power with no input
-     - 34.3 mW
+     - 34.8 mW
      - ff_hot_low
+
+The S11 at ss_bcs, where the slow transistors meet the best-case capacitors, is the narrowest RF margin of the crossings. The capacitor across the first gates is then 10% small, as at the fast corner, while the slow transistors lower the gain.
 
 The power row is specified at typical only and is shown here for the spread. The narrowest margin of the crossings is the PMOS output margin of the reference at ff_hot_low (72 mV above its saturation voltage, against 183 mV at ss_cold), where the constant-gm current is highest and the supply lowest.

@@ -3,7 +3,7 @@ Unavar datasheet
 
 Unavar is a 24.125 GHz differential receive amplifier for the receive path of an automotive radar on IHP SG13G2. It amplifies a signal from a 100 ohm differential source into a 100 ohm differential load through two common-source stages in sg13_lv MOS between three lumped transformers. Each stage is neutralized by a cross-coupled pair of MOS varactors with the gain transistors' finger geometry. A 3-bit code, held in an on-chip code register, selects the varactors' control voltage from a control ladder, so that one code for each process corner keeps the amplifier matched, isolated and stable over supply and temperature. A constant-gm reference with start-up biases the gain transistors through replica mirrors.
 
-The IP is delivered as ngspice subcircuits (``unavar_top`` with the register, ``unavar`` without it), the core's klayout.db layout script, the register's synthesisable SystemVerilog with its flow script, and a real-number SystemVerilog model with its parameters at each process corner. Every figure below says whether it comes from the extracted layout, the schematic, the model or the RTL. Figures come from ``make signoff`` on commit 971d139, in which both sign-off configurations ended in ``SIGNOFF PASS``, unless the section names another run. ``.ci/run`` on a clean clone of commit b6cce63 repeated that run with the same figures.
+The IP is delivered as ngspice subcircuits (``unavar_top`` with the register, ``unavar`` without it), the core's klayout.db layout script, the register's synthesisable SystemVerilog with its flow script, and a real-number SystemVerilog model with its parameters at each process corner. Every figure below says whether it comes from the extracted layout, the schematic, the model or the RTL. Figures come from ``make signoff`` on commit 3288b19, in which both sign-off configurations ended in ``SIGNOFF PASS``, unless the section names another run.
 
 Ports
 -----
@@ -74,7 +74,7 @@ The register leaves reset at mid-scale (code 4) and takes code_in at a rising ed
      - 0
      - routed register, flow bench (chip-wide density rules are left to the chip's fill)
 
-The register is routed by the stock OpenROAD-flow-scripts flow on ihp-sg13g2 (flow/run_flow.sh) and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The ladder settles to a new code well within 150 ns at every corner (the tran bench loads the table code at 60 ns, and the control node then moves by less than 0.011 mV from 190 to 210 ns).
+The register is routed by the stock OpenROAD-flow-scripts flow on ihp-sg13g2 (flow/run_flow.sh) and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The control node comes within 1 mV of a new code's tap about 20 ns after the load at typical. The tran bench releases rst_n after the supply ramp, loads the table code at the clock edge at 120 ns and holds it over the edges at 160 and 180 ns, and it reads the control node against the expected code's tap at 118, 158 and 205 ns. The control node lay at most 1.0 mV from its tap at those reads at every corner (0.049, 0.139 and 0.0013 mV at typical, 1.0 mV after reset at ss, -40 C), on the code register as transistors (tran bench, ``make signoff`` on commit 3288b19), well inside the 10 mV that the tran_code row allows.
 
 Operating conditions
 --------------------
@@ -95,12 +95,51 @@ Operating conditions
    * - supply ramp
      - 20 ns to 10 us, with rst_n held low until the supply is up
 
-The gain cells draw 25.8 mW at typical, 1.2 V and 27 C (startup bench, extracted core). The reference current is 51.7 uA at typical and at least 30.4 uA at every corner and grid point, and the gate bias settles within 53 ns of the end of a 20 ns supply ramp at every corner (bias bench).
+The amplifier draws 26.1 mW at typical, 1.2 V and 27 C (startup bench, extracted core). The reference current is 51.7 uA at typical and at least 30.4 uA at every corner and grid point, also 2 us after a release from its zero-current state, and the gate bias settles within 53 ns of the end of a 20 ns supply ramp at every corner (bias bench).
+
+Matching network
+----------------
+
+Three transformers match the 100 ohm source to the first gates, the first drains to the second gates and the second drains to the 100 ohm load. Each is an octagonal geometry that the kit's top metals can make, and its model (spice/unavar_xfmr.sp) computes the inductance of each winding from the current-sheet expression for planar spirals (Mohan, del Mar Hershenson, Boyd and Lee, "Simple accurate expressions for planar spiral inductances", 1999), the coupling from two loops at the windings' mean radii, the capacitance to the substrate and between neighbouring traces from the kit's typical interconnect stack (TopMetal2 3 um thick at 11.63 um, TopMetal1 2 um thick at 6.83 um) and the series loss that gives each winding a Q of 12 at 24.125 GHz. A winding's distributed capacitance is lumped 1/6, 2/3 and 1/6 at its ends and centre tap, and the centre taps are real nodes. Built as the kit's EM example of a 2 nH octagon, the model gives 7.5% more inductance at 2 to 3 GHz and an 8.3% higher self-resonance than the kit's field solution (tests/test_xfmr_em.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transformer
+     - Primary
+     - Secondary
+     - Arrangement
+     - Inductance (primary, secondary)
+     - Coupling
+     - Self-resonance alone (primary, secondary)
+   * - input
+     - 2 turns of 15 um at 3 um space, 170 um across, port side
+     - 1 turn of 5.5 um, 170 um across, gate side
+     - TopMetal2 over TopMetal1
+     - 834 pH, 467 pH
+     - 0.57
+     - 40.2 GHz, 40.9 GHz
+   * - interstage
+     - 1 turn of 11.5 um, 207 um across, first drains
+     - 1 turn of 15.5 um, 178 um across, second gates
+     - side by side on TopMetal2, 3 um apart
+     - 481 pH, 347 pH
+     - 0.53
+     - 79.2 GHz, 79.3 GHz
+   * - output
+     - 1 turn of 7 um, 243 um across, second drains
+     - 1 turn of 13.5 um, 223 um across, port side
+     - side by side on TopMetal2, 3 um apart
+     - 690 pH, 503 pH
+     - 0.59
+     - 62.2 GHz, 62.2 GHz
+
+The inductances and couplings are the model's equations evaluated at these geometries, and the self-resonances come from the srf bench (``make signoff`` on commit 3288b19). The three transformers take 0.131 mm2 of die as the squares around their outer windings. About 58 fF of cap_cmim across the first gates tunes the input, and about 310 ohm of rppd across the second gates lowers the interstage Q, so that the band holds at both bounds of the device's own wiring capacitance. The loosely coupled interstage and output windings stagger their two tanks, which widens the band. The output transformer presents a low drain load, so that the output drains stay within 1.65 V at -22 dBm of input.
 
 Neutralization code
 -------------------
 
-Code 0 puts the varactor control at ground, where the varactors are inverted and their capacitance through the DC block is largest (1.22 to 1.32 times Cgd over all 27 points). Code 7 puts it at a replica of the gate bias, where the varactors are depleted (0.61 to 0.65 times Cgd). Codes 1 to 6 lie across the varactor's C-V transition, around a tap set at the gate bias less the threshold of a replica of the varactor's finger, so a code keeps its place on the C-V curve over supply and temperature. A code step is about 0.1 of Cgd. These ratios come from the bracket bench on the extracted core.
+Code 0 puts the varactor control at ground, where the varactors are inverted and their capacitance through the DC block is largest (1.20 to 1.31 times Cgd over all 27 points). Code 7 puts it at a replica of the gate bias, where the varactors are depleted (0.61 to 0.65 times Cgd). Codes 1 to 6 lie across the varactor's C-V transition, around a tap set at the gate bias less the threshold of a replica of the varactor's finger, so a code keeps its place on the C-V curve over supply and temperature. A code step is about 0.1 of Cgd. These ratios come from the bracket bench on the extracted core, with the drains held at the amplifier's own operating point at each corner and grid point.
 
 The code of each process corner comes from the trim search (``make trim``), which runs all eight codes at the nine supply and temperature points of the corner and keeps the code with the largest least margin over S21, S12, S11, Rollett K and delta in both modes and the neutralization ratio.
 
@@ -113,34 +152,34 @@ The code of each process corner comes from the trim search (``make trim``), whic
      - Greatest ratio to Cgd at the table code
    * - typical
      - 3
-     - 0.937
-     - 0.983
+     - 0.933
+     - 0.979
    * - slow
      - 3
-     - 0.942
-     - 0.988
+     - 0.939
+     - 0.985
    * - fast
      - 3
-     - 0.951
-     - 1.002
+     - 0.942
+     - 0.996
 
-Rollett K stays above 1.9 and delta below 0.89 in both modes at every code and every grid point of the three corners (trim bench), so a load that passes through any code leaves the amplifier stable.
+Rollett K stays above 4.9 and delta below 0.84 in both modes at every code and every grid point of the three corners (trim bench), so a load that passes through any code leaves the amplifier stable.
 
-The table below compares the table code with the fixed mid-scale code 4 that the register holds after reset, at every corner and grid point (extracted core, sparam and noise benches, ``make midscale`` on commit c8c08be). Mid-scale still meets every row, but at every point the table code gives 0.8 to 1.8 dB more S21, 12 to 32 dB less S12, a least Rollett K 4 to 46 times higher and 0.05 to 0.08 dB less NF, for 1.6 to 11.3 dB less return loss in S11.
+The table below compares the table code with the fixed mid-scale code 4 that the register holds after reset, at every corner and grid point (extracted core, sparam and noise benches, ``make midscale`` on commit 3288b19). Mid-scale still meets every row, and it gives 0.1 to 0.5 dB more S21 and 0.02 to 0.04 dB less NF, because it neutralizes slightly less. The table code buys isolation and stability: 15 to 41 dB less S12, a least Rollett K 5 to 69 times higher and 0.1 to 1.3 dB more return loss in S11.
 
 .. include:: midscale_table.rst
 
 Electrical characteristics
 --------------------------
 
-The table gives every row of sign-off at every process corner: the range over the nine supply and temperature points where the row is held there, or the one figure of a row held at one point. The figures come from ``make signoff`` on commit 971d139, which ended in ``SIGNOFF PASS``. The source column says what was simulated: the extracted core means the drawn core's extracted netlist (capacitance, every gain and varactor finger in the kit's RF mode) between the schematic transformers, reference and ladder. "not held" marks a corner at which the specification does not hold the row. signoff's own report marks the transistor rows "met on the schematic", because the reference, the ladder, the transformers and the register have no layout. The core in those runs is the extracted one, which its entry in signoff/unavar.toml gives with its layout and parasitics.
+The table gives every row of sign-off at every process corner: the range over the nine supply and temperature points where the row is held there, or the one figure of a row held at one point. The figures come from ``make signoff`` on commit 3288b19, which ended in ``SIGNOFF PASS``. The source column says what was simulated: the extracted core means the drawn core's extracted netlist (capacitance, every gain and varactor finger in the kit's RF mode, pre_layout=0) between the geometry-based transformer models, reference and ladder. The rows s21_bound and s11_bound simulate the same extracted netlist with the kit's pre-layout estimate of the device wiring (pre_layout=1). "not held" marks a corner at which the specification does not hold the row. signoff's own report marks the transistor rows "met on the schematic", because the reference, the ladder, the transformers and the register have no layout. The core in those runs is the extracted one, which its entry in signoff/unavar.toml gives with its layout and parasitics.
 
 .. include:: rows_table.rst
 
 Large signal
 ------------
 
-The input P1dB comes from the p1db bench, which steps ten input levels from -40 to -10 dBm within one transient at 24.125 GHz and reads the gain over the last 12 cycles of each. The same bench reads the largest drain-source and drain-gate voltage of any gain transistor at each level and interpolates them to the input P1dB. The figures come from ``make swing`` on commit 0d8b3fc, and the levels at which the drain reaches 1.65 V from its per-level drain peaks, read again by the same bench script on that run's data at commit 0a81f93.
+The input P1dB comes from the p1db bench, which steps ten input levels from -40 to -10 dBm within one transient at 24.125 GHz, with a time step of at most 0.5 ps, and reads the gain over the last 12 cycles of each. The same bench reads the largest drain-source and drain-gate voltage of any gain transistor at each level and interpolates them to the input P1dB. The figures come from ``make swing`` on commit 3288b19 (p1db bench at the three process corners, extracted core), and the input at which the drain-source peak reaches 1.65 V is interpolated in dBm between the bench's per-level drain peaks.
 
 .. list-table::
    :header-rows: 1
@@ -151,36 +190,36 @@ The input P1dB comes from the p1db bench, which steps ten input levels from -40 
      - Drain-gate peak at the P1dB
      - Input at which the drain-source peak reaches 1.65 V
    * - tt, 1.2 V, 27 C
-     - -15.1 dBm
-     - 2.07 V
-     - 1.44 V
-     - -21.2 dBm
+     - -11.6 dBm
+     - 1.86 V
+     - 1.28 V
+     - -15.2 dBm
    * - ss, 1.08 V, -40 C
-     - -12.8 dBm
-     - 1.81 V
-     - 1.20 V
-     - -15.4 dBm
+     - above -10 dBm (0.9 dB of compression at -10 dBm)
+     - 
+     - 
+     - above -10 dBm (1.55 V at -10 dBm)
    * - ff, 1.32 V, 125 C
-     - -17.4 dBm
+     - -12.1 dBm
      - 2.10 V
-     - 1.40 V
-     - -24.4 dBm
+     - 1.48 V
+     - -19.4 dBm
 
-The kit's thin-oxide devices are 1.2 V devices. The kit characterizes its 1.2 V standard cells up to 1.65 V, and the SG13G2 process specification (section on the 1.2 V NMOS) gives a drain-source breakdown of at least 2.0 V for a 0.13 um channel. At the input P1dB the output stage's drain swings above 1.65 V at every corner and reaches the 2.0 V breakdown minimum at the typical and fast corners. The amplifier must therefore not be driven into compression for long, and the input must stay below -24.4 dBm in continuous operation to keep every drain under 1.65 V at all three corners. No specification row holds this, and no reliability limit of the kit was found for short peaks.
+The kit's thin-oxide devices are 1.2 V devices. The kit characterizes its 1.2 V standard cells up to 1.65 V, and the SG13G2 process specification (section on the 1.2 V NMOS) gives a drain-source breakdown of at least 2.0 V for a 0.13 um channel. The output transformer presents a low drain load, so that at -22 dBm of input, the level of the specification's stretch P1dB row, the drains peak at 1.39 V at typical, 1.20 V at the slow corner and 1.55 V at the fast corner (swing bench, ``make signoff`` on commit 3288b19), and the drain_swing row holds that peak at 1.65 V or less at every corner. The absolute maximum input for continuous operation is -19.4 dBm, set by the fast corner. Above it the output drains pass 1.65 V, and near the input P1dB at the fast corner they reach the 2.0 V breakdown minimum, so the amplifier must not be driven into compression for long. No reliability limit of the kit was found for short peaks.
 
-The real-number model gives compression at every code and supply and temperature point. Its curve is fitted at the table code, and ``make compression`` shows that it holds within 1.2 dB of the transistors' input P1dB at codes 2 to 7 and reads 2.2 and 4.5 dB too high at the over-neutralized codes 1 and 0 (document Real-number model, section Compression at every code).
+The real-number model gives compression at every code and supply and temperature point. Its curve is fitted at the table code and applied to every code (document Real-number model, section Compression at every code).
 
 Real-number model
 -----------------
 
-model/unavar_model.sv gives the output wave from the input wave through S21 and a Rapp compression curve, and the wave leaving the input from the wave entering the output through S12, against code, supply and temperature. Its parameters at each process corner are in model/params. At typical its S21 lies within 0.080 dB and 0.27 degree of the extracted core's at points between the fitted supply and temperature points, over all eight codes (model bench, ``make signoff`` on commit 971d139). The document Real-number model gives its equations, ports, parameter format and limits.
+model/unavar_model.sv gives the output wave from the input wave through S21 and a Rapp compression curve, and the wave leaving the input from the wave entering the output through S12, against code, supply and temperature. Its parameters at each process corner are in model/params. At typical its S21 lies within 0.085 dB and 0.09 degree of the extracted core's at points between the fitted supply and temperature points, over all eight codes (model bench, ``make signoff`` on commit 3288b19). The document Real-number model gives its equations, ports, parameter format and limits.
 
 Main curves
 -----------
 
 .. image:: img/sparam_corners.png
 
-Differential S21 and S11 at the table code at typical and at the two points where S21 (ss, 1.08 V, 125 C) and S11 (ss, 1.32 V, -40 C) are worst, on the extracted core.
+Differential S21 and S11 at the table code at typical and at ss, 1.08 V, 125 C, where S21 is worst over both bounds, each at both bounds of the device wiring capacitance: the extracted core as signoff simulates it (solid, sparam bench) and the same netlist with the kit's pre-layout estimate (dashed, sparam_bound bench). The two bounds' S21 peaks lie on either side of 24.125 GHz.
 
 .. image:: img/nf_corners.png
 
@@ -194,7 +233,7 @@ S21 at 24.125 GHz against code at the three process corners at 1.2 V and 27 C (t
 
 Transient gain against available input power at the three corners (p1db bench on the extracted core, ``make swing``).
 
-The first three plots come from the run folders of ``make signoff`` on commit 971d139 and the last from ``make swing`` on commit 0d8b3fc, drawn by ``python3 doc/plots.py build/signoff/unavar/spec doc/img build/swing/spec``.
+The first three plots come from the run folders of ``make signoff`` on commit 3288b19 and the last from ``make swing`` on the same commit, drawn by ``python3 doc/plots.py build/signoff/unavar/spec doc/img build/swing/spec``.
 
 Layout
 ------

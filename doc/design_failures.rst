@@ -204,3 +204,15 @@ Code read before the control node settled
 -----------------------------------------
 
 The tran bench's code row read only the register's outputs, so swapped or open code wiring between the register and the ladder passed. At the old reads (55 and 70 ns) the control node had not yet settled to within 10 mV of its tap (16 mV off tap 4 at 55 ns, typical). The load now comes at the 120 ns clock edge, and each code is checked on the register and as the control node at that code's tap within 10 mV, after reset, after the load and after two held edges. At typical the control node lies 0.049, 0.139 and 0.0013 mV from its tap at the three reads.
+
+Transient gain below the ac S21
+-------------------------------
+
+On the design before the transformer rebuild the transient gain at -30 dBm read 17.94 dB at typical against an ac S21 of 18.20 dB. Copies of the p1db deck, each with one change, showed two causes. The trapezoidal rule answers a tone at f as the circuit does at tan(pi f h)/(pi h), so the 2 ps step that the deck allowed put the tone at 24.31 GHz, on the band's upper skirt: 17.877 dB at -40 dBm, against 18.152 dB with a 0.5 ps step and 18.166 dB with 0.25 ps. The rest is the amplifier's own gain at that level: with a 0.25 ps step it read 18.197, 18.166, 18.116, 18.030 and 17.941 dB at -50, -40, -35, -30 and -25 dBm. The charge tolerance of 1e-12 C, the read-out window, the terminations and the RF mode's non-quasi-static charge each moved the gap by 0.005 dB or less.
+
+The p1db and swing benches now step at 0.5 ps or less, and the p1db bench holds its first level for two segments. The input P1dB at typical on the old transformers moved from -15.10 to -15.89 dBm. The tran bench keeps its free step and reads about 0.09 dB low for the same reason, which its 7 dB rows leave far behind.
+
+Bracket drains at the supply
+----------------------------
+
+The bracket bench held the core's drains at vdd, but the windings drop them below the supply (1.081 V at stage 1 and 1.152 V at stage 2 at typical and 1.2 V with the old transformers). The table code's least ratio at typical was then 0.948 and should have been 0.929. The bench now takes the drain voltages from an operating point of the whole amplifier in the same deck, and the trim search shares that deck. The amplifier beside the core tripled the default solver's time, so the bench solves with KLU, which gives the same ratios within 2e-8.

@@ -26,18 +26,22 @@ def db(values):
 
 
 def sparam_figure(spec, out):
-    corners = (
-        ("tt", "tt, 1.2 V, 27 C"),
+    # each point at both bounds of the device wiring capacitance: the extracted netlist as signoff
+    # simulates it (sparam bench) and the same netlist with the kit's pre-layout estimate (sparam_bound bench)
+    points = (
+        ("tt_temp_27_vdd_1.2", "tt, 1.2 V, 27 C"),
         ("ss_cold_temp_125_vdd_1.08", "ss, 1.08 V, 125 C"),
-        ("ss_cold_temp_-40_vdd_1.32", "ss, 1.32 V, -40 C"),
     )
+    bounds = (("sparam", "extracted", "-"), ("sparam_bound", "pre-layout", "--"))
     figure, (gain, match) = plt.subplots(1, 2, figsize=(9, 3.4))
-    for folder, label in corners:
-        frequency, s = rf.load_sparam(os.path.join(spec, "sparam", folder, "sparam_main.dat"))
-        sdd = rf.mixed_mode(s)[0]
-        ghz = np.asarray(frequency) / 1e9
-        gain.plot(ghz, db(sdd[:, 1, 0]), label=label)
-        match.plot(ghz, db(sdd[:, 0, 0]), label=label)
+    for index, (folder, label) in enumerate(points):
+        colour = f"C{index}"
+        for bench, bound, style in bounds:
+            frequency, s = rf.load_sparam(os.path.join(spec, bench, folder, "sparam_main.dat"))
+            sdd = rf.mixed_mode(s)[0]
+            ghz = np.asarray(frequency) / 1e9
+            gain.plot(ghz, db(sdd[:, 1, 0]), style, color=colour, label=f"{label}, {bound}")
+            match.plot(ghz, db(sdd[:, 0, 0]), style, color=colour, label=f"{label}, {bound}")
     for axes, title in ((gain, "differential S21 (dB)"), (match, "differential S11 (dB)")):
         axes.set_xlim(10, 40)
         axes.axvline(24.125, color="grey", linewidth=0.6)
@@ -46,7 +50,8 @@ def sparam_figure(spec, out):
         axes.grid(alpha=0.3)
     gain.set_ylim(-15, 25)
     match.set_ylim(-30, 0)
-    gain.legend(fontsize=8)
+    gain.legend(fontsize=7)
+    gain.axhline(7, color="red", linewidth=0.6)
     match.axhline(-7, color="red", linewidth=0.6)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "sparam_corners.png"), dpi=90)

@@ -1,6 +1,6 @@
 # Unavar
 
-Unavar is a 24.125 GHz differential receive amplifier for an automotive radar receiver on IHP SG13G2. Two common-source differential stages in sg13_lv MOS are coupled by lumped transformers. Each stage is neutralized by a cross-coupled pair of MOS varactors with the gain transistors' finger geometry, tuned by a 3-bit code, so that the neutralization can follow Cgd from one process corner to the next. A constant-gm reference biases the gain transistors through replica mirrors, and a control ladder whose taps follow a threshold replica of the varactor sets the varactors' control voltage. The code is held in a code register (synthesisable SystemVerilog, routed by the stock OpenROAD flow), which resets to mid-scale. The core (both gain cells and the bias mirror) is drawn by a klayout.db script, and every transistor row is judged on its extracted netlist between the lumped transformers. A real-number SystemVerilog model, fitted to the extracted core by the model bench, gives the gain, isolation and compression against code, supply and temperature. The datasheet is doc/datasheet.rst.
+Unavar is a 24.125 GHz differential receive amplifier for an automotive radar receiver on IHP SG13G2. Two common-source differential stages in sg13_lv MOS are coupled by transformers whose lumped models are computed from their octagonal windings on the top metals. Each stage is neutralized by a cross-coupled pair of MOS varactors with the gain transistors' finger geometry, tuned by a 3-bit code, so that the neutralization can follow Cgd from one process corner to the next. A constant-gm reference biases the gain transistors through replica mirrors, and a control ladder whose taps follow a threshold replica of the varactor sets the varactors' control voltage. The code is held in a code register (synthesisable SystemVerilog, routed by the stock OpenROAD flow), which resets to mid-scale. The core (both gain cells and the bias mirror) is drawn by a klayout.db script, and every transistor row is judged on its extracted netlist between the lumped transformers. A real-number SystemVerilog model, fitted to the extracted core by the model bench, gives the gain, isolation and compression against code, supply and temperature. The datasheet is doc/datasheet.rst.
 
 ```
    clk, rst_n, load, code_in[2:0]
@@ -37,58 +37,64 @@ The inputs must settle within 4 ns of the clock edge at the registers and hold f
 
 ## Results
 
-All figures come from one run of `make signoff` on commit 971d139, in which both configurations ended in `SIGNOFF PASS`. `.ci/run` on a clean clone of commit b6cce63, whose circuits and benches are the same, gave the same figures to the last digit and passed in 24.1 minutes on 8 cores, and a second clean-clone run on commit 0a1ed91 gave them again in 27.3 minutes. Every transistor row simulates the drawn core as extracted (capacitance only, every gain and varactor finger in the kit's RF mode), between the lumped transformers and beside the reference, the ladder and the code register, which are simulated as schematics. The code table holds code 3 at the typical, slow and fast corners, as the trim search chose. The typical column is tt, 1.2 V, 27 C. The worst column is the worst of the 27 points of tt, ss and ff at 1.08, 1.2 and 1.32 V and -40, 27 and 125 C where the row is held there (ss carries the slow resistors and capacitors, ff the fast ones). The datasheet gives every row at every corner.
+All figures come from one run of `make signoff` on commit 3288b19, in which both configurations ended in `SIGNOFF PASS` (47 of 47 rows and 4 of 4 planted faults of the models configuration, 18.6 minutes on 8 cores with the layout and the register built first). Every transistor row simulates the drawn core as extracted (capacitance only, every gain and varactor finger in the kit's RF mode), between the geometry-based transformer models and beside the reference, the ladder and the code register, which are simulated as schematics. Only the core is drawn and extracted. The rows on the extracted netlist as signoff simulates it (pre_layout=0, the drawn wiring only) are held again, for S21 and S11, on the same netlist with the kit's own pre-layout estimate of the device wiring (pre_layout=1). The code table holds code 3 at the typical, slow and fast corners, as the trim search chose. The typical column is tt, 1.2 V, 27 C. The worst column is the worst of the 27 points of tt, ss and ff at 1.08, 1.2 and 1.32 V and -40, 27 and 125 C where the row is held there (ss carries the slow resistors and capacitors, ff the fast ones). The datasheet gives every row at every corner.
 
 | figure | limit | typical | worst over the corners | where the worst lies |
 | --- | --- | --- | --- | --- |
-| differential S21 at 24.125 GHz | at least 7 dB | 18.2 dB | 14.4 dB | ss, 125 C, 1.08 V |
-| differential S12 at 24.125 GHz | at most -25 dB | -70.0 dB | -67.6 dB | tt, 27 C, 1.08 V |
-| S12 over 30 fixed-seed mismatch samples at typical | at most -25 dB | | -64.1 dB | sample 14 |
-| worst S11 from 24.0 to 24.25 GHz | at most -7 dB | -15.6 dB | -12.3 dB | ss, -40 C, 1.32 V |
-| least Rollett K, differential mode, 1 to 60 GHz | above 1 | 105 | 90.4 | tt, 27 C, 1.08 V |
-| largest delta, differential mode | below 1 | 0.873 | 0.873 | |
-| least Rollett K, common mode | above 1 | 378 | 310 | ff, 27 C, 1.32 V |
-| largest delta, common mode | below 1 | 0.873 | 0.873 | |
-| noise figure at 24.125 GHz, 290 K source | at most 7.5 dB | 3.9 dB | 5.2 dB | ss, 125 C, 1.08 V |
+| differential S21 at 24.125 GHz, extracted core | at least 7 dB | 14.6 dB | 10.1 dB | ss, -40 C, 1.08 V |
+| differential S12 at 24.125 GHz, extracted core | at most -25 dB | -76.3 dB | -73.0 dB | tt, 27 C, 1.08 V |
+| S12 over 30 fixed-seed mismatch samples at typical | at most -25 dB | | -66.7 dB | sample 26 |
+| worst S11 from 24.0 to 24.25 GHz, extracted core | at most -7 dB | -12.0 dB | -9.3 dB | ff, -40 C, 1.32 V |
+| least Rollett K, differential mode, 1 to 60 GHz | above 1 | 365 | 284 | tt, 27 C, 1.08 V |
+| largest delta, differential mode | below 1 | 0.831 | 0.833 | ff, -40 C, 1.32 V |
+| least Rollett K, common mode | above 1 | 65.5 | 61.8 | ff, -40 C, 1.32 V |
+| largest delta, common mode | below 1 | 0.713 | 0.713 | |
+| noise figure at 24.125 GHz, 290 K source, extracted core | at most 7.5 dB | 5.0 dB | 6.9 dB | ss, 125 C, 1.08 V |
 | control node against its tap, eight codes | at most 10 mV at ff, 125 C | | 0.034 mV | ff, 125 C, 1.08 V |
-| supply power, no input | at most 55 mW at typical | 25.8 mW | | |
-| reference current after power-up | at least 10 uA | 51.7 uA | 30.4 uA | ss, -40 C, 1.08 V |
-| transient gain after power-up through the code register (-30 dBm tone) | at least 7 dB | 17.9 dB | 14.2 dB | ss, -40 C, 1.08 V |
-| model's S21 against the transistors', between the fitted points | at most 1 dB at typical | 0.080 dB | | code 0, 1.26 V, 80 C |
+| supply power, no input | at most 55 mW at typical | 26.1 mW | | |
+| reference current after power-up and after release from the zero-current state | at least 10 uA | 51.7 uA | 30.4 uA | ss, -40 C, 1.08 V |
+| transient gain after power-up through the code register (-30 dBm tone) | at least 7 dB | 14.9 dB | 10.6 dB | ss, -40 C, 1.08 V |
+| model's S21 against the transistors', between the fitted points | at most 1 dB at typical | 0.085 dB | | code 7, 1.26 V, 80 C |
 | failed checks of the code register's Icarus testbench around the model | 0 | 0 | | |
 | unknown register outputs from reset on, in Icarus | 0 | 0 | | |
 | routing and DRC violations of the register's flow | 0 | 0 | | |
 | worst setup or hold slack of the register, slow and fast corners, 5% derate | at least 0 ns | | 0.119 ns | hold, fast corner |
-| S21 at typical (stretch) | at least 13 dB | 18.2 dB | | |
-| input P1dB (stretch) | at least -22 dBm | -15.1 dBm | | |
+| S21 at typical (stretch) | at least 13 dB | 14.6 dB | | |
+| input P1dB (stretch) | at least -22 dBm | -11.6 dBm | | |
 
 The project's own rows in the same run:
 
 | figure | limit | typical | worst over the corners |
 | --- | --- | --- | --- |
-| register codes in the tran bench (mid-scale after reset, the table code after the load and two more edges) | 0 wrong | 0 | 0 |
-| the model's S21 at the table code, least over the grid and the points between | at least 7 dB | 16.3 dB | |
+| S21 at 24.125 GHz at the kit's pre-layout device capacitance (sparam_bound) | at least 7 dB | 13.6 dB | 9.6 dB (ss, 125 C, 1.08 V) |
+| worst S11 from 24.0 to 24.25 GHz at the pre-layout device capacitance | at most -7 dB | -10.7 dB | -9.5 dB (ss, 27 C, 1.2 V) |
+| lowest self-resonance of any transformer winding alone | at least 36.19 GHz (1.5 times 24.125 GHz) | 40.2 GHz | 40.2 GHz |
+| largest drain-source peak of a gain transistor at -22 dBm of input | at most 1.65 V | 1.39 V | 1.55 V (ff, 125 C, 1.32 V) |
+| codes wrong in the tran bench, at the register and at the ladder's control node (mid-scale after reset, the table code after the load and after two more edges) | 0 | 0 | 0 |
+| the model's S21 at the table code, least over the grid and the points between | at least 7 dB | 12.6 dB | |
 | driving-point flags, interstage and output in both modes, vdd, vg1, vg2 | 0 | 0 | 0 |
-| decay 2 ns after a differential kick at the interstage | at most -10 dB | -104 dB | -93.8 dB |
-| decay 2 ns after a common-mode kick at the interstage | at most -10 dB | -38.6 dB | -37.1 dB |
-| varactor through its block over Cgd, code 0 | above 1 | 1.27 | 1.22 |
-| varactor through its block over Cgd, code 7 | below 1 | 0.64 | 0.65 |
-| varactor through its block over Cgd, table code | 0.9 to 1.1 | 0.948 | 0.937 to 1.002 |
+| decay 2 ns after a differential kick at the interstage | at most -10 dB | -143 dB | -128 dB |
+| decay 2 ns after a common-mode kick at the interstage | at most -10 dB | -30.1 dB | -28.8 dB |
+| varactor through its block over Cgd, code 0 | above 1 | 1.26 | 1.20 |
+| varactor through its block over Cgd, code 7 | below 1 | 0.63 | 0.65 |
+| varactor through its block over Cgd, table code, drains at the amplifier's operating point | 0.9 to 1.1 | 0.943 | 0.933 to 0.996 |
 | code table against the trim search | 0 | 0 | 0 |
-| least Rollett K over all eight codes, differential and common mode | above 1 | 2.57 and 325 | 1.95 and 269 |
-| largest delta over all eight codes | below 1 | 0.883 | 0.884 |
+| least Rollett K over all eight codes, differential and common mode | above 1 | 7.47 and 49.6 | 5.00 and 47.8 |
+| largest delta over all eight codes | below 1 | 0.839 | 0.839 |
 | driving-point flags over all eight codes | 0 | 0 | 0 |
 | gate-bias settling after a 20 ns supply ramp | at most 100 ns | 34 ns | 53 ns |
 | reference current at every bench's operating point | at least 10 uA | 51.7 uA | 30.4 uA |
 
-The three planted faults of the models configuration were caught in the same run: a start-up circuit removed (bias_settle), the input transformer's windings swapped (model_s21) and a register that resets to code 3 (logic_failures). The drawn core's own configuration, `signoff/unavar_core.toml`, gave zero DRC errors, an LVS match, the bracket rows on the extracted core alone, and caught its layout fault. Nothing is signed off until `signoff run` ends in `SIGNOFF PASS`, and signoff/pending is empty.
+The four planted faults of the models configuration were caught in the same run: a start-up circuit removed (startup, from the zero-current state), two code bits crossed between the register and the amplifier (tran_code), the input transformer's windings given each other's geometry (model_s21) and a register that resets to code 3 (logic_failures). Without its start-up device the reference stays off at typical and at the slow corner, while at ff, 125 C junction leakage alone starts it within about 100 ns, so that fault fails the startup row at the typical and slow corners only. The drawn core's own configuration, `signoff/unavar_core.toml`, gave zero DRC errors, an LVS match, the bracket rows on the extracted core alone, and caught its layout fault. Nothing is signed off until `signoff run` ends in `SIGNOFF PASS`, and signoff/pending is empty.
+
+The three transformers are octagons on TopMetal2 and TopMetal1 from 170 to 243 um across, and take 0.131 mm2 of die as the squares around their outer windings (datasheet, section Matching network).
 
 ## Using it
 
 | command | what it does |
 | --- | --- |
 | `make typical` | the whole amplifier at typical: prints S21, S12, S11, NF and supply power |
-| `make test` | the tests of the project's own measurements, of the kit's resistor noise, of the code register's transistor netlist, of the flow bench's report reader and of the logic bench |
+| `make test` | the tests of the project's own measurements, of the transformer model against the kit's EM solution, of the kit's resistor noise, of the code register's transistor netlist, of the flow bench's report reader and of the logic bench |
 | `make register` | the code register's transistor netlist in build/register from its synthesised gates (about 5 s) |
 | `make layout` | the core's GDS in build/layout from layout/unavar_core.py |
 | `make signoff` | `signoff run` on every configuration in signoff/, after `make layout` and `make register` |
@@ -115,5 +121,5 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | model/ | the real-number SystemVerilog model and its parameters at each process corner |
 | tb/ | the self-checking Icarus testbenches of the model and of the code register around it |
 | signoff/ | the locked limits, the configurations of the amplifier and of the drawn core, and the pending list |
-| tests/ | tests of the measurements, their inputs in tests/cases, planted faults in tests/faults |
+| tests/ | tests of the measurements and of the transformer model, their inputs in tests/cases, the kit's EM solution of a 2 nH octagon in tests/fixtures, planted faults in tests/faults |
 | doc/ | datasheet, real-number model, code register testbench, layout, design review, design failures, crossings, and the generators of the datasheet's plots and mid-scale table |
