@@ -26,7 +26,7 @@ routn outn 0 50
 xamp inp inn outp outn vdd_chip 0 code0 code1 code2 unavar
 
 * zero-current state of the reference, mirror gate at the supply, diode and resistor at ground
-* the ramps run with uic and start from zero as before. The release runs without uic, so its operating
+* the ramps run with uic and start from zero. The release runs without uic, so its operating
 * point is solved with these nodes held and the supply and decoupling up, and they are let go at time zero.
 .ic v(xamp.xref.vp)={held*vdd} v(xamp.xref.vn)=0 v(xamp.xref.vr)=0
 
