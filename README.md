@@ -37,7 +37,7 @@ The inputs must settle within 4 ns of the clock edge at the registers and hold f
 
 ## Results
 
-All figures come from one run of `make signoff` on commit 3288b19, in which both configurations ended in `SIGNOFF PASS` (47 of 47 rows and 4 of 4 planted faults of the models configuration, 18.6 minutes on 8 cores with the layout and the register built first). Every transistor row simulates the drawn core as extracted (capacitance only, every gain and varactor finger in the kit's RF mode), between the geometry-based transformer models and beside the reference, the ladder and the code register, which are simulated as schematics. Only the core is drawn and extracted. The rows on the extracted netlist as signoff simulates it (pre_layout=0, the drawn wiring only) are held again, for S21 and S11, on the same netlist with the kit's own pre-layout estimate of the device wiring (pre_layout=1). The code table holds code 3 at the typical, slow and fast corners, as the trim search chose. The typical column is tt, 1.2 V, 27 C. The worst column is the worst of the 27 points of tt, ss and ff at 1.08, 1.2 and 1.32 V and -40, 27 and 125 C where the row is held there (ss carries the slow resistors and capacitors, ff the fast ones). The datasheet gives every row at every corner.
+All figures come from one run of `make signoff` on commit 3288b19, in which both configurations ended in `SIGNOFF PASS` (47 of 47 rows and 4 of 4 planted faults of the models configuration, 18.6 minutes on 8 cores with the layout and the register built first). `.ci/run` on a clean clone of commit 0cc4776, whose circuits and benches are the same, passed with an empty HOME in 20.4 minutes on 8 cores, with 666 tests and both configurations in `SIGNOFF PASS`. Every transistor row simulates the drawn core as extracted (capacitance only, every gain and varactor finger in the kit's RF mode), between the geometry-based transformer models and beside the reference, the ladder and the code register, which are simulated as schematics. Only the core is drawn and extracted. The rows on the extracted netlist as signoff simulates it (pre_layout=0, the drawn wiring only) are held again, for S21 and S11, on the same netlist with the kit's own pre-layout estimate of the device wiring (pre_layout=1). The code table holds code 3 at the typical, slow and fast corners, as the trim search chose. The typical column is tt, 1.2 V, 27 C. The worst column is the worst of the 27 points of tt, ss and ff at 1.08, 1.2 and 1.32 V and -40, 27 and 125 C where the row is held there (ss carries the slow resistors and capacitors, ff the fast ones). The datasheet gives every row at every corner.
 
 | figure | limit | typical | worst over the corners | where the worst lies |
 | --- | --- | --- | --- | --- |
