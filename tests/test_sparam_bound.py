@@ -23,7 +23,7 @@ HEADER = ("* tt temp=-40 vdd=1.08\n.lib models.lib mos_tt\n.option seed=1\n.temp
 # netlist
 
 def test_extracted_netlist_takes_the_pre_layout_estimate():
-    text = (CASES / "pre_layout_extracted.spice").read_text()
+    text = (CASES / "pre_layout_netlist.spice").read_text()
     result, changed = bound.pre_layout_netlist(text)
     assert changed == 3
     lines = result.splitlines()
@@ -77,7 +77,7 @@ def test_deck_without_the_sweep_fails():
 
 def test_prepared_run_uses_the_header_and_the_rewritten_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text((CASES / "pre_layout_extracted.spice").read_text())
+    netlist.write_text((CASES / "pre_layout_netlist.spice").read_text())
     bound.prepare(tmp_path, HEADER, netlist, 1.08, -40)
     run = (tmp_path / "run.sp").read_text().splitlines()
     assert ".temp -40" in run and ".param vdd=1.08" in run
@@ -90,7 +90,7 @@ def test_prepared_run_uses_the_header_and_the_rewritten_netlist(tmp_path):
 @pytest.mark.parametrize("vdd, temperature", [(1.2, -40), (1.08, 27)])
 def test_header_at_another_point_fails(tmp_path, vdd, temperature):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text((CASES / "pre_layout_extracted.spice").read_text())
+    netlist.write_text((CASES / "pre_layout_netlist.spice").read_text())
     with pytest.raises(bound.BoundError):
         bound.prepare(tmp_path, HEADER, netlist, vdd, temperature)
 

@@ -1,4 +1,4 @@
-* unavar_core, extracted by Magic
+* unavar_core written for the tests in the form of the extracted netlist
 .subckt unavar_core g1p g1n d1p d1n vss
 X0 d1p g1p vss vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0 rfmode=1
 X1 vss g1p d1p vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u PRE_LAYOUT = 0 rfmode=1
