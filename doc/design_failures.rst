@@ -179,16 +179,16 @@ The first logic testbench dropped the first letter of every case name, because I
 Windings that the kit cannot make
 ---------------------------------
 
-The transformers were first free inductances with fixed 6 fF to ground and 4 fF between windings, whatever their size. The interstage windings came out at 3.34 nH and 1.96 nH and the output primary at 1.12 nH. The kit's own openEMS solution of a 2 nH octagon on TopMetal2 (two turns of 12 um, 254 um across) has 1.69 nH and resonates near 22.7 GHz, about 29 fF across its port, so a 3.34 nH winding drawn in this stack would resonate near 15 GHz. With each winding's capacitance scaled from that solution, the signed-off design gave -7.3 dB of S21 at typical.
+The transformers were first free inductances with fixed 6 fF to ground and 4 fF between windings, whatever their size. The interstage windings came out at 3.34 nH and 1.96 nH and the output primary at 1.12 nH. The kit's own openEMS solution of a 2 nH octagon on TopMetal2 (two turns of 12 um, 254 um across) has 1.69 nH and resonates near 22.7 GHz, about 29 fF across its port, so a 3.34 nH winding drawn in this stack would resonate near 15 GHz. With each winding's capacitance scaled from that solution, the signed-off design gave -7.3 dB of S21 at typical (design review, R14).
 
-The transformer model now takes each winding's turns, outer size, trace width and space and its place in the stack, and computes its inductance, coupling and capacitances from them (see the datasheet's matching network). Built as the octagon of the EM solution and driven alone (tests/test_xfmr_em.py), it gives 1.807 to 1.822 nH at 2 to 3 GHz against 1.683 to 1.692 nH from the fixture's port voltage and current (7.4 to 7.7% high, the current-sheet expression's own error plus the solution's feed lines, which the model leaves out), and a self-resonance of 24.64 GHz against 22.75 GHz (8.3% high). Both lie within the 10% and 15% that the comparison asks. At 24 GHz the windings that keep their self-resonance above 36 GHz are one turn of 150 to 300 um, a few hundred pH to about 0.8 nH, so the tanks take more capacitance than the bare devices give.
+The transformer model now takes each winding's turns, outer size, trace width and space and its place in the stack, and computes its inductance, coupling and capacitances from them (see the datasheet's matching network). Built as the octagon of the EM solution and driven alone (the deck of tests/test_xfmr_em.py, run by hand on commit eb2f0c6 with the same model), it gives 1.807 to 1.822 nH at 2 to 3 GHz against 1.683 to 1.692 nH from the fixture's port voltage and current (7.4 to 7.7% high, the current-sheet expression's own error plus the solution's feed lines, which the model leaves out), and a self-resonance of 24.64 GHz against 22.75 GHz (8.3% high). Both lie within the 10% and 15% that the comparison asks. At 24 GHz the windings that keep their self-resonance above 36 GHz are one turn of 150 to 300 um, a few hundred pH to about 0.8 nH, so the tanks take more capacitance than the bare devices give.
 
 Band centred on the extracted bound
 -----------------------------------
 
 The extraction gives every gain and varactor finger pre_layout=0, which drops the kit's own estimate of contact and first-metal capacitance. With the kit's estimate (pre_layout=1) on the same extracted netlist, the signed-off design gave 5.5 dB of S21 at typical and 2.1 dB at ss, -40 C, 1.08 V, S11 near -5.4 dB, and its S21 peak moved from 22.3 to 19.2 GHz (sparam_bound bench on the old transformers). The band had been centred on the optimistic bound, with 24.125 GHz on its upper skirt.
 
-The transformer geometries, one tuning capacitor and one damping resistor were searched together on scratch copies of the extracted core at both bounds, at five corner points each (tt, 27 C, 1.2 V; ss and ff at -40 and 125 C and 1.08 or 1.32 V). The core was reduced to its eight-port admittance from an ngspice S-parameter run at each point and bound, and the matching network was solved around it from the same equations as the transformer model. The search held the mean of the two bounds' S21 peaks within 1 GHz of 24.125 GHz, the in-band S11 below -10 dB, S21 above 10 dB, the second drains' small-signal swing at -22 dBm and every winding's self-resonance alone above 40 GHz. It chose a 2:1 stacked input transformer with 58 fF across the first gates, loosely coupled side-by-side windings for the interstage and output (k near 0.55 and 0.59, so the tanks stagger), and about 310 ohm across the second gates. The S21 peaks now lie near 25.9 GHz on the extracted bound and 23.1 GHz on the pre-layout bound at typical, and the sparam and sparam_bound benches gave the results in the README.
+The transformer geometries, one tuning capacitor and one damping resistor were searched together on scratch copies of the extracted core at both bounds, at five corner points each (tt, 27 C, 1.2 V; ss and ff at -40 and 125 C and 1.08 or 1.32 V). The core was reduced to its eight-port admittance from an ngspice S-parameter run at each point and bound, and the matching network was solved around it from the same equations as the transformer model. The search held the mean of the two bounds' S21 peaks within 1 GHz of 24.125 GHz, the in-band S11 below -10 dB, S21 above 10 dB, the second drains' small-signal swing at -22 dBm and every winding's self-resonance alone above 40 GHz. It chose a 2:1 stacked input transformer with 58 fF across the first gates, loosely coupled side-by-side windings for the interstage and output (k near 0.55 and 0.59, so the tanks stagger), and about 310 ohm across the second gates. The S21 peaks now lie near 25.9 GHz on the extracted bound and 23.1 GHz on the pre-layout bound at typical, 1.2 V and 27 C (sparam and sparam_bound benches in ``make signoff`` on commit 3288b19, which gave the results in the README).
 
 Input match at the fast corner's capacitors
 -------------------------------------------
