@@ -11,7 +11,8 @@ import numpy as np
 import rfmeasure as rf
 import trim
 from ngdata import DataError
-from trim import TrimError, environment, point_header, point_name, read_table, simulate, write_deck
+from netlist_bench import BenchError, environment, simulate, write_deck
+from trim import point_header, point_name, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 AC_DECK = ROOT / "benches" / "model_ac.sp"
@@ -509,7 +510,7 @@ if __name__ == "__main__":
     name = os.path.basename(sys.argv[0])
     try:
         lines = [rf.format_figure(figure, value) for figure, value in main(sys.argv)]
-    except (ModelError, TrimError, rf.MeasureError, DataError, OSError) as error:
+    except (ModelError, BenchError, rf.MeasureError, DataError, OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
     for line in lines:

@@ -2,10 +2,10 @@ import os
 
 import rfmeasure as rf
 
-SETUP_KEYS = ("tone_hz", "window_start_s", "window_stop_s", "kick_dd_s", "kick_cc_s", "decay_after_s",
+SETUP_KEYS = ("tone_hz", "window_start_s", "window_stop_s", "kick_dd_s", "kick_cc_s", "kick_gate_s", "decay_after_s",
               "reset_code", "reset_read_s", "load_read_s", "hold_read_s", "tap_tolerance_v", "settle_from_s")
 TAPS = tuple(f"tap{code}" for code in range(1, 8))
-COLUMNS = ("vs", "vout", "vmid_dd", "vmid_cc", "supply", "table", "code0", "code1", "code2", "vctrl") + TAPS
+COLUMNS = ("vs", "vout", "vmid_dd", "vmid_cc", "vgate_cc", "supply", "table", "code0", "code1", "code2", "vctrl") + TAPS
 
 
 def ladder_error(time, wave, code, instant, tolerance):
@@ -29,6 +29,7 @@ def main(argv):
                            setup["tone_hz"], setup["window_start_s"], setup["window_stop_s"])
     decay_dd = rf.kick_decay_db(time, wave["vmid_dd"], setup["kick_dd_s"], setup["decay_after_s"])
     decay_cc = rf.kick_decay_db(time, wave["vmid_cc"], setup["kick_cc_s"], setup["decay_after_s"])
+    decay_gate = rf.kick_decay_db(time, wave["vgate_cc"], setup["kick_gate_s"], setup["decay_after_s"])
 
     # register and ladder: mid-scale after reset, the table code once loaded, still held after two more edges
     bits = (wave["code0"], wave["code1"], wave["code2"])
@@ -47,11 +48,13 @@ def main(argv):
     errors = sum(codes[name] != expected[name] or ladder[name] is None or ladder[name] > tolerance
                  for name in expected)
 
-    # control node drift over the last 20 ns before the first kick
-    drift = abs(rf.value_at(time, wave["vctrl"], setup["kick_dd_s"])
+    # control node drift up to the first kick
+    first_kick = min(setup["kick_dd_s"], setup["kick_cc_s"], setup["kick_gate_s"])
+    drift = abs(rf.value_at(time, wave["vctrl"], first_kick)
                 - rf.value_at(time, wave["vctrl"], setup["settle_from_s"]))
 
-    result = [("gain_db", gain), ("decay_dd_db", decay_dd), ("decay_cc_db", decay_cc), ("code_errors", errors)]
+    result = [("gain_db", gain), ("decay_dd_db", decay_dd), ("decay_cc_db", decay_cc), ("decay_gate_cc_db", decay_gate),
+              ("code_errors", errors)]
 
     # a bit between the rails has no code, so only readable codes are printed
     result += [(f"{name}_code", code) for name, code in codes.items() if code is not None]

@@ -10,6 +10,7 @@ unavar tran: power-up with the code register, code load, kicks, then a -30 dBm t
 .param tload = 110n
 .param tunload = 130n
 .param tflip = 132n
+.param tkickg1 = 206n
 .param tkickdd = 210n
 .param tkickcc = 214n
 .param ttone = 218n
@@ -57,7 +58,10 @@ rloadn outn 0 50
 
 xtop inp inn outp outn vdd_chip 0 clk rst_n load code_in0 code_in1 code_in2 unavar_top
 
-* kicks into the interstage: 20 ps, 0.5 mA, differential then common mode
+* a common-mode kick at the first gates, then kicks into the interstage: 20 ps, 0.5 mA each,
+* differential then common mode
+ikickg1p 0 xtop.xamp.g1p pwl(0 0 {tkickg1} 0 {tkickg1+5p} 0.5m {tkickg1+25p} 0.5m {tkickg1+30p} 0)
+ikickg1n 0 xtop.xamp.g1n pwl(0 0 {tkickg1} 0 {tkickg1+5p} 0.5m {tkickg1+25p} 0.5m {tkickg1+30p} 0)
 ikickp 0 xtop.xamp.d1p pwl(0 0 {tkickdd} 0 {tkickdd+5p} 0.5m {tkickdd+25p} 0.5m {tkickdd+30p} 0 {tkickcc} 0 {tkickcc+5p} 0.5m {tkickcc+25p} 0.5m {tkickcc+30p} 0)
 ikickn 0 xtop.xamp.d1n pwl(0 0 {tkickdd} 0 {tkickdd+5p} -0.5m {tkickdd+25p} -0.5m {tkickdd+30p} 0 {tkickcc} 0 {tkickcc+5p} 0.5m {tkickcc+25p} 0.5m {tkickcc+30p} 0)
 
@@ -65,7 +69,7 @@ ikickn 0 xtop.xamp.d1n pwl(0 0 {tkickdd} 0 {tkickdd+5p} -0.5m {tkickdd+25p} -0.5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(srcp) v(srcn) v(outp) v(outn) v(xtop.xamp.d1p) v(xtop.xamp.d1n) v(vdd_chip) v(table_ref) v(xtop.code0) v(xtop.code1) v(xtop.code2) v(xtop.xamp.vctrl) @n.xtop.xamp.xref.xmn1.nsg13_lv_nmos[ids]
+save v(srcp) v(srcn) v(outp) v(outn) v(xtop.xamp.d1p) v(xtop.xamp.d1n) v(xtop.xamp.g1p) v(xtop.xamp.g1n) v(vdd_chip) v(table_ref) v(xtop.code0) v(xtop.code1) v(xtop.code2) v(xtop.xamp.vctrl) @n.xtop.xamp.xref.xmn1.nsg13_lv_nmos[ids]
 + v(xtop.xamp.xladder.tap1) v(xtop.xamp.xladder.tap2) v(xtop.xamp.xladder.tap3) v(xtop.xamp.xladder.tap4)
 + v(xtop.xamp.xladder.tap5) v(xtop.xamp.xladder.tap6) v(xtop.xamp.xladder.tap7)
 
@@ -78,6 +82,7 @@ let vs = v(srcp) - v(srcn)
 let vout = v(outp) - v(outn)
 let vmid_dd = v(xtop.xamp.d1p) - v(xtop.xamp.d1n)
 let vmid_cc = (v(xtop.xamp.d1p) + v(xtop.xamp.d1n))/2
+let vgate_cc = (v(xtop.xamp.g1p) + v(xtop.xamp.g1n))/2
 let supply = v(vdd_chip)
 let table = v(table_ref)
 let code0 = v(xtop.code0)
@@ -91,7 +96,7 @@ let tap4 = v(xtop.xamp.xladder.tap4)
 let tap5 = v(xtop.xamp.xladder.tap5)
 let tap6 = v(xtop.xamp.xladder.tap6)
 let tap7 = v(xtop.xamp.xladder.tap7)
-wrdata tran.dat vs vout vmid_dd vmid_cc supply table code0 code1 code2 vctrl tap1 tap2 tap3 tap4 tap5 tap6 tap7
+wrdata tran.dat vs vout vmid_dd vmid_cc vgate_cc supply table code0 code1 code2 vctrl tap1 tap2 tap3 tap4 tap5 tap6 tap7
 
 * 48 whole cycles end at the stop time
 echo "tone_hz 24.125e9" > tran_setup.txt
@@ -99,6 +104,7 @@ echo "window_start_s 220.01036e-9" >> tran_setup.txt
 echo "window_stop_s 222e-9" >> tran_setup.txt
 echo "kick_dd_s 210e-9" >> tran_setup.txt
 echo "kick_cc_s 214e-9" >> tran_setup.txt
+echo "kick_gate_s 206e-9" >> tran_setup.txt
 echo "decay_after_s 2e-9" >> tran_setup.txt
 * each code is read where the control node has settled, against its tap within the control row's tolerance
 echo "reset_code 4" >> tran_setup.txt

@@ -2,7 +2,6 @@ import concurrent.futures
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -10,8 +9,8 @@ from pathlib import Path
 import rfmeasure as rf
 import post_bracket
 import post_sparam
+from netlist_bench import ROOT, BenchError, environment, simulate, write_deck
 
-ROOT = Path(__file__).resolve().parents[1]
 SPARAM_DECK = ROOT / "benches" / "sparam.sp"
 BRACKET_DECK = ROOT / "benches" / "bracket.sp"
 CODE_TABLE = ROOT / "spice" / "code_table.sp"
@@ -33,8 +32,7 @@ TABLE_LINE = re.compile(
     r"^\.param table_code = \{process_index == 1 \? (\d) : \(process_index == 2 \? (\d) : (\d)\)\}$")
 
 
-class TrimError(Exception):
-    pass
+TrimError = BenchError
 
 
 # limits
@@ -153,46 +151,6 @@ def read_choices(folders):
 
 # decks
 
-def flatten(path):
-    """Lines of a deck with its includes expanded in place and $ROOT resolved."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise TrimError(f"{path}: {error.strerror}") from None
-    lines = []
-    for line in text.splitlines():
-        line = line.replace("$ROOT", str(ROOT))
-        match = re.match(r'\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.IGNORECASE)
-        if match:
-            target = Path(match.group(1))
-            lines += flatten(target if target.is_absolute() else Path(path).parent / target)
-        else:
-            lines.append(line)
-    return lines
-
-
-def subckt_names(lines):
-    return {line.split()[1].lower() for line in lines if line.strip().lower().startswith(".subckt")}
-
-
-def drop_subckts(lines, names):
-    kept = []
-    dropping = False
-    for line in lines:
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt" and words[1].lower() in names:
-            dropping = True
-        elif dropping and head == ".ends":
-            dropping = False
-            continue
-        if not dropping:
-            kept.append(line)
-    if dropping:
-        raise TrimError("a subcircuit has no .ends")
-    return kept
-
-
 def point_header(text, vdd, temperature, code):
     """The corner's header at one supply, temperature and code, in place of its own point and code table."""
     lines = []
@@ -214,30 +172,6 @@ def point_header(text, vdd, temperature, code):
     if missing:
         raise TrimError(f"the header sets no {', '.join(missing)}")
     return lines
-
-
-def write_deck(folder, deck, header, netlist):
-    lines = flatten(deck)
-    with open(netlist) as handle:
-        cells = subckt_names(handle.read().splitlines())
-    body = drop_subckts(lines[1:], cells)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text("\n".join([lines[0], *header, f'.include "{netlist}"', *body]) + "\n")
-
-
-def simulate(folder):
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise TrimError(f"{folder}: ngspice exited with {done.returncode}")
-    check_log(folder / "run.log")
-    return folder
-
-
-def check_log(path):
-    for line in Path(path).read_text(errors="replace").splitlines():
-        if re.match(r"\s*(error\b|fatal\b)", line, re.IGNORECASE) or "interrupted due to error" in line:
-            raise TrimError(f"{path}: {line.strip()}")
 
 
 # search
@@ -302,13 +236,6 @@ def summary(figures, limits, process_index, table):
     result.append(("drive_flags_all", sum(int(values["drive_flags"]) for values in figures.values())))
     result += [(f"margin_code{other}_db", least[other]) for other in CODES]
     return code, result
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise TrimError(f"{name} is not set")
-    return value
 
 
 def main(argv):

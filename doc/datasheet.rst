@@ -100,7 +100,9 @@ The amplifier draws 26.1 mW at typical, 1.2 V and 27 C (startup bench, extracted
 Matching network
 ----------------
 
-Three transformers match the 100 ohm source to the first gates, the first drains to the second gates and the second drains to the 100 ohm load. Each is an octagonal geometry that the kit's top metals can make, and its model (spice/unavar_xfmr.sp) computes the inductance of each winding from the current-sheet expression for planar spirals (Mohan, del Mar Hershenson, Boyd and Lee, "Simple accurate expressions for planar spiral inductances", 1999), the coupling from two loops at the windings' mean radii, the capacitance to the substrate and between neighbouring traces from the kit's typical interconnect stack (TopMetal2 3 um thick at 11.63 um, TopMetal1 2 um thick at 6.83 um) and the series loss that gives each winding a Q of 12 at 24.125 GHz. A winding's distributed capacitance is lumped 1/6, 2/3 and 1/6 at its ends and centre tap, and the centre taps are real nodes. Built as the kit's EM example of a 2 nH octagon, the model gives 7.5% more inductance at 2 to 3 GHz and an 8.3% higher self-resonance than the kit's field solution (tests/test_xfmr_em.py).
+Three transformers match the 100 ohm source to the first gates, the first drains to the second gates and the second drains to the 100 ohm load. Each is an octagonal geometry that the kit's top metals can make, and its model (spice/unavar_xfmr.sp) computes the inductance of each winding from the current-sheet expression for planar spirals (Mohan, del Mar Hershenson, Boyd and Lee, "Simple accurate expressions for planar spiral inductances", 1999), the coupling of the windings from two loops at their mean radii (Maxwell's formula), the capacitance to the substrate and between neighbouring traces from the kit's typical interconnect stack (TopMetal2 3 um thick at 11.63 um, TopMetal1 2 um thick at 6.83 um) and the series loss that gives each winding a Q of 12 at 24.125 GHz. Each winding is two halves with a centre tap, and every winding here is one turn with its ends at the bottom and its centre tap at the top. The coupling between the halves of a winding, and between halves of different windings, comes from Neumann's integral between half circles at each turn's radius, so a one-turn winding's halves couple weakly and with the opposite sign to a two-turn winding's. Each centre tap has a 30 um lead with its own inductance (Grover's bar formula), its coupling to the halves and to the other winding's lead in closed form, and its winding's loss per um. The common-mode loss follows from the same series resistance, which gives the one-turn windings a common-mode Q near 13. A winding's distributed capacitance is lumped 1/6, 2/3 and 1/6 at its ends and centre tap, which holds between two windings whose voltages run in step, end under end and tap under tap, as they do here.
+
+The model's couplings are held by a test (tests/test_xfmr_geometry.py) to within 0.05 of an independent filament sum over the drawn octagons, leads included, and its common-mode inductances to within 15%. Every comparison passes. The largest differences are 0.048 in the coupling of the interstage halves on one side and 10% in the output primary's common-mode inductance. The model's differential inductances lie 7 to 13% above the filament sum's. Built as the kit's EM example of a 2 nH octagon, the model gives 7.5% more inductance at 2 to 3 GHz, an 8.3% higher self-resonance and 21% less winding capacitance than the kit's field solution (tests/test_xfmr_em.py).
 
 .. list-table::
    :header-rows: 1
@@ -111,30 +113,34 @@ Three transformers match the 100 ohm source to the first gates, the first drains
      - Arrangement
      - Inductance (primary, secondary)
      - Coupling
+     - Common mode, ends to centre tap (primary, secondary)
      - Self-resonance alone (primary, secondary)
    * - input
-     - 2 turns of 15 um at 3 um space, 170 um across, port side
-     - 1 turn of 5.5 um, 170 um across, gate side
+     - 1 turn of 16 um, 140 um across, port side
+     - 1 turn of 6 um, 140 um across, gate side
      - TopMetal2 over TopMetal1
-     - 834 pH, 467 pH
-     - 0.57
-     - 40.2 GHz, 40.9 GHz
+     - 240 pH, 354 pH
+     - 0.69
+     - 85 pH, 119 pH
+     - 103 GHz, 103 GHz
    * - interstage
      - 1 turn of 11.5 um, 207 um across, first drains
      - 1 turn of 15.5 um, 178 um across, second gates
      - side by side on TopMetal2, 3 um apart
      - 481 pH, 347 pH
      - 0.53
-     - 79.2 GHz, 79.3 GHz
+     - 150 pH, 113 pH
+     - 79.9 GHz, 79.9 GHz
    * - output
      - 1 turn of 7 um, 243 um across, second drains
      - 1 turn of 13.5 um, 223 um across, port side
      - side by side on TopMetal2, 3 um apart
-     - 690 pH, 503 pH
+     - 689 pH, 503 pH
      - 0.59
-     - 62.2 GHz, 62.2 GHz
+     - 205 pH, 155 pH
+     - 62.6 GHz, 62.7 GHz
 
-The inductances and couplings are the model's equations evaluated at these geometries, and the self-resonances come from the srf bench (``make signoff`` on commit 3288b19). The three transformers take 0.131 mm2 of die as the squares around their outer windings. About 58 fF of cap_cmim across the first gates tunes the input, and about 310 ohm of rppd across the second gates lowers the interstage Q, so that the band holds at both bounds of the device's own wiring capacitance. The loosely coupled interstage and output windings stagger their two tanks, which widens the band. The output transformer presents a low drain load, so that the output drains stay within 1.65 V at -22 dBm of input.
+The inductances, couplings and common-mode inductances are the model's equations evaluated at these geometries (read at the pins by tests/test_xfmr_geometry.py), and the self-resonances come from the srf bench (SIGNOFF_RUN). The three transformers take 0.121 mm2 of die as the squares around their outer windings. The input windings share one outline and couple at 0.69, which keeps the input's loss, and so the noise figure, low. About 16 fF of cap_cmim across the input, about 60 fF of cap_cmim and 2.6 kOhm of rppd across the first gates tune the input and lower its Q, so that S11 holds at both bounds of the device's own wiring capacitance. About 480 ohm of rppd across the second gates lowers the interstage Q for the same reason. About 56 ohm of rppd in each gate centre-tap feed damps the gates' common mode and carries no signal current. The loosely coupled interstage and output windings stagger their two tanks, which widens the band. The output transformer presents a low drain load, so that the output drains stay within 1.65 V at -22 dBm of input.
 
 Neutralization code
 -------------------

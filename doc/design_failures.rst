@@ -216,3 +216,38 @@ Bracket drains at the supply
 ----------------------------
 
 The bracket bench held the core's drains at vdd, but the windings drop them below the supply (1.081 V at stage 1 and 1.152 V at stage 2 at typical and 1.2 V with the old transformers). The table code's least ratio at typical was then 0.948 and should have been 0.929. The bench now takes the drain voltages from an operating point of the whole amplifier in the same deck, and the trim search shares that deck. The amplifier beside the core tripled the default solver's time, so the bench solves with KLU, which gives the same ratios within 2e-8.
+
+Common mode of the one-turn windings
+------------------------------------
+
+The transformer model coupled the two halves of every winding by a fixed 0.4, the figure of a symmetric two-turn winding. The halves of a one-turn loop couple weakly and with the opposite sign, so five of the six windings carried too little common-mode inductance and too low a common-mode Q (design review, R21). The model now takes the coupling between a winding's halves and between halves of different windings from Neumann's integral between half circles at each turn's radius, weighted by the arc that meets each angle difference and summed by eight-point Gauss-Legendre, with Maxwell's formula for whole loops. The windings' whole mutual inductance is kept, and only its split between the sides follows the arcs. Each centre tap has a straight 30 um lead with Grover's bar inductance and its winding's loss per um.
+
+An independent filament sum (tests/xfmr_filaments.py, 6 by 2 filaments a trace) is compared with the model in ngspice by tests/test_xfmr_geometry.py, and all 27 comparisons pass. At the pins the interstage primary's halves couple at -0.108 in the model against -0.121 in the filament sum, and the interstage primary's common-mode inductance is 149.5 against 138.2 pH. The differential inductance is printed only, since the model's current-sheet expression reads it 7 to 13% above the filament sum.
+
+With the couplings as drawn, a scratch copy of the sparam deck on the signed-off circuit kept S21 and S11 at 14.53 dB and -11.9 dB at tt, but drive_flags read 1 at tt, at ff, -40 C, 1.32 V and at ss, 125 C, 1.08 V at pre_layout=1. The flag lay at vg1 near 20 to 21.4 GHz with -1.0 to -3.8 ohm, where the centre-tap leads and the halves' own coupling tune the gate common mode. About 56 ohm of rppd in series with each gate centre-tap feed, outside the core (xrt1 and xrt2), damps that mode, and since the tap carries no signal current the differential figures do not see it. The driving-point flags then read 0 at tt at both bounds. The tran bench now also kicks the first gates in common mode, and row kick_gate_cc holds the decay 2 ns later at -10 dB or less.
+
+User function in a conditional parameter
+----------------------------------------
+
+ngspice 45 did not expand a user function (.func) inside the first branch of a conditional expression in a .param, and stopped with ``Undefined parameter``. The model therefore selects between its one-turn and two-turn expressions arithmetically, weighting them by (2 - turns) and (turns - 1), which holds for windings of one or two turns.
+
+Centre-tap lead taken as uncoupled
+----------------------------------
+
+The first lead model left out the lead's coupling to its own winding and to the other winding's lead, on the argument that the lead meets the winding at right angles. The filament sum found about 5 pH to each half and 6 to 8 pH between the two leads, because the lead runs parallel to parts of the sides. The lead's mutual inductance with each half is now in closed form, since Neumann's integral over a half circle gives 2 min(1, r/y) at each point y of a radial lead, and the two leads' mutual inductance comes from Grover's formula for parallel filaments.
+
+Noise figure at the pessimistic bound
+-------------------------------------
+
+The noise figure was held only on the extracted core as drawn, while the specification takes it from .noise on the schematic, where the kit's devices default to pre_layout=1 (design review, R23). On the signed-off design at ss, 125 C, 1.08 V the NF was 8.31 dB on the schematic, 8.04 dB on the extracted core at pre_layout=1 and 6.93 dB on the extracted core as drawn, against the 7.5 dB limit. A noise breakdown at pre_layout=1 at that point put about 46% of the circuit's noise in the first gain pair, 16% in the 310 ohm rppd across the second gates, 16% in the input secondary's loss and 17% in the second gain pair.
+
+Searches on scratch copies of the sign-off decks at six corner points and both bounds tried the following in turn. More first-stage current alone, from 21 to 35 mirror fingers, moved the NF at pre_layout=1 from 8.04 to 7.90 dB. A larger rppd across the second gates, from 310 to about 690 ohm, moved it to 7.55 dB with S11 unchanged. The stacked one-turn input alone gave 5.9 to 7.0 dB at that point but an S11 of only -6 to -7.6 dB over both bounds (next section). A shunt capacitor at the primary and a 2.6 kohm rppd across the first gates then widened the match.
+
+The design now has the stacked one-turn input transformer (coupling 0.69 against 0.57), 35 mirror fingers for stage 1, about 470 ohm across the second gates, about 60 fF and 2.6 kohm across the first gates and about 16 fF across the input. Each first gain transistor carries about 8.7 mA at typical, and the supply power at typical is FIGURE mW. At ss, 125 C, 1.08 V the NF is 6.91 dB on the schematic and 6.67 dB at pre_layout=1, and S11 at pre_layout=1 there was -8.06 dB before the trim search was rerun. The figures of the sign-off run are FIGURE.
+
+The planted fault aimed at row model_s21 gave the input windings each other's geometry, which no longer applies to a transformer whose windings share one outline. It is replaced by a slip of the decimal point in the first gates' tuning capacitor, 63u on a side for 6.3u.
+
+Stacked input matched at one bound only
+---------------------------------------
+
+The stacked one-turn input first matched at one bound of the device capacitance only, and S11 came near -5 dB at the other. The input tank's resonance moved by about 8% between the bounds, with its peak at tt near 24.6 GHz at pre_layout=0 and near 22.7 GHz at pre_layout=1. A shunt capacitor at the primary (about 16 fF across the input) and the 2.6 kohm rppd across the first gates widened the match, at a cost of about 0.5 dB of NF.

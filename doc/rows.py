@@ -13,6 +13,11 @@ SOURCES = {
     "logic": "RTL and model in Icarus",
     "flow": "routed register",
     "tran": "extracted core, register as transistors",
+    "noise": "core's schematic",
+    "noise_bound": "extracted core at pre_layout=1",
+    "sparam_bound": "extracted core at pre_layout=1",
+    "srf": "transformer model alone",
+    "trim": "extracted core, every code",
 }
 EXTRACTED = "extracted core"
 

@@ -1,12 +1,16 @@
 .subckt unavar_xfmr p1 p2 pct s1 s2 sct
 + turns_p=1 outer_p=150 width_p=8 space_p=2 turns_s=1 outer_s=150 width_s=8 space_s=2 stacked=1
-+ q=12 f0=24.125g secondary=1
++ gap=10 lead_p=30 lead_s=30 q=12 f0=24.125g secondary=1
 
 * octagonal windings, sizes in um; the primary is on topmetal2, the secondary on topmetal1 under it
 * (stacked=1) or on topmetal2 beside it (stacked=0); secondary=0 leaves the primary alone, as a lone inductor
+* both windings have their ends at the bottom across a gap, and a one-turn winding its centre tap at the top,
+* with a straight lead of its own width running away from the winding
+* a two-turn winding is symmetric, crossing over at the top, and has its centre tap on the inner turn at the bottom
 
 * interconnect stack, from the kit's typical itf: metal bottoms above the substrate and thicknesses
 .param eps = {4.1*8.854e-18}
+.param mu = {4*3.14159265e-7}
 .param height_tm2 = 11.63 thick_tm2 = 3.0
 .param height_tm1 = 6.83 thick_tm1 = 2.0
 .param gap_tm = {height_tm2 - height_tm1 - thick_tm1}
@@ -18,11 +22,11 @@
 .param inner_s = {outer_s - 2*turns_s*width_s - 2*(turns_s - 1)*space_s}
 .param mean_p = {(outer_p + inner_p)/2} mean_s = {(outer_s + inner_s)/2}
 .param fill_p = {(outer_p - inner_p)/(outer_p + inner_p)} fill_s = {(outer_s - inner_s)/(outer_s + inner_s)}
-.param length_p = {turns_p*8*tan(3.14159265/8)*mean_p} length_s = {turns_s*8*tan(3.14159265/8)*mean_s}
+.param length_p = {turns_p*8*tan(3.14159265/8)*mean_p - gap} length_s = {turns_s*8*tan(3.14159265/8)*mean_s - gap}
 
 * inductance, current-sheet expression for an octagon (Mohan et al., 1999, table 2: 1.07, 2.29, 0, 0.19)
-.param lp = {4*3.14159265e-7*turns_p*turns_p*mean_p*1e-6*1.07/2*(ln(2.29/fill_p) + 0.19*fill_p*fill_p)}
-.param ls = {4*3.14159265e-7*turns_s*turns_s*mean_s*1e-6*1.07/2*(ln(2.29/fill_s) + 0.19*fill_s*fill_s)}
+.param lp = {mu*turns_p*turns_p*mean_p*1e-6*1.07/2*(ln(2.29/fill_p) + 0.19*fill_p*fill_p)}
+.param ls = {mu*turns_s*turns_s*mean_s*1e-6*1.07/2*(ln(2.29/fill_s) + 0.19*fill_s*fill_s)}
 
 * coupling of two loops at their mean radii (Maxwell's formula for coaxial circles), each winding's
 * cross-section taken as a strip whose geometric mean distance is 0.2235 of its width and thickness
@@ -34,6 +38,106 @@
 .param loop_p = {radius_p*(ln(8*radius_p/gmd_p) - 2)} loop_s = {radius_s*(ln(8*radius_s/gmd_s) - 2)}
 .param loop_ps = {sqrt(radius_p*radius_s)*(ln(8*sqrt(radius_p*radius_s)/apart) - 2)}
 .param k = {secondary ? loop_ps/sqrt(loop_p*loop_s) : 1e-6}
+.param mps = {k*sqrt(lp*ls)}
+
+* halves
+* neumann's integral between two half circles on opposite sides, radii a and b in um, h apart, in henry:
+* the pair's angle difference d is weighted by the length of arc that meets it (d itself from 0 to pi),
+* and summed by eight-point gauss-legendre, within 1% of the exact integral for these windings
+.func arc(a, b, h, d) {d*a*b*cos(d)/sqrt(pwr(a - b, 2) + 4*a*b*pwr(sin(d/2), 2) + h*h)}
+.func opposite(a, b, h) {mu/(2*3.14159265)*1e-6*(0.1590094130*arc(a, b, h, 0.0623765476)
++ + 0.3493153121*arc(a, b, h, 0.3193955504) + 0.4927692470*arc(a, b, h, 0.7452919477)
++ + 0.5697023547*arc(a, b, h, 1.2826578642) + 0.5697023547*arc(a, b, h, 1.8589347894)
++ + 0.4927692470*arc(a, b, h, 2.3963007059) + 0.3493153121*arc(a, b, h, 2.8221971032)
++ + 0.1590094130*arc(a, b, h, 3.0792161060))}
+* maxwell's formula for two coaxial filament loops close together, radii a and b in um, h apart
+.func loops(a, b, h) {mu*1e-6*sqrt(a*b)*(ln(8*sqrt(a*b)/sqrt(pwr(a - b, 2) + h*h)) - 2)}
+
+* turn radii; a second turn lies one pitch inside the first
+.param turn1_p = {(outer_p - width_p)/2} turn2_p = {turn1_p - width_p - space_p}
+.param turn1_s = {(outer_s - width_s)/2} turn2_s = {turn1_s - width_s - space_s}
+
+* mutual inductance between a winding's halves, each running from its end to the centre tap
+* one turn: the two half circles face each other; two turns: half a is the outer turn's right and the
+* inner turn's left, so it also meets half b on the same side, where the loop's mutual is shared
+* turns is 1 or 2
+.func halves(r1, r2, turns) {opposite(r1, r1, 0)
++ + (turns - 1)*(opposite(r2, r2, 0) + loops(r1, r2, 0) - 2*opposite(r1, r2, 0))}
+.param mhalf_p = {halves(turn1_p, turn2_p, turns_p)}
+.param mhalf_s = {halves(turn1_s, turn2_s, turns_s)}
+.param lph = {lp/2 - mhalf_p} lsh = {ls/2 - mhalf_s}
+.param khalf_p = {mhalf_p/lph} khalf_s = {mhalf_s/lsh}
+
+* halves of different windings, for a one-turn secondary: its half a faces the primary's half b
+* the windings' whole mutual mps is kept, and only its split between the sides follows the arcs
+.param mcross = {opposite(turn1_p, turn1_s, rise)
++ + (turns_p - 1)*(loops(turn2_p, turn1_s, rise)/2 - opposite(turn2_p, turn1_s, rise))}
+.param kcross = {secondary ? mcross/sqrt(lph*lsh) : 1e-6}
+.param kside = {secondary ? (mps/2 - mcross)/sqrt(lph*lsh) : 1e-6}
+
+* series loss sets q at f0 in the differential mode, and the same resistance per um sits in the leads
+.param rp = {2*3.14159265*f0*lp/q} rs = {2*3.14159265*f0*ls/q}
+.param rlead_p = {rp*lead_p/length_p} rlead_s = {rs*lead_s/length_s}
+
+* centre-tap leads, partial self-inductance of a straight bar (grover)
+.func bar(length, width, thick) {mu/(2*3.14159265)*length*1e-6*(ln(2*length/(width + thick)) + 0.5 + 0.2235*(width + thick)/length)}
+.param llead_p = {bar(lead_p, width_p, thick_tm2)}
+.param llead_s = {bar(lead_s, width_s, thick_s)}
+
+* a radial lead from distance y0 to y0 + l off the centre of a half circle of radius r: neumann's integral
+* over the half circle gives 2*min(1, r/y) at each point y of the lead, so the mutual is mu/4pi times this
+.func radial(r, y0, l) {2*(min(y0 + l, r) - min(y0, r)) + 2*r*ln(max(y0 + l, r)/max(y0, r))}
+
+* each lead with the halves of its own winding, the lead's current running away from the tap
+* one turn: the lead runs out from the top and meets half a's side; two turns: it runs down from the
+* inner turn, through the gap, past half a's outer right and inner left
+.param mlead_p = {mu/(4*3.14159265)*1e-6*((2 - turns_p)*radial(turn1_p, turn1_p, lead_p)
++ + (turns_p - 1)*(radial(turn2_p, turn2_p, lead_p) - radial(turn1_p, turn2_p, lead_p)))}
+.param mlead_s = {mu/(4*3.14159265)*1e-6*((2 - turns_s)*radial(turn1_s, turn1_s, lead_s)
++ + (turns_s - 1)*(radial(turn2_s, turn2_s, lead_s) - radial(turn1_s, turn2_s, lead_s)))}
+
+* each lead with the other winding's halves, and the two leads, which run side by side from their taps
+* (one-turn windings; a two-turn winding's lead runs down, away from the other winding's)
+.param mlead_ps = {secondary*(3 - turns_p - turns_s > 0)*mu/(4*3.14159265)*1e-6*radial(turn1_s, turn1_p, lead_p)}
+.param mlead_sp = {secondary*(3 - turns_p - turns_s > 0)*mu/(4*3.14159265)*1e-6*radial(turn1_p, turn1_s, lead_s)}
+.param lead_start = {max(turn1_p, turn1_s)}
+.param lead_both = {max(min(turn1_p + lead_p, turn1_s + lead_s) - lead_start, 1)}
+.param lead_apart = {sqrt(pwr(stacked ? rise : thick_tm2/2 + gap_tm + thick_tm1/2, 2) + 0.2235*(width_p + thick_tm2)*0.2235*(width_s + thick_s))}
+.func parallel(length, apart) {mu/(2*3.14159265)*length*1e-6*(ln(length/apart + sqrt(1 + pwr(length/apart, 2))) - sqrt(1 + pwr(apart/length, 2)) + apart/length)}
+.param mleads = {secondary*(3 - turns_p - turns_s > 0)*parallel(lead_both, lead_apart)}
+
+* primary
+lpa p1 npa {lph}
+rpa npa tp {rp/2}
+lpb tp npb {lph}
+rpb npb p2 {rp/2}
+lleadp tp nleadp {llead_p}
+rleadp nleadp pct {rlead_p}
+
+* secondary
+lsa s1 nsa {lsh}
+rsa nsa ts {rs/2}
+lsb ts nsb {lsh}
+rsb nsb s2 {rs/2}
+lleads ts nleads {llead_s}
+rleads nleads sct {rlead_s}
+
+* coupling between halves and windings
+kpp lpa lpb {khalf_p}
+kss lsa lsb {khalf_s}
+kaa lpa lsa {kside}
+kbb lpb lsb {kside}
+kab lpa lsb {kcross}
+kba lpb lsa {kcross}
+kleadpa lleadp lpa {mlead_p/sqrt(llead_p*lph)}
+kleadpb lleadp lpb {-mlead_p/sqrt(llead_p*lph)}
+kleadsa lleads lsa {mlead_s/sqrt(llead_s*lsh)}
+kleadsb lleads lsb {-mlead_s/sqrt(llead_s*lsh)}
+kleadpsa lleadp lsa {max(mlead_ps, 1e-21)/sqrt(llead_p*lsh)}
+kleadpsb lleadp lsb {-max(mlead_ps, 1e-21)/sqrt(llead_p*lsh)}
+kleadspa lleads lpa {max(mlead_sp, 1e-21)/sqrt(llead_s*lph)}
+kleadspb lleads lpb {-max(mlead_sp, 1e-21)/sqrt(llead_s*lph)}
+kleads lleadp lleads {max(mleads, 1e-21)/sqrt(llead_p*llead_s)}
 
 * capacitance of a trace to the substrate per um (Sakurai and Tamaru, 1983), and of neighbours
 * side by side on the same metal, edge to edge across the space
@@ -51,47 +155,34 @@
 .param overlap = {min(length_p, length_s)}
 .param narrow = {min(width_p, width_s)}
 .param space_ps = {max(abs(radius_p - radius_s) - (width_p + width_s)/2, 1.0)}
-.param cwind = {!secondary ? 1e-21 : stacked ? eps*(1.15*narrow/gap_tm + 2.80*pwr(thick_tm2/gap_tm, 0.222))*overlap :
+.param plate = {eps*(1.15*narrow/gap_tm + 2.80*pwr(thick_tm2/gap_tm, 0.222))}
+.param cwind = {!secondary ? 1e-21 : stacked ? plate*overlap :
 + eps*(0.03*narrow/height_tm2 + 0.83*thick_tm2/height_tm2 - 0.07*pwr(thick_tm2/height_tm2, 0.222))*pwr(height_tm2/space_ps, 1.34)*overlap}
 
-* each winding is two coupled halves, so a centre tap is a real node
-* the halves add up to lp or ls in the differential mode, and the series loss sets q at f0
-.param khalf = 0.4
-.param lph = {lp/(2*(1 + khalf))} lsh = {ls/(2*(1 + khalf))}
-.param rph = {2*3.14159265*f0*lph*(1 + khalf)/q} rsh = {2*3.14159265*f0*lsh*(1 + khalf)/q}
-
-* primary
-lpa p1 npa {lph}
-rpa npa pct {rph}
-lpb pct npb {lph}
-rpb npb p2 {rph}
-
-* secondary
-lsa s1 nsa {lsh}
-rsa nsa sct {rsh}
-lsb sct nsb {lsh}
-rsb nsb s2 {rsh}
-
-* coupling between halves and windings
-kpp lpa lpb {khalf}
-kss lsa lsb {khalf}
-kaa lpa lsa {k}
-kbb lpb lsb {k}
-kab lpa lsb {k*khalf}
-kba lpb lsa {k*khalf}
+* stacked, the leads run one over the other; side by side, the inner winding's lead passes under the
+* outer winding on topmetal1, one trace width by the other across the oxide
+.param clead = {!secondary ? 1e-21 : stacked ? plate*min(lead_p, lead_s) :
++ eps*(1.15*width_p*width_s/gap_tm + 2.80*pwr(thick_tm2/gap_tm, 0.222)*min(width_p, width_s))}
 
 * distributed capacitance as three lumps, weighted 1/6, 2/3, 1/6 along the winding (simpson's rule),
 * which stores the energy of a voltage that runs linearly from end to end
+* the windings are one-turn loops that run in step, end under end and tap under tap, so the same
+* weights hold between them
 cp1 p1 0 {csub_p/6}
-cpct pct 0 {2*csub_p/3}
+cpct tp 0 {2*csub_p/3}
 cp2 p2 0 {csub_p/6}
 cs1 s1 0 {csub_s/6}
-csct sct 0 {2*csub_s/3}
+csct ts 0 {2*csub_s/3}
 cs2 s2 0 {csub_s/6}
 cturnp p1 p2 {max(cturn_p, 1e-18)}
 cturns s1 s2 {max(cturn_s, 1e-18)}
 cw1 p1 s1 {cwind/6}
-cwct pct sct {2*cwind/3}
+cwct tp ts {2*cwind/3}
 cw2 p2 s2 {cwind/6}
+
+* leads to the substrate, and to each other
+cleadp pct 0 {max(unit_p*lead_p, 1e-21)}
+cleads sct 0 {secondary ? unit_s*lead_s : 1e-21}
+clead pct sct {clead}
 
 .ends unavar_xfmr

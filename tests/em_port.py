@@ -40,6 +40,13 @@ def inductance(frequency, impedance):
     return impedance.imag / (2 * math.pi * frequency)
 
 
+def winding_capacitance(resonance_hz, inductance_h):
+    """Capacitance that resonates with inductance_h at resonance_hz."""
+    if not (math.isfinite(resonance_hz) and math.isfinite(inductance_h)) or resonance_hz <= 0 or inductance_h <= 0:
+        raise ValueError(f"no capacitance from {resonance_hz} Hz and {inductance_h} H")
+    return 1 / ((2 * math.pi * resonance_hz) ** 2 * inductance_h)
+
+
 def first_resonance(frequency, impedance):
     """First frequency where the reactance falls from positive to zero or below, interpolated."""
     reactance = impedance.imag

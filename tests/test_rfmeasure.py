@@ -500,6 +500,7 @@ TRAN_SETUP = {
     "window_stop_s": 7e-9 + 100 / TONE_HZ,
     "kick_dd_s": 1e-9,
     "kick_cc_s": 4e-9,
+    "kick_gate_s": 2.5e-9,
     "decay_after_s": 2e-9,
     "reset_code": 4,
     "reset_read_s": 0.8e-9,
@@ -529,7 +530,7 @@ def crossed(codes, first, second):
         ((codes >> second) & 1) << first)
 
 
-def tran_case(folder, tau_dd=0.5e-9, tau_cc=1e-9, setup=None, table=3, codes=register_codes, levels=None,
+def tran_case(folder, tau_dd=0.5e-9, tau_cc=1e-9, tau_gate=0.25e-9, setup=None, table=3, codes=register_codes, levels=None,
               vctrl_slope=0.0, ladder=None, vctrl_offset=0.0, taps=TAP_VOLTS):
     time = uneven_time(12e-9)
     omega = 2 * math.pi * TONE_HZ
@@ -544,6 +545,7 @@ def tran_case(folder, tau_dd=0.5e-9, tau_cc=1e-9, setup=None, table=3, codes=reg
     columns = [("vs", vs), ("vout", vout),
                ("vmid_dd", damped(time, 1e-9, tau_dd, 0.0)),
                ("vmid_cc", damped(time, 4e-9, tau_cc, 0.6)),
+               ("vgate_cc", damped(time, 2.5e-9, tau_gate, 0.8)),
                ("supply", np.full(time.size, TRAN_SUPPLY)),
                ("table", np.full(time.size, float(table))),
                ("code0", bits[0]), ("code1", bits[1]), ("code2", bits[2])]
@@ -591,6 +593,29 @@ def test_tran_gain_and_decay(tmp_path):
     assert figures["gain_db"] == pytest.approx(GAIN_DB, abs=0.01)
     assert figures["decay_dd_db"] == pytest.approx(-8.686 * 2 / 0.5, abs=0.2)
     assert figures["decay_cc_db"] == pytest.approx(-8.686 * 2 / 1.0, abs=0.2)
+    assert figures["decay_gate_cc_db"] == pytest.approx(-8.686 * 2 / 0.25, abs=0.4)
+
+
+def test_gate_kick_read_on_its_own_wave(tmp_path):
+    tran_case(tmp_path, tau_gate=2e-9, tau_cc=0.25e-9)
+    figures = expect_pass("post_tran.py", tmp_path)
+    assert figures["decay_gate_cc_db"] == pytest.approx(-8.686 * 2 / 2.0, abs=0.2)
+    assert figures["decay_cc_db"] == pytest.approx(-8.686 * 2 / 0.25, abs=0.4)
+
+
+def test_growing_gate_kick_reads_positive(tmp_path):
+    tran_case(tmp_path, tau_gate=-4e-9)
+    figures = expect_pass("post_tran.py", tmp_path)
+    assert figures["decay_gate_cc_db"] == pytest.approx(8.686 * 2 / 4, abs=0.2)
+
+
+def test_tran_without_the_gate_wave_fails(tmp_path):
+    tran_case(tmp_path)
+    lines = (tmp_path / "tran.dat").read_text().splitlines()
+    names = lines[0].split()
+    keep = [index for index, name in enumerate(names) if name != "vgate_cc"]
+    (tmp_path / "tran.dat").write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    expect_fail("post_tran.py", tmp_path)
 
 
 def test_tran_reads_the_register(tmp_path):
@@ -734,6 +759,7 @@ def test_kick_decay_exact_on_fine_grid():
     {"window_start_s": TRAN_SETUP["window_stop_s"], "window_stop_s": TRAN_SETUP["window_start_s"]},
     {"kick_dd_s": 0.3e-9},
     {"kick_cc_s": 10e-9},
+    {"kick_gate_s": 11e-9},
 ])
 def test_tran_window_outside_fails(tmp_path, change):
     tran_case(tmp_path, setup={**TRAN_SETUP, **change})

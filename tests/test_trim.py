@@ -197,40 +197,6 @@ def test_point_header_without_a_line_fails(drop):
         trim.point_header(HEADER.replace(drop, ""), 1.2, 27, 1)
 
 
-def test_deck_drops_the_cells_of_the_netlist(tmp_path):
-    (tmp_path / "inner.sp").write_text(".subckt cell_a a b\nr1 a b 1\n.ends cell_a\n.subckt top a\nx1 a 0 cell_a\n.ends top\n")
-    (tmp_path / "deck.sp").write_text("title line\n.include inner.sp\nx1 n top\n.end\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt CELL_A a b\nr1 a b 2\n.ends\n")
-    trim.write_deck(tmp_path / "run", tmp_path / "deck.sp", [".temp 27"], str(netlist))
-    lines = (tmp_path / "run" / "run.sp").read_text().splitlines()
-    assert lines[0] == "title line"
-    assert lines[1] == ".temp 27"
-    assert lines[2] == f'.include "{netlist}"'
-    assert ".subckt cell_a a b" not in lines
-    assert ".subckt top a" in lines
-    assert "r1 a b 1" not in lines
-
-
-def test_unclosed_subckt_fails():
-    with pytest.raises(trim.TrimError):
-        trim.drop_subckts([".subckt cell_a a b", "r1 a b 1"], {"cell_a"})
-
-
-def test_missing_include_fails(tmp_path):
-    (tmp_path / "deck.sp").write_text("title\n.include gone.sp\n")
-    with pytest.raises(trim.TrimError):
-        trim.flatten(tmp_path / "deck.sp")
-
-
-def test_log_with_an_error_fails(tmp_path):
-    (tmp_path / "run.log").write_text("Circuit: x\nError: unknown subckt: x1\n")
-    with pytest.raises(trim.TrimError):
-        trim.check_log(tmp_path / "run.log")
-    (tmp_path / "run.log").write_text("Circuit: x\nNo. of Data Rows : 473\n")
-    trim.check_log(tmp_path / "run.log")
-
-
 # limits
 
 def test_limits_come_from_the_configurations(tmp_path):

@@ -15,6 +15,8 @@ XFMR = HERE.parent / "spice" / "unavar_xfmr.sp"
 # the comparison asked of the model: inductance at 2 to 3 GHz and the self-resonance
 INDUCTANCE_TOLERANCE = 0.10
 RESONANCE_TOLERANCE = 0.15
+# a resonance 15% off at the right inductance is a capacitance about 30% off
+CAPACITANCE_TOLERANCE = (1 + RESONANCE_TOLERANCE) ** 2 - 1
 LOW_BAND = np.array([2e9, 2.5e9, 3e9])
 SWEEP = np.arange(1e9, 30.05e9, 0.05e9)
 
@@ -67,6 +69,30 @@ def test_resonance_of_a_parallel_lc():
     impedance = 1j * omega * inductance_h / (1 - omega ** 2 * inductance_h * capacitance)
     expected = 1 / (2 * math.pi * math.sqrt(inductance_h * capacitance))
     assert em_port.first_resonance(frequency, impedance) == pytest.approx(expected, rel=2e-3)
+
+
+def test_capacitance_of_a_known_resonance():
+    resonance = 1 / (2 * math.pi * math.sqrt(1.7e-9 * 29e-15))
+    assert resonance == pytest.approx(22.68e9, rel=1e-3)
+    assert em_port.winding_capacitance(resonance, 1.7e-9) == pytest.approx(29e-15, rel=1e-12)
+    assert em_port.winding_capacitance(2 * resonance, 1.7e-9) == pytest.approx(29e-15 / 4, rel=1e-12)
+
+
+def test_capacitance_of_a_parallel_lc_through_the_readers():
+    # read at 2 to 3 GHz, the inductance of 1.7 nH across 29 fF is 1.2% high and the capacitance as low
+    def parallel_lc(frequency):
+        omega = 2 * math.pi * frequency
+        return 1j * omega * 1.7e-9 / (1 - omega ** 2 * 1.7e-9 * 29e-15)
+
+    low = em_port.inductance(LOW_BAND, parallel_lc(LOW_BAND)).mean()
+    found = em_port.winding_capacitance(em_port.first_resonance(SWEEP, parallel_lc(SWEEP)), low)
+    assert found == pytest.approx(29e-15 / 1.012, rel=0.003)
+
+
+@pytest.mark.parametrize("resonance, inductance_h", [(0.0, 1e-9), (22e9, -1e-9), (math.nan, 1e-9), (22e9, math.inf)])
+def test_capacitance_of_a_garbled_figure_fails(resonance, inductance_h):
+    with pytest.raises(ValueError):
+        em_port.winding_capacitance(resonance, inductance_h)
 
 
 def test_rise_through_zero_is_no_resonance():
@@ -126,3 +152,17 @@ def test_model_resonance_against_field_solution(tmp_path):
     frequency, impedance = model_impedance(tmp_path)
     model = em_port.first_resonance(frequency, impedance)
     assert model == pytest.approx(field, rel=RESONANCE_TOLERANCE)
+
+
+def test_model_capacitance_against_field_solution(tmp_path):
+    time, voltage, current = field_solution()
+    field_low = em_port.inductance(LOW_BAND, em_port.port_impedance(time, voltage, current, LOW_BAND)).mean()
+    field_resonance = em_port.first_resonance(SWEEP, em_port.port_impedance(time, voltage, current, SWEEP))
+    field = em_port.winding_capacitance(field_resonance, field_low)
+    frequency, impedance = model_impedance(tmp_path)
+    model_low = np.interp(LOW_BAND, frequency, em_port.inductance(frequency, impedance)).mean()
+    model = em_port.winding_capacitance(em_port.first_resonance(frequency, impedance), model_low)
+    line = (f"winding capacitance: model {model * 1e15:.1f} fF, field solution {field * 1e15:.1f} fF, "
+            f"model {100 * (model / field - 1):+.1f}%")
+    print(line)
+    assert model == pytest.approx(field, rel=CAPACITANCE_TOLERANCE), line
