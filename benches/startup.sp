@@ -30,6 +30,10 @@ xamp inp inn outp outn vdd_chip 0 code0 code1 code2 unavar
 * point is solved with these nodes held and the supply and decoupling up, and they are let go at time zero.
 .ic v(xamp.xref.vp)={held*vdd} v(xamp.xref.vn)=0 v(xamp.xref.vr)=0
 
+* the charge tolerance is raised from 1e-14 to 1e-12 c, as in the bias and tran benches, because the
+* rf-mode devices' non-quasi-static charges held the step near zero through the cold ramp at ss, -40 c
+.option chgtol=1e-12
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -243,11 +243,22 @@ The noise figure was held only on the extracted core as drawn, while the specifi
 
 Searches on scratch copies of the sign-off decks at six corner points and both bounds tried the following in turn. More first-stage current alone, from 21 to 35 mirror fingers, moved the NF at pre_layout=1 from 8.04 to 7.90 dB. A larger rppd across the second gates, from 310 to about 690 ohm, moved it to 7.55 dB with S11 unchanged. The stacked one-turn input alone gave 5.9 to 7.0 dB at that point but an S11 of only -6 to -7.6 dB over both bounds (next section). A shunt capacitor at the primary and a 2.6 kohm rppd across the first gates then widened the match.
 
-The design now has the stacked one-turn input transformer (coupling 0.69 against 0.57), 35 mirror fingers for stage 1, about 470 ohm across the second gates, about 60 fF and 2.6 kohm across the first gates and about 16 fF across the input. Each first gain transistor carries about 8.7 mA at typical, and the supply power at typical is FIGURE mW. At ss, 125 C, 1.08 V the NF is 6.91 dB on the schematic and 6.67 dB at pre_layout=1, and S11 at pre_layout=1 there was -8.06 dB before the trim search was rerun. The figures of the sign-off run are FIGURE.
+The design now has the stacked one-turn input transformer (coupling 0.69 against 0.57), about 470 ohm across the second gates, about 60 fF and 2.6 kohm across the first gates and about 16 fF across the input. At ss, 125 C, 1.08 V the NF is 6.91 dB on the schematic and 6.67 dB at pre_layout=1, and S11 at pre_layout=1 there was -8.06 dB before the trim search was rerun. The figures of the sign-off run are FIGURE.
 
-The planted fault aimed at row model_s21 gave the input windings each other's geometry, which no longer applies to a transformer whose windings share one outline. It is replaced by a slip of the decimal point in the first gates' tuning capacitor, 63u on a side for 6.3u.
+The planted fault aimed at row model_s21 gave the input windings each other's geometry, which no longer applies to a transformer whose windings share one outline. A slip of the decimal point in the first gates' tuning capacitor (63u on a side for 6.3u) was tried first. It put the input tank far below the band, S21 fell to about -8 dB, and the model bench then stopped because the model's gain never compressed by 1 dB within its levels, so the row gave no value and signoff did not count the fault as caught. The fault is now a slip of the decimal point in the rppd across the second gates (0.7u long for 7u, about 47 ohm for 470 ohm), which leaves S21 near 7 dB at typical and 3 dB at ss, 1.08 V, -40 C and keeps the model bench running.
+
+First-stage current against the shared control
+-----------------------------------------------
+
+The first searches also raised the first stage's mirror from 21 to 35 fingers, about 8.7 mA in each first gain transistor at typical. The trim search on that design (``make trim``) found no code that held the neutralization ratio within 0.9 to 1.1 in both stages: at the typical corner, code 3 gave 0.93 to 1.15 of Cgd, code 4 a lowest margin of -0.56 dB, and every code's least margin was negative at every corner. The two stages share one control voltage, and the denser first stage's Cgd no longer matched the second stage's at the same code. The current bought only 0.1 to 0.15 dB of NF at the pessimistic bound, so the first stage went back to 21 fingers, the same current density as the second stage, and the rerun trim search kept code 3 at every corner with a least margin of 0.30 to 0.39 dB.
 
 Stacked input matched at one bound only
 ---------------------------------------
 
 The stacked one-turn input first matched at one bound of the device capacitance only, and S11 came near -5 dB at the other. The input tank's resonance moved by about 8% between the bounds, with its peak at tt near 24.6 GHz at pre_layout=0 and near 22.7 GHz at pre_layout=1. A shunt capacitor at the primary (about 16 fF across the input) and the 2.6 kohm rppd across the first gates widened the match, at a cost of about 0.5 dB of NF.
+
+Start-up stall on the corrected transformer model
+--------------------------------------------------
+
+With the halves and centre-tap leads coupled as drawn, the startup bench's first transient at ss, 1.08 V, -40 C made no progress in 25 minutes of the first ``make signoff`` on the changed design, while tt and ff finished in about a minute. A copy of that run with the previous transformer model finished in under a minute, and so did a copy with the charge tolerance raised from 1e-14 to 1e-12 C, which the bias and tran benches already set for the same cold RF-mode charges. Both copies gave the same reference current after the release from the zero-current state (30.43 uA). The startup bench now sets the charge tolerance to 1e-12 C as well.
+

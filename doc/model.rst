@@ -198,7 +198,7 @@ A failed or unfinished ngspice run, an error in its log, a missing or garbled ta
    * - compression_fit_error_db, ampm_fit_error_deg
      - largest residual of the Rapp and AM-PM fits over the steps and grid points
 
-Two rows hold the bench at typical. model_agreement holds s21_error_db at most 1 dB, the specification's own limit, and model_s21 holds s21_min_db at least 7 dB, the specification's S21 limit, applied to the model's own gain. The planted fault of the input transformer's windings swapped (tests/faults/input_windings_swapped.patch) is caught by model_s21.
+Two rows hold the bench at typical. model_agreement holds s21_error_db at most 1 dB, the specification's own limit, and model_s21 holds s21_min_db at least 7 dB, the specification's S21 limit, applied to the model's own gain. The planted fault of the rppd across the second gates written 0.7u long for 7u (tests/faults/second_gate_load_slip.patch) is caught by model_s21.
 
 Limits
 ------

@@ -58,21 +58,25 @@ def sparam_figure(spec, out):
 
 
 def noise_figure(spec, out):
+    # each point on the core's schematic (noise bench, as the specification takes the noise figure)
+    # and on the extracted core at both bounds of the device wiring capacitance
     corners = (("tt_temp_27_vdd_1.2", "tt, 1.2 V, 27 C"), ("ss_cold_temp_125_vdd_1.08", "ss, 1.08 V, 125 C"))
-    figure, axes = plt.subplots(figsize=(4.6, 3.2))
-    for folder, label in corners:
-        path = os.path.join(spec, "noise", folder, "noise.dat")
-        arrays = rf.load_table(path, real=("frequency", "inoise_circuit"))
-        frequency = arrays["frequency"]
-        inside = (frequency >= 20e9) & (frequency <= 28e9)
-        nf = [rf.noise_figure_db(frequency, arrays["inoise_circuit"], target, path) for target in frequency[inside]]
-        axes.plot(frequency[inside] / 1e9, nf, label=label)
+    bounds = (("noise", "schematic", "-"), ("noise_extracted", "extracted", ":"), ("noise_bound", "pre-layout", "--"))
+    figure, axes = plt.subplots(figsize=(5.4, 3.6))
+    for index, (folder, label) in enumerate(corners):
+        for bench, bound, style in bounds:
+            path = os.path.join(spec, bench, folder, "noise.dat")
+            arrays = rf.load_table(path, real=("frequency", "inoise_circuit"))
+            frequency = arrays["frequency"]
+            inside = (frequency >= 20e9) & (frequency <= 28e9)
+            nf = [rf.noise_figure_db(frequency, arrays["inoise_circuit"], target, path) for target in frequency[inside]]
+            axes.plot(frequency[inside] / 1e9, nf, style, color=f"C{index}", label=f"{label}, {bound}")
     axes.axvline(24.125, color="grey", linewidth=0.6)
     axes.axhline(7.5, color="red", linewidth=0.6)
     axes.set_xlabel("frequency (GHz)")
     axes.set_title("noise figure (dB)", fontsize=10)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "nf_corners.png"), dpi=90)
 

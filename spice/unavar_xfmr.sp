@@ -68,7 +68,7 @@
 .param lph = {lp/2 - mhalf_p} lsh = {ls/2 - mhalf_s}
 .param khalf_p = {mhalf_p/lph} khalf_s = {mhalf_s/lsh}
 
-* halves of different windings, for a one-turn secondary: its half a faces the primary's half b
+* halves of different windings, for a one-turn secondary: the primary's half a faces its half b
 * the windings' whole mutual mps is kept, and only its split between the sides follows the arcs
 .param mcross = {opposite(turn1_p, turn1_s, rise)
 + + (turns_p - 1)*(loops(turn2_p, turn1_s, rise)/2 - opposite(turn2_p, turn1_s, rise))}

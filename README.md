@@ -1,6 +1,6 @@
 # Unavar
 
-Unavar is a 24.125 GHz differential receive amplifier for an automotive radar receiver on IHP SG13G2. Two common-source differential stages in sg13_lv MOS are coupled by transformers whose lumped models are computed from their octagonal windings on the top metals. Each stage is neutralized by a cross-coupled pair of MOS varactors with the gain transistors' finger geometry, tuned by a 3-bit code, so that the neutralization can follow Cgd from one process corner to the next. A constant-gm reference biases the gain transistors through replica mirrors, and a control ladder whose taps follow a threshold replica of the varactor sets the varactors' control voltage. The code is held in a code register (synthesisable SystemVerilog, routed by the stock OpenROAD flow), which resets to mid-scale. The core (both gain cells and the bias mirror) is drawn by a klayout.db script, and every transistor row is judged on its extracted netlist between the lumped transformers. A real-number SystemVerilog model, fitted to the extracted core by the model bench, gives the gain, isolation and compression against code, supply and temperature. The datasheet is doc/datasheet.rst.
+Unavar is a 24.125 GHz differential receive amplifier for an automotive radar receiver on IHP SG13G2. Two common-source differential stages in sg13_lv MOS are coupled by transformers whose lumped models are computed from their octagonal windings on the top metals. Each stage is neutralized by a cross-coupled pair of MOS varactors with the gain transistors' finger geometry, tuned by a 3-bit code, so that the neutralization can follow Cgd from one process corner to the next. A constant-gm reference biases the gain transistors through replica mirrors, and a control ladder whose taps follow a threshold replica of the varactor sets the varactors' control voltage. The code is held in a code register (synthesisable SystemVerilog, routed by the stock OpenROAD flow), which resets to mid-scale. The core (both gain cells and the bias mirror) is drawn by a klayout.db script, and every transistor row is judged on its extracted netlist between the lumped transformers, except the noise figure, which the specification takes from .noise on the schematic. The RF rows, noise included, are also held on the extracted netlist with the kit's pre-layout estimate of the device wiring, the other bound of the device capacitance. A real-number SystemVerilog model, fitted to the extracted core by the model bench, gives the gain, isolation and compression against code, supply and temperature. The datasheet is doc/datasheet.rst.
 
 ```
    clk, rst_n, load, code_in[2:0]
@@ -85,16 +85,16 @@ The project's own rows in the same run:
 | gate-bias settling after a 20 ns supply ramp | at most 100 ns | 34 ns | 53 ns |
 | reference current at every bench's operating point | at least 10 uA | 51.7 uA | 30.4 uA |
 
-The four planted faults of the models configuration were caught in the same run: a start-up circuit removed (startup, from the zero-current state), two code bits crossed between the register and the amplifier (tran_code), the input transformer's windings given each other's geometry (model_s21) and a register that resets to code 3 (logic_failures). Without its start-up device the reference stays off at typical and at the slow corner, while at ff, 125 C junction leakage alone starts it within about 100 ns, so that fault fails the startup row at the typical and slow corners only. The drawn core's own configuration, `signoff/unavar_core.toml`, gave zero DRC errors, an LVS match, the bracket rows on the extracted core alone, and caught its layout fault. Nothing is signed off until `signoff run` ends in `SIGNOFF PASS`, and signoff/pending is empty.
+The four planted faults of the models configuration were caught in the same run: a start-up circuit removed (startup, from the zero-current state), two code bits crossed between the register and the amplifier (tran_code), the rppd across the second gates written 0.7u long for 7u (model_s21) and a register that resets to code 3 (logic_failures). Without its start-up device the reference stays off at typical and at the slow corner, while at ff, 125 C junction leakage alone starts it within about 100 ns, so that fault fails the startup row at the typical and slow corners only. The drawn core's own configuration, `signoff/unavar_core.toml`, gave zero DRC errors, an LVS match, the bracket rows on the extracted core alone, and caught its layout fault. Nothing is signed off until `signoff run` ends in `SIGNOFF PASS`, and signoff/pending is empty.
 
-The three transformers are octagons on TopMetal2 and TopMetal1 from 170 to 243 um across, and take 0.131 mm2 of die as the squares around their outer windings (datasheet, section Matching network).
+The three transformers are one-turn octagons on TopMetal2 and TopMetal1 from 140 to 243 um across, and take 0.121 mm2 of die as the squares around their outer windings (datasheet, section Matching network). Their lumped models are computed from the geometry alone: the couplings of each winding's halves and of its centre-tap lead are held within 0.05, and the common-mode inductances within 15%, of a filament sum over the drawn windings, and no transformer has been solved in a field solver yet.
 
 ## Using it
 
 | command | what it does |
 | --- | --- |
 | `make typical` | the whole amplifier at typical: prints S21, S12, S11, NF and supply power |
-| `make test` | the tests of the project's own measurements, of the transformer model against the kit's EM solution, of the kit's resistor noise, of the code register's transistor netlist, of the flow bench's report reader and of the logic bench |
+| `make test` | the tests of the project's own measurements, of the transformer model against the kit's EM solution and against a filament sum over its drawn windings, of the kit's resistor noise, of the code register's transistor netlist, of the flow bench's report reader and of the logic bench |
 | `make register` | the code register's transistor netlist in build/register from its synthesised gates (about 5 s) |
 | `make layout` | the core's GDS in build/layout from layout/unavar_core.py |
 | `make signoff` | `signoff run` on every configuration in signoff/, after `make layout` and `make register` |
