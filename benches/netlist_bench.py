@@ -203,6 +203,14 @@ def printed_value(path, name):
     return value
 
 
+def bench(prepare, figures):
+    """One run of a command bench: its netlist copy and deck written by prepare, simulated, then measured."""
+    folder, header, netlist = signoff_run()
+    prepare(folder, header, netlist)
+    simulate(folder)
+    return figures(folder)
+
+
 def run(main):
     """Print the figures of main() as 'name = value', or exit 1 with nothing printed."""
     name = os.path.basename(sys.argv[0])

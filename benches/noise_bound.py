@@ -8,8 +8,7 @@ NETLIST_FILE = "cells_pre_layout.spice"
 
 
 def figures(folder):
-    folder = Path(folder)
-    return post_noise.main(["", str(folder)]) + [("iref_ua", nb.printed_value(folder / nb.RUN_LOG, "iref_ua"))]
+    return post_noise.with_reference(folder, nb.printed_value(Path(folder) / nb.RUN_LOG, "iref_ua"))
 
 
 def prepare(folder, header, netlist):
@@ -17,12 +16,5 @@ def prepare(folder, header, netlist):
     nb.write_run(folder, NOISE_DECK, header, text, NETLIST_FILE)
 
 
-def main():
-    folder, header, netlist = nb.signoff_run()
-    prepare(folder, header, netlist)
-    nb.simulate(folder)
-    return figures(folder)
-
-
 if __name__ == "__main__":
-    nb.run(main)
+    nb.run(lambda: nb.bench(prepare, figures))

@@ -43,12 +43,5 @@ def prepare(folder, header, netlist):
     nb.write_run(folder, SPARAM_DECK, header, text, NETLIST_FILE)
 
 
-def main():
-    folder, header, netlist = nb.signoff_run()
-    prepare(folder, header, netlist)
-    nb.simulate(folder)
-    return figures(folder)
-
-
 if __name__ == "__main__":
-    nb.run(main)
+    nb.run(lambda: nb.bench(prepare, figures))

@@ -37,7 +37,7 @@ Each block's shortest bench was run once outside the sign-off corners, at the cr
      - 125 C
      - fast transistors with slow passives
 
-Every block worked and every row held at all four corners. The worst figure of each row over the four corners is below. The figures come from ``make crossings`` on commit 3288b19, on the extracted core between the geometry-based transformer models.
+Every block worked at all four corners, and every row held except S11 at ss_bcs, -40 C, 1.08 V, which missed the specification's -7 dB by 0.01 dB. The worst figure of each row over the four corners is below. The figures come from ``make crossings`` on commit b7ccc71, on the extracted core between the geometry-based transformer models.
 
 .. list-table::
    :header-rows: 1
@@ -48,31 +48,31 @@ Every block worked and every row held at all four corners. The worst figure of e
      - Where
    * - whole amplifier, sparam
      - S21 at 24.125 GHz
-     - 10.1 dB
+     - 11.9 dB
      - ss_cold, -40 C, 1.08 V
    * - whole amplifier, sparam
      - worst S11 from 24.0 to 24.25 GHz
-     - -8.7 dB
+     - -6.99 dB (missed)
      - ss_bcs, -40 C, 1.08 V
    * - whole amplifier, sparam
      - S12 at 24.125 GHz
-     - -72.9 dB
-     - ff_wcs, 27 C, 1.08 V
+     - -70.7 dB
+     - ff_wcs, 125 C, 1.08 V
    * - whole amplifier, sparam
      - least Rollett K, differential and common mode
-     - 271 and 61.8
-     - ff_wcs, 27 C, 1.08 V and ff_hot_low, -40 C, 1.32 V
+     - 121 and 72.3
+     - ff_wcs, 27 C, 1.08 V and ss_cold, -40 C, 1.32 V
    * - whole amplifier, sparam
      - driving-point flags
      - 0
      -
    * - gain cells, bracket
      - varactor over Cgd at code 0 and code 7
-     - 1.202 and 0.669
+     - 1.201 and 0.669
      - ss_bcs, 125 C, 1.08 V and ff_wcs, -40 C, 1.32 V
    * - gain cells, bracket
      - varactor over Cgd at code 3, drains at the amplifier's operating point
-     - 0.930 to 1.005
+     - 0.929 to 1.004
      - ff_wcs, 125 C, 1.08 V and ss_bcs, -40 C, 1.32 V
    * - ladder, control
      - control node against its tap, eight codes, 125 C
@@ -86,15 +86,11 @@ Every block worked and every row held at all four corners. The worst figure of e
      - gate-bias settling after a 20 ns ramp
      - 53 ns
      - ss_cold
-   * - reference and mirror, bias
-     - saturation margin of the PMOS outputs
-     - 72 mV
-     - ff_hot_low
    * - whole amplifier, startup
      - supply power with no input
      - 34.8 mW
      - ff_hot_low
 
-The S11 at ss_bcs, where the slow transistors meet the best-case capacitors, is the narrowest RF margin of the crossings. The capacitor across the first gates is then 10% small, as at the fast corner, while the slow transistors lower the gain.
+The miss at ss_bcs is listed here and not mended. There the slow transistors meet the best-case capacitors, so the capacitors across the input and the first gates are about 10% small, as at the fast corner, and the input match sits at the upper end of its band. The same end sets the sign-off's worst S11 (-7.48 dB at ff, -40 C, 1.32 V), while the other bound of the device capacitance sets the other end (-7.65 dB at ss, 27 C, 1.32 V at pre_layout=1). A retune tried on scratch copies of the sign-off decks (about 60 fF on a 6.4 um side across the first gates, 2.1 kOhm across them and about 13 fF across the input) gave -7.54 dB at ss_bcs and at least -7.6 dB at the two sign-off ends, but raised the NF at pre_layout=1 at ss, 125 C, 1.08 V from 6.77 to 6.95 dB, which would leave about 0.2 dB of the specification's NF margin on the schematic. The design keeps the NF margin, and the crossing is listed.
 
-The power row is specified at typical only and is shown here for the spread. The narrowest margin of the crossings is the PMOS output margin of the reference at ff_hot_low (72 mV above its saturation voltage, against 183 mV at ss_cold), where the constant-gm current is highest and the supply lowest.
+The power row is specified at typical only and is shown here for the spread. The reference and the mirror are unchanged since the crossings run on commit 3288b19, which read the reference's PMOS outputs 72 mV above their saturation voltage at ff_hot_low (183 mV at ss_cold); that margin was not read again.

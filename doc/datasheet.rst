@@ -3,7 +3,7 @@ Unavar datasheet
 
 Unavar is a 24.125 GHz differential receive amplifier for the receive path of an automotive radar on IHP SG13G2. It amplifies a signal from a 100 ohm differential source into a 100 ohm differential load through two common-source stages in sg13_lv MOS between three lumped transformers. Each stage is neutralized by a cross-coupled pair of MOS varactors with the gain transistors' finger geometry. A 3-bit code, held in an on-chip code register, selects the varactors' control voltage from a control ladder, so that one code for each process corner keeps the amplifier matched, isolated and stable over supply and temperature. A constant-gm reference with start-up biases the gain transistors through replica mirrors.
 
-The IP is delivered as ngspice subcircuits (``unavar_top`` with the register, ``unavar`` without it), the core's klayout.db layout script, the register's synthesisable SystemVerilog with its flow script, and a real-number SystemVerilog model with its parameters at each process corner. Every figure below says whether it comes from the extracted layout, the schematic, the model or the RTL. Figures come from ``make signoff`` on commit 3288b19, in which both sign-off configurations ended in ``SIGNOFF PASS``, unless the section names another run.
+The IP is delivered as ngspice subcircuits (``unavar_top`` with the register, ``unavar`` without it), the core's klayout.db layout script, the register's synthesisable SystemVerilog with its flow script, and a real-number SystemVerilog model with its parameters at each process corner. Every figure below says whether it comes from the extracted layout, the schematic, the model or the RTL. Figures come from ``make signoff`` on the circuits and benches of commit b7ccc71, in which the models configuration met all 59 of its rows, unless the section names another run. The planted faults and the drawn core's own configuration are judged by the same command in CI (README, section Results).
 
 Ports
 -----
@@ -74,7 +74,7 @@ The register leaves reset at mid-scale (code 4) and takes code_in at a rising ed
      - 0
      - routed register, flow bench (chip-wide density rules are left to the chip's fill)
 
-The register is routed by the stock OpenROAD-flow-scripts flow on ihp-sg13g2 (flow/run_flow.sh) and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The control node comes within 1 mV of a new code's tap about 20 ns after the load at typical. The tran bench releases rst_n after the supply ramp, loads the table code at the clock edge at 120 ns and holds it over the edges at 160 and 180 ns, and it reads the control node against the expected code's tap at 118, 158 and 205 ns. The control node lay at most 1.0 mV from its tap at those reads at every corner (0.049, 0.139 and 0.0013 mV at typical, 1.0 mV after reset at ss, -40 C), on the code register as transistors (tran bench, ``make signoff`` on commit 3288b19), well inside the 10 mV that the tran_code row allows.
+The register is routed by the stock OpenROAD-flow-scripts flow on ihp-sg13g2 (flow/run_flow.sh) and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The control node comes within 1 mV of a new code's tap about 20 ns after the load at typical. The tran bench releases rst_n after the supply ramp, loads the table code at the clock edge at 120 ns and holds it over the edges at 160 and 180 ns, and it reads the control node against the expected code's tap at 118, 158 and 205 ns. The control node lay at most 1.0 mV from its tap at those reads at every corner (0.056, 0.139 and 0.0012 mV at typical, 0.99 mV after reset at ss, -40 C), on the code register as transistors (tran bench, ``make signoff`` on the circuits of commit b7ccc71), well inside the 10 mV that the tran_code row allows.
 
 Operating conditions
 --------------------
@@ -95,7 +95,7 @@ Operating conditions
    * - supply ramp
      - 20 ns to 10 us, with rst_n held low until the supply is up
 
-The amplifier draws 26.1 mW at typical, 1.2 V and 27 C (startup bench, extracted core). The reference current is 51.7 uA at typical and at least 30.4 uA at every corner and grid point, also 2 us after a release from its zero-current state, and the gate bias settles within 53 ns of the end of a 20 ns supply ramp at every corner (bias bench).
+The amplifier draws 26.0 mW at typical, 1.2 V and 27 C (startup bench, extracted core). The reference current is 51.7 uA at typical and at least 30.4 uA at every corner and grid point, also 2 us after a release from its zero-current state, and the gate bias settles within 53 ns of the end of a 20 ns supply ramp at every corner (bias bench).
 
 Matching network
 ----------------
@@ -171,21 +171,23 @@ The code of each process corner comes from the trim search (``make trim``), whic
 
 Rollett K stays above 4.9 and delta below 0.84 in both modes at every code and every grid point of the three corners (trim bench), so a load that passes through any code leaves the amplifier stable.
 
-The table below compares the table code with the fixed mid-scale code 4 that the register holds after reset, at every corner and grid point (extracted core, sparam and noise benches, ``make midscale`` on commit 3288b19). Mid-scale still meets every row, and it gives 0.1 to 0.5 dB more S21 and 0.02 to 0.04 dB less NF, because it neutralizes slightly less. The table code buys isolation and stability: 15 to 41 dB less S12, a least Rollett K 5 to 69 times higher and 0.1 to 1.3 dB more return loss in S11.
+The table below compares the table code with the fixed mid-scale code 4 that the register holds after reset, at every corner and grid point (sparam bench on the extracted core, noise bench on the core's schematic, ``make midscale`` on commit b7ccc71). Mid-scale still meets every row, with S11 no worse than -7.2 dB, and it gives 0.3 to 0.8 dB more S21 and 0.02 to 0.04 dB less NF, because it neutralizes slightly less. The table code buys isolation and stability: 15 to 41 dB less S12, a least Rollett K 5 to 62 times higher and 0.2 to 1.3 dB more return loss in S11.
 
 .. include:: midscale_table.rst
 
 Electrical characteristics
 --------------------------
 
-The table gives every row of sign-off at every process corner: the range over the nine supply and temperature points where the row is held there, or the one figure of a row held at one point. The figures come from ``make signoff`` on commit 3288b19, which ended in ``SIGNOFF PASS``. The source column says what was simulated: the extracted core means the drawn core's extracted netlist (capacitance, every gain and varactor finger in the kit's RF mode, pre_layout=0) between the geometry-based transformer models, reference and ladder. The rows s21_bound and s11_bound simulate the same extracted netlist with the kit's pre-layout estimate of the device wiring (pre_layout=1). "not held" marks a corner at which the specification does not hold the row. signoff's own report marks the transistor rows "met on the schematic", because the reference, the ladder, the transformers and the register have no layout. The core in those runs is the extracted one, which its entry in signoff/unavar.toml gives with its layout and parasitics.
+The table gives every row of sign-off at every process corner: the range over the nine supply and temperature points where the row is held there, or the one figure of a row held at one point. The figures come from ``make signoff`` on the circuits and benches of commit b7ccc71, which met every row. The source column says what was simulated: the extracted core means the drawn core's extracted netlist (capacitance, every gain and varactor finger in the kit's RF mode, pre_layout=0) between the geometry-based transformer models, reference and ladder. The core's schematic means the core's own netlist with the kit's default device wiring (pre_layout=1), which the nf row simulates because the specification takes the noise figure from .noise on the schematic. The rows of the sparam_bound and noise_bound benches simulate the extracted netlist with the kit's pre-layout estimate of the device wiring (pre_layout=1). "not held" marks a corner at which the specification does not hold the row. signoff's own report marks the transistor rows "met on the schematic", because the reference, the ladder, the transformers and the register have no layout. The core in those runs is the extracted one, which its entry in signoff/unavar.toml gives with its layout and parasitics.
 
 .. include:: rows_table.rst
+
+Beyond the sign-off corners, S11 reads -6.99 dB at the crossing of slow transistors with best-case capacitors (ss, bcs, 1.08 V, -40 C), 0.01 dB outside the specification's limit (``make crossings`` on commit b7ccc71, document Crossings). Every other row held at the four crossings.
 
 Large signal
 ------------
 
-The input P1dB comes from the p1db bench, which steps ten input levels from -40 to -10 dBm within one transient at 24.125 GHz, with a time step of at most 0.5 ps, and reads the gain over the last 12 cycles of each. The same bench reads the largest drain-source and drain-gate voltage of any gain transistor at each level and interpolates them to the input P1dB. The figures come from ``make swing`` on commit 3288b19 (p1db bench at the three process corners, extracted core), and the input at which the drain-source peak reaches 1.65 V is interpolated in dBm between the bench's per-level drain peaks.
+The input P1dB comes from the p1db bench, which steps ten input levels from -40 to -10 dBm within one transient at 24.125 GHz, with a time step of at most 0.5 ps, and reads the gain over the last 12 cycles of each. The same bench reads the largest drain-source and drain-gate voltage of any gain transistor at each level and interpolates them to the input P1dB. The figures come from ``make swing`` on commit b7ccc71 (p1db bench at the three process corners, extracted core), and the input at which the drain-source peak reaches 1.65 V is interpolated in dBm between the bench's per-level drain peaks.
 
 .. list-table::
    :header-rows: 1
@@ -196,29 +198,29 @@ The input P1dB comes from the p1db bench, which steps ten input levels from -40 
      - Drain-gate peak at the P1dB
      - Input at which the drain-source peak reaches 1.65 V
    * - tt, 1.2 V, 27 C
-     - -11.6 dBm
-     - 1.86 V
-     - 1.28 V
-     - -15.2 dBm
+     - -12.1 dBm
+     - 1.97 V
+     - 1.41 V
+     - -17.0 dBm
    * - ss, 1.08 V, -40 C
      - above -10 dBm (0.9 dB of compression at -10 dBm)
      - 
      - 
-     - above -10 dBm (1.55 V at -10 dBm)
+     - -10.8 dBm
    * - ff, 1.32 V, 125 C
-     - -12.1 dBm
-     - 2.10 V
-     - 1.48 V
-     - -19.4 dBm
+     - -12.7 dBm
+     - 2.16 V
+     - 1.56 V
+     - -20.5 dBm
 
-The kit's thin-oxide devices are 1.2 V devices. The kit characterizes its 1.2 V standard cells up to 1.65 V, and the SG13G2 process specification (section on the 1.2 V NMOS) gives a drain-source breakdown of at least 2.0 V for a 0.13 um channel. The output transformer presents a low drain load, so that at -22 dBm of input, the level of the specification's stretch P1dB row, the drains peak at 1.39 V at typical, 1.20 V at the slow corner and 1.55 V at the fast corner (swing bench, ``make signoff`` on commit 3288b19), and the drain_swing row holds that peak at 1.65 V or less at every corner. The absolute maximum input for continuous operation is -19.4 dBm, set by the fast corner. Above it the output drains pass 1.65 V, and near the input P1dB at the fast corner they reach the 2.0 V breakdown minimum, so the amplifier must not be driven into compression for long. No reliability limit of the kit was found for short peaks.
+The kit's thin-oxide devices are 1.2 V devices. The kit characterizes its 1.2 V standard cells up to 1.65 V, and the SG13G2 process specification (section on the 1.2 V NMOS) gives a drain-source breakdown of at least 2.0 V for a 0.13 um channel. The output transformer presents a low drain load, so that at -22 dBm of input, the level of the specification's stretch P1dB row, the drains peak at 1.44 V at typical, 1.23 V at the slow corner and 1.59 V at the fast corner (swing bench, ``make signoff`` on the circuits of commit b7ccc71), and the drain_swing row holds that peak at 1.65 V or less at every corner. The absolute maximum input for continuous operation is -20.5 dBm, set by the fast corner. Above it the output drains pass 1.65 V, and near the input P1dB at the fast corner they reach the 2.0 V breakdown minimum, so the amplifier must not be driven into compression for long. No reliability limit of the kit was found for short peaks.
 
 The real-number model gives compression at every code and supply and temperature point. Its curve is fitted at the table code and applied to every code (document Real-number model, section Compression at every code).
 
 Real-number model
 -----------------
 
-model/unavar_model.sv gives the output wave from the input wave through S21 and a Rapp compression curve, and the wave leaving the input from the wave entering the output through S12, against code, supply and temperature. Its parameters at each process corner are in model/params. At typical its S21 lies within 0.085 dB and 0.09 degree of the extracted core's at points between the fitted supply and temperature points, over all eight codes (model bench, ``make signoff`` on commit 3288b19). The document Real-number model gives its equations, ports, parameter format and limits.
+model/unavar_model.sv gives the output wave from the input wave through S21 and a Rapp compression curve, and the wave leaving the input from the wave entering the output through S12, against code, supply and temperature. Its parameters at each process corner are in model/params. At typical its S21 lies within 0.092 dB and 0.086 degree of the extracted core's at points between the fitted supply and temperature points, over all eight codes (model bench, ``make signoff`` on the circuits of commit b7ccc71). The document Real-number model gives its equations, ports, parameter format and limits.
 
 Main curves
 -----------
@@ -229,7 +231,7 @@ Differential S21 and S11 at the table code at typical and at ss, 1.08 V, 125 C, 
 
 .. image:: img/nf_corners.png
 
-Noise figure at the table code at typical and at the worst point, from .noise on the extracted core.
+Noise figure at the table code at typical and at the worst point, from .noise on the core's schematic (solid, noise bench, as the specification takes it), on the extracted core as drawn (dotted, noise_extracted bench) and on the extracted core with the kit's pre-layout estimate (dashed, noise_bound bench).
 
 .. image:: img/code_sweep.png
 
@@ -239,7 +241,7 @@ S21 at 24.125 GHz against code at the three process corners at 1.2 V and 27 C (t
 
 Transient gain against available input power at the three corners (p1db bench on the extracted core, ``make swing``).
 
-The first three plots come from the run folders of ``make signoff`` on commit 3288b19 and the last from ``make swing`` on the same commit, drawn by ``python3 doc/plots.py build/signoff/unavar/spec doc/img build/swing/spec``.
+The first three plots come from the run folders of ``make signoff`` on the circuits of commit b7ccc71 and the last from ``make swing`` on commit b7ccc71, drawn by ``python3 doc/plots.py build/signoff/unavar/spec doc/img build/swing/spec``.
 
 Layout
 ------

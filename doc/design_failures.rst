@@ -243,7 +243,7 @@ The noise figure was held only on the extracted core as drawn, while the specifi
 
 Searches on scratch copies of the sign-off decks at six corner points and both bounds tried the following in turn. More first-stage current alone, from 21 to 35 mirror fingers, moved the NF at pre_layout=1 from 8.04 to 7.90 dB. A larger rppd across the second gates, from 310 to about 690 ohm, moved it to 7.55 dB with S11 unchanged. The stacked one-turn input alone gave 5.9 to 7.0 dB at that point but an S11 of only -6 to -7.6 dB over both bounds (next section). A shunt capacitor at the primary and a 2.6 kohm rppd across the first gates then widened the match.
 
-The design now has the stacked one-turn input transformer (coupling 0.69 against 0.57), about 470 ohm across the second gates, about 60 fF and 2.6 kohm across the first gates and about 16 fF across the input. At ss, 125 C, 1.08 V the NF is 6.91 dB on the schematic and 6.67 dB at pre_layout=1, and S11 at pre_layout=1 there was -8.06 dB before the trim search was rerun. The figures of the sign-off run are FIGURE.
+The design now has the stacked one-turn input transformer (coupling 0.69 against 0.57), about 470 ohm across the second gates, about 60 fF and 2.6 kohm across the first gates and about 16 fF across the input. With the first stage's current back at its first value (next section), ``make signoff`` on the circuits of commit b7ccc71 gave at most 7.09 dB of NF on the schematic, 6.16 dB on the extracted core and 6.77 dB at pre_layout=1, all at ss, 125 C, 1.08 V, and S11 at most -7.48 dB on the extracted core and -7.65 dB at pre_layout=1. The margins of NF and S11 are thin, 0.4 and 0.5 dB.
 
 The planted fault aimed at row model_s21 gave the input windings each other's geometry, which no longer applies to a transformer whose windings share one outline. A slip of the decimal point in the first gates' tuning capacitor (63u on a side for 6.3u) was tried first. It put the input tank far below the band, S21 fell to about -8 dB, and the model bench then stopped because the model's gain never compressed by 1 dB within its levels, so the row gave no value and signoff did not count the fault as caught. The fault is now a slip of the decimal point in the rppd across the second gates (0.7u long for 7u, about 47 ohm for 470 ohm), which leaves S21 near 7 dB at typical and 3 dB at ss, 1.08 V, -40 C and keeps the model bench running.
 

@@ -146,7 +146,7 @@ The design signed off on the extracted core with ideal-inductance transformers w
 Review of the geometry-based transformers
 -----------------------------------------
 
-The design signed off on the geometry-based transformers at both bounds of the device capacitance was read again by a reviewer who had no part in it, with copies of its sign-off decks rerun (Design review of the architecture, section Review of the geometry-based transformers). The inductance and coupling formulas, the pre-layout rewrite, the start-up release, the code check at the ladder, the bracket's drain voltages and the swing bench were found sound, and three faults were shown. The figures given for the fixes come from signoff sim on one point and from scratch copies of the sign-off decks with one change each. The rows named in the last column are in the models configuration, and ``signoff run`` has not yet been run on the changed design.
+The design signed off on the geometry-based transformers at both bounds of the device capacitance was read again by a reviewer who had no part in it, with copies of its sign-off decks rerun (Design review of the architecture, section Review of the geometry-based transformers). The inductance and coupling formulas, the pre-layout rewrite, the start-up release, the code check at the ladder, the bracket's drain voltages and the swing bench were found sound, and three faults were shown. The figures given for the fixes come from signoff sim on one point and from scratch copies of the sign-off decks with one change each. The rows named in the last column are in the models configuration. ``make signoff`` on the circuits and benches of commit b7ccc71 met every row of it (59 of 59), and the tran bench was also run at all 27 corner points with ``signoff sim``.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ The design signed off on the geometry-based transformers at both bounds of the d
    * - R21
      - The model coupled the two halves of every winding by a fixed 0.4, which suits a symmetric two-turn winding but not a one-turn loop, whose halves couple weakly and with the opposite sign. Five of the six windings were one turn, so their common-mode inductance from the ends to the centre tap was 2.3 to 2.5 times too low and their common-mode Q about 5 instead of 13. With the halves and the centre-tap leads coupled as drawn, S21 and S11 stayed at 14.53 dB and -11.9 dB at tt, but drive_flags read 1 at tt, at ff, -40 C, 1.32 V and at ss, 125 C, 1.08 V at pre_layout=1, with vg1 crossing zero reactance near 20 to 21.4 GHz at -1.0 to -3.8 ohm.
      - Blocks common-mode stability
-     - The couplings between a winding's halves and between halves of different windings follow the drawn arrangement, while the windings' whole mutual inductance is kept. Each centre tap has a 30 um lead with its own inductance, its coupling to the halves and to the other lead, and its winding's loss per um. The common-mode loss follows from the series resistance that sets the differential Q of 12, which gives the one-turn windings a common-mode Q near 13. About 56 ohm of rppd in series with each gate centre-tap feed, outside the core, damps the gate common mode and carries no signal current. Rows drive_flags and drive_flags_bound then read 0 at tt. The tran bench also kicks the first gates in common mode (see the design failures).
+     - The couplings between a winding's halves and between halves of different windings follow the drawn arrangement, while the windings' whole mutual inductance is kept. Each centre tap has a 30 um lead with its own inductance, its coupling to the halves and to the other lead, and its winding's loss per um. The common-mode loss follows from the series resistance that sets the differential Q of 12, which gives the one-turn windings a common-mode Q near 13. About 56 ohm of rppd in series with each gate centre-tap feed, outside the core, damps the gate common mode and carries no signal current. Rows drive_flags and drive_flags_bound then read 0 at all 27 points in ``make signoff``, and the common-mode kick at the first gates decays by 18.9 to 20.5 dB in 2 ns at all 27 points (tran bench with ``signoff sim``). The tran bench also kicks the first gates in common mode (see the design failures).
      - Rows drive_flags and drive_flags_bound at all 27 points, kick_cc and kick_gate_cc (at most -10 dB 2 ns after the kick) at every corner, and tests/test_xfmr_geometry.py, which holds the model's couplings within 0.05 and its common-mode inductance within 15% of an independent filament sum.
    * - R22
      - The input's one-turn TopMetal1 secondary lay under the outer turn of a two-turn primary, whose voltage along that turn does not run in step with the secondary's, yet the capacitance between the windings was split 1/6, 2/3, 1/6 as if it did. The exact energy gives about three times the modelled coupling, which puts the input primary's self-resonance at 35.85 GHz, under the 36.19 GHz of row winding_srf. On its EM test the model's capacitance was about 20% low while only the self-resonance was compared, within 15%. The primary's crossover would also have needed an underpass, which was not modelled.
@@ -170,5 +170,5 @@ The design signed off on the geometry-based transformers at both bounds of the d
    * - R23
      - Only S21 and S11 were held at pre_layout=1, while the specification takes the NF from .noise on the schematic, where the kit's devices default to pre_layout=1. At ss, 125 C, 1.08 V the signed-off design gave 8.31 dB of NF on the schematic, 8.04 dB on the extracted core at pre_layout=1 and 6.93 dB on the extracted core as drawn, against the 7.5 dB limit.
      - Blocks NF
-     - The noise bench puts the core's schematic, with the kit's default device wiring, in place of the extracted core in its own copy of the netlist. The noise_extracted and noise_bound benches hold the NF of the extracted core as drawn and at pre_layout=1, and sparam_bound runs the whole sparam deck at pre_layout=1. The noise was recovered by the stacked one-turn input transformer (coupling 0.69 against 0.57), about 470 ohm across the second gates, about 60 fF and 2.6 kohm across the first gates and about 16 fF across the input. At ss, 125 C, 1.08 V the NF is then 6.91 dB on the schematic and 6.67 dB at pre_layout=1 (see the design failures). The figures of the sign-off run are FIGURE.
+     - The noise bench puts the core's schematic, with the kit's default device wiring, in place of the extracted core in its own copy of the netlist. The noise_extracted and noise_bound benches hold the NF of the extracted core as drawn and at pre_layout=1, and sparam_bound runs the whole sparam deck at pre_layout=1. The noise was recovered by the stacked one-turn input transformer (coupling 0.69 against 0.57), about 470 ohm across the second gates, about 60 fF and 2.6 kohm across the first gates and about 16 fF across the input. At ss, 125 C, 1.08 V the NF is then 6.91 dB on the schematic and 6.67 dB at pre_layout=1 (see the design failures). In ``make signoff`` the NF is at most 7.09 dB on the schematic, 6.16 dB on the extracted core and 6.77 dB at pre_layout=1 (ss, 125 C, 1.08 V), and S11 is at most -7.48 dB on the extracted core (ff, -40 C, 1.32 V) and -7.65 dB at pre_layout=1 (ss, 27 C, 1.32 V).
      - Row nf on the schematic, rows nf_extracted, nf_bound and their reference-current rows at all 27 points, and rows s12_bound, k_dd_bound, delta_dd_bound, k_cc_bound, delta_cc_bound, drive_flags_bound and iref_sparam_bound beside s21_bound and s11_bound.

@@ -37,50 +37,57 @@ The inputs must settle within 4 ns of the clock edge at the registers and hold f
 
 ## Results
 
-All figures come from one run of `make signoff` on commit 3288b19, in which both configurations ended in `SIGNOFF PASS` (47 of 47 rows and 4 of 4 planted faults of the models configuration, 18.6 minutes on 8 cores with the layout and the register built first). `.ci/run` on a clean clone of commit 0cc4776, whose circuits and benches are the same, passed with an empty HOME in 20.4 minutes on 8 cores, with 666 tests and both configurations in `SIGNOFF PASS`. Every transistor row simulates the drawn core as extracted (capacitance only, every gain and varactor finger in the kit's RF mode), between the geometry-based transformer models and beside the reference, the ladder and the code register, which are simulated as schematics. Only the core is drawn and extracted. The rows on the extracted netlist as signoff simulates it (pre_layout=0, the drawn wiring only) are held again, for S21 and S11, on the same netlist with the kit's own pre-layout estimate of the device wiring (pre_layout=1). The code table holds code 3 at the typical, slow and fast corners, as the trim search chose. The typical column is tt, 1.2 V, 27 C. The worst column is the worst of the 27 points of tt, ss and ff at 1.08, 1.2 and 1.32 V and -40, 27 and 125 C where the row is held there (ss carries the slow resistors and capacitors, ff the fast ones). The datasheet gives every row at every corner.
+All figures come from one run of `make signoff` on the circuits and benches of commit b7ccc71, in which the models configuration met 59 of 59 rows (1079 s on 8 cores, with the layout and the register built first). The planted faults and the drawn core's configuration come from `.ci/run` on a clean clone of the final commit (see below). Every transistor row but the noise figure simulates the drawn core as extracted (capacitance only, every gain and varactor finger in the kit's RF mode), between the geometry-based transformer models and beside the reference, the ladder and the code register, which are simulated as schematics. The noise figure row simulates the core's own schematic, with the kit's default device wiring (pre_layout=1), as the specification takes it from .noise on the schematic. Only the core is drawn and extracted. The RF rows are held again, noise included, on the extracted netlist with the kit's own pre-layout estimate of the device wiring (pre_layout=1), the other bound of the device capacitance. The transformers are lumped models computed from their geometry and checked against a filament sum, and no field solution of them stands behind any row. The code table holds code 3 at the typical, slow and fast corners, as the trim search chose. The typical column is tt, 1.2 V, 27 C. The worst column is the worst of the 27 points of tt, ss and ff at 1.08, 1.2 and 1.32 V and -40, 27 and 125 C where the row is held there (ss carries the slow resistors and capacitors, ff the fast ones). The datasheet gives every row at every corner.
 
 | figure | limit | typical | worst over the corners | where the worst lies |
 | --- | --- | --- | --- | --- |
-| differential S21 at 24.125 GHz, extracted core | at least 7 dB | 14.6 dB | 10.1 dB | ss, -40 C, 1.08 V |
-| differential S12 at 24.125 GHz, extracted core | at most -25 dB | -76.3 dB | -73.0 dB | tt, 27 C, 1.08 V |
-| S12 over 30 fixed-seed mismatch samples at typical | at most -25 dB | | -66.7 dB | sample 26 |
-| worst S11 from 24.0 to 24.25 GHz, extracted core | at most -7 dB | -12.0 dB | -9.3 dB | ff, -40 C, 1.32 V |
-| least Rollett K, differential mode, 1 to 60 GHz | above 1 | 365 | 284 | tt, 27 C, 1.08 V |
-| largest delta, differential mode | below 1 | 0.831 | 0.833 | ff, -40 C, 1.32 V |
-| least Rollett K, common mode | above 1 | 65.5 | 61.8 | ff, -40 C, 1.32 V |
-| largest delta, common mode | below 1 | 0.713 | 0.713 | |
-| noise figure at 24.125 GHz, 290 K source, extracted core | at most 7.5 dB | 5.0 dB | 6.9 dB | ss, 125 C, 1.08 V |
+| differential S21 at 24.125 GHz, extracted core | at least 7 dB | 16.1 dB | 11.9 dB | ss, -40 C, 1.08 V |
+| differential S12 at 24.125 GHz, extracted core | at most -25 dB | -74.6 dB | -71.3 dB | tt, 27 C, 1.08 V |
+| S12 over 30 fixed-seed mismatch samples at typical | at most -25 dB | | -64.4 dB | sample 23 |
+| worst S11 from 24.0 to 24.25 GHz, extracted core | at most -7 dB | -9.6 dB | -7.5 dB | ff, -40 C, 1.32 V |
+| least Rollett K, differential mode, 1 to 60 GHz | above 1 | 173 | 136 | tt, 27 C, 1.08 V |
+| largest delta, differential mode | below 1 | 0.829 | 0.829 | ss, -40 C, 1.08 V |
+| least Rollett K, common mode | above 1 | 77.0 | 72.3 | ss, -40 C, 1.32 V |
+| largest delta, common mode | below 1 | 0.796 | 0.796 | |
+| noise figure at 24.125 GHz, 290 K source, core's schematic | at most 7.5 dB | 5.2 dB | 7.1 dB | ss, 125 C, 1.08 V |
 | control node against its tap, eight codes | at most 10 mV at ff, 125 C | | 0.034 mV | ff, 125 C, 1.08 V |
-| supply power, no input | at most 55 mW at typical | 26.1 mW | | |
+| supply power, no input | at most 55 mW at typical | 26.0 mW | | |
 | reference current after power-up and after release from the zero-current state | at least 10 uA | 51.7 uA | 30.4 uA | ss, -40 C, 1.08 V |
-| transient gain after power-up through the code register (-30 dBm tone) | at least 7 dB | 14.9 dB | 10.6 dB | ss, -40 C, 1.08 V |
-| model's S21 against the transistors', between the fitted points | at most 1 dB at typical | 0.085 dB | | code 7, 1.26 V, 80 C |
+| transient gain after power-up through the code register (-30 dBm tone) | at least 7 dB | 16.6 dB | 12.7 dB | ss, -40 C, 1.08 V |
+| model's S21 against the transistors', between the fitted points | at most 1 dB at typical | 0.092 dB | | |
 | failed checks of the code register's Icarus testbench around the model | 0 | 0 | | |
 | unknown register outputs from reset on, in Icarus | 0 | 0 | | |
 | routing and DRC violations of the register's flow | 0 | 0 | | |
 | worst setup or hold slack of the register, slow and fast corners, 5% derate | at least 0 ns | | 0.119 ns | hold, fast corner |
-| S21 at typical (stretch) | at least 13 dB | 14.6 dB | | |
-| input P1dB (stretch) | at least -22 dBm | -11.6 dBm | | |
+| S21 at typical (stretch) | at least 13 dB | 16.1 dB | | |
+| input P1dB (stretch) | at least -22 dBm | -12.1 dBm | | |
 
 The project's own rows in the same run:
 
 | figure | limit | typical | worst over the corners |
 | --- | --- | --- | --- |
-| S21 at 24.125 GHz at the kit's pre-layout device capacitance (sparam_bound) | at least 7 dB | 13.6 dB | 9.6 dB (ss, 125 C, 1.08 V) |
-| worst S11 from 24.0 to 24.25 GHz at the pre-layout device capacitance | at most -7 dB | -10.7 dB | -9.5 dB (ss, 27 C, 1.2 V) |
-| lowest self-resonance of any transformer winding alone | at least 36.19 GHz (1.5 times 24.125 GHz) | 40.2 GHz | 40.2 GHz |
-| largest drain-source peak of a gain transistor at -22 dBm of input | at most 1.65 V | 1.39 V | 1.55 V (ff, 125 C, 1.32 V) |
+| noise figure, extracted core as drawn (noise_extracted) | at most 7.5 dB | 4.6 dB | 6.2 dB (ss, 125 C, 1.08 V) |
+| noise figure, extracted core at the kit's pre-layout device capacitance (noise_bound) | at most 7.5 dB | 4.9 dB | 6.8 dB (ss, 125 C, 1.08 V) |
+| S21 at 24.125 GHz at the pre-layout device capacitance (sparam_bound) | at least 7 dB | 16.4 dB | 12.4 dB (ss, 125 C, 1.08 V) |
+| worst S11 from 24.0 to 24.25 GHz at the pre-layout device capacitance | at most -7 dB | -9.3 dB | -7.6 dB (ss, 27 C, 1.32 V) |
+| S12 at 24.125 GHz at the pre-layout device capacitance | at most -25 dB | -51.0 dB | -49.8 dB (tt, 27 C, 1.08 V) |
+| least Rollett K at the pre-layout device capacitance, differential and common mode | above 1 | 22.1 and 134 | 19.0 and 121 |
+| largest delta at the pre-layout device capacitance, differential and common mode | below 1 | 0.829 and 0.796 | 0.829 and 0.796 |
+| driving-point flags at the pre-layout device capacitance | 0 | 0 | 0 |
+| lowest self-resonance of any transformer winding alone | at least 36.19 GHz (1.5 times 24.125 GHz) | 62.6 GHz | 62.6 GHz |
+| largest drain-source peak of a gain transistor at -22 dBm of input | at most 1.65 V | 1.44 V | 1.59 V (ff, 125 C, 1.32 V) |
 | codes wrong in the tran bench, at the register and at the ladder's control node (mid-scale after reset, the table code after the load and after two more edges) | 0 | 0 | 0 |
-| the model's S21 at the table code, least over the grid and the points between | at least 7 dB | 12.6 dB | |
+| the model's S21 at the table code, least over the grid and the points between | at least 7 dB | 14.1 dB | |
 | driving-point flags, interstage and output in both modes, vdd, vg1, vg2 | 0 | 0 | 0 |
-| decay 2 ns after a differential kick at the interstage | at most -10 dB | -143 dB | -128 dB |
-| decay 2 ns after a common-mode kick at the interstage | at most -10 dB | -30.1 dB | -28.8 dB |
+| decay 2 ns after a differential kick at the interstage | at most -10 dB | -125 dB | -112 dB |
+| decay 2 ns after a common-mode kick at the interstage | at most -10 dB | -34.4 dB | -32.9 dB |
+| decay 2 ns after a common-mode kick at the first gates | at most -10 dB | -19.7 dB | -19.7 dB |
 | varactor through its block over Cgd, code 0 | above 1 | 1.26 | 1.20 |
 | varactor through its block over Cgd, code 7 | below 1 | 0.63 | 0.65 |
-| varactor through its block over Cgd, table code, drains at the amplifier's operating point | 0.9 to 1.1 | 0.943 | 0.933 to 0.996 |
+| varactor through its block over Cgd, table code, drains at the amplifier's operating point | 0.9 to 1.1 | 0.942 | 0.932 to 0.996 |
 | code table against the trim search | 0 | 0 | 0 |
-| least Rollett K over all eight codes, differential and common mode | above 1 | 7.47 and 49.6 | 5.00 and 47.8 |
-| largest delta over all eight codes | below 1 | 0.839 | 0.839 |
+| least Rollett K over all eight codes, differential and common mode | above 1 | 2.83 and 57.9 | 2.05 and 56.8 |
+| largest delta over all eight codes | below 1 | 0.829 | 0.829 |
 | driving-point flags over all eight codes | 0 | 0 | 0 |
 | gate-bias settling after a 20 ns supply ramp | at most 100 ns | 34 ns | 53 ns |
 | reference current at every bench's operating point | at least 10 uA | 51.7 uA | 30.4 uA |
