@@ -248,4 +248,4 @@ Layout
 
 .. image:: img/unavar_core_layout.png
 
-The core holds both gain cells with their varactor pairs, DC blocks and feed resistors, and the gate-bias mirrors, on 21868 um2. Its own configuration, signoff/unavar_core.toml, gave zero DRC errors, an LVS match and the bracket rows on the extracted core alone in the same ``make signoff``. The document Layout describes it.
+The core holds both gain cells with their varactor pairs, DC blocks and feed resistors, and the gate-bias mirrors, on 21868 um2. Its own configuration, signoff/unavar_core.toml, gave zero DRC errors, an LVS match and the bracket rows on the extracted core alone in ``.ci/run`` on a clean clone of commit 41801f3. The document Layout describes it.

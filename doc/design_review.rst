@@ -170,5 +170,5 @@ The design signed off on the geometry-based transformers at both bounds of the d
    * - R23
      - Only S21 and S11 were held at pre_layout=1, while the specification takes the NF from .noise on the schematic, where the kit's devices default to pre_layout=1. At ss, 125 C, 1.08 V the signed-off design gave 8.31 dB of NF on the schematic, 8.04 dB on the extracted core at pre_layout=1 and 6.93 dB on the extracted core as drawn, against the 7.5 dB limit.
      - Blocks NF
-     - The noise bench puts the core's schematic, with the kit's default device wiring, in place of the extracted core in its own copy of the netlist. The noise_extracted and noise_bound benches hold the NF of the extracted core as drawn and at pre_layout=1, and sparam_bound runs the whole sparam deck at pre_layout=1. The noise was recovered by the stacked one-turn input transformer (coupling 0.69 against 0.57), about 470 ohm across the second gates, about 60 fF and 2.6 kohm across the first gates and about 16 fF across the input. At ss, 125 C, 1.08 V the NF is then 6.91 dB on the schematic and 6.67 dB at pre_layout=1 (see the design failures). In ``make signoff`` the NF is at most 7.09 dB on the schematic, 6.16 dB on the extracted core and 6.77 dB at pre_layout=1 (ss, 125 C, 1.08 V), and S11 is at most -7.48 dB on the extracted core (ff, -40 C, 1.32 V) and -7.65 dB at pre_layout=1 (ss, 27 C, 1.32 V).
+     - The noise bench puts the core's schematic, with the kit's default device wiring, in place of the extracted core in its own copy of the netlist. The noise_extracted and noise_bound benches hold the NF of the extracted core as drawn and at pre_layout=1, and sparam_bound runs the whole sparam deck at pre_layout=1. The noise was recovered by the stacked one-turn input transformer (coupling 0.69 against 0.57), about 470 ohm across the second gates, about 60 fF and 2.6 kohm across the first gates and about 16 fF across the input. In ``make signoff`` on the circuits of commit b7ccc71 the NF is at most 7.09 dB on the schematic, 6.16 dB on the extracted core and 6.77 dB at pre_layout=1 (ss, 125 C, 1.08 V), and S11 is at most -7.48 dB on the extracted core (ff, -40 C, 1.32 V) and -7.65 dB at pre_layout=1 (ss, 27 C, 1.32 V).
      - Row nf on the schematic, rows nf_extracted, nf_bound and their reference-current rows at all 27 points, and rows s12_bound, k_dd_bound, delta_dd_bound, k_cc_bound, delta_cc_bound, drive_flags_bound and iref_sparam_bound beside s21_bound and s11_bound.

@@ -37,7 +37,7 @@ The inputs must settle within 4 ns of the clock edge at the registers and hold f
 
 ## Results
 
-All figures come from one run of `make signoff` on the circuits and benches of commit b7ccc71, in which the models configuration met 59 of 59 rows (1079 s on 8 cores, with the layout and the register built first). The planted faults and the drawn core's configuration come from `.ci/run` on a clean clone of the final commit (see below). Every transistor row but the noise figure simulates the drawn core as extracted (capacitance only, every gain and varactor finger in the kit's RF mode), between the geometry-based transformer models and beside the reference, the ladder and the code register, which are simulated as schematics. The noise figure row simulates the core's own schematic, with the kit's default device wiring (pre_layout=1), as the specification takes it from .noise on the schematic. Only the core is drawn and extracted. The RF rows are held again, noise included, on the extracted netlist with the kit's own pre-layout estimate of the device wiring (pre_layout=1), the other bound of the device capacitance. The transformers are lumped models computed from their geometry and checked against a filament sum, and no field solution of them stands behind any row. The code table holds code 3 at the typical, slow and fast corners, as the trim search chose. The typical column is tt, 1.2 V, 27 C. The worst column is the worst of the 27 points of tt, ss and ff at 1.08, 1.2 and 1.32 V and -40, 27 and 125 C where the row is held there (ss carries the slow resistors and capacitors, ff the fast ones). The datasheet gives every row at every corner.
+All figures come from one run of `make signoff` on the circuits and benches of commit b7ccc71, in which the models configuration met 59 of 59 rows (1079 s on 8 cores, with the layout and the register built first). The planted faults and the drawn core's configuration come from `.ci/run` on a clean clone of commit 41801f3, whose circuits and benches are those of that run (see below). Every transistor row but the noise figure simulates the drawn core as extracted (capacitance only, every gain and varactor finger in the kit's RF mode), between the geometry-based transformer models and beside the reference, the ladder and the code register, which are simulated as schematics. The noise figure row simulates the core's own schematic, with the kit's default device wiring (pre_layout=1), as the specification takes it from .noise on the schematic. Only the core is drawn and extracted. The RF rows are held again, noise included, on the extracted netlist with the kit's own pre-layout estimate of the device wiring (pre_layout=1), the other bound of the device capacitance. The transformers are lumped models computed from their geometry and checked against a filament sum, and no field solution of them stands behind any row. The code table holds code 3 at the typical, slow and fast corners, as the trim search chose. The typical column is tt, 1.2 V, 27 C. The worst column is the worst of the 27 points of tt, ss and ff at 1.08, 1.2 and 1.32 V and -40, 27 and 125 C where the row is held there (ss carries the slow resistors and capacitors, ff the fast ones). The datasheet gives every row at every corner.
 
 | figure | limit | typical | worst over the corners | where the worst lies |
 | --- | --- | --- | --- | --- |
@@ -92,7 +92,7 @@ The project's own rows in the same run:
 | gate-bias settling after a 20 ns supply ramp | at most 100 ns | 34 ns | 53 ns |
 | reference current at every bench's operating point | at least 10 uA | 51.7 uA | 30.4 uA |
 
-The four planted faults of the models configuration were caught in the same run: a start-up circuit removed (startup, from the zero-current state), two code bits crossed between the register and the amplifier (tran_code), the rppd across the second gates written 0.7u long for 7u (model_s21) and a register that resets to code 3 (logic_failures). Without its start-up device the reference stays off at typical and at the slow corner, while at ff, 125 C junction leakage alone starts it within about 100 ns, so that fault fails the startup row at the typical and slow corners only. The drawn core's own configuration, `signoff/unavar_core.toml`, gave zero DRC errors, an LVS match, the bracket rows on the extracted core alone, and caught its layout fault. Nothing is signed off until `signoff run` ends in `SIGNOFF PASS`, and signoff/pending is empty.
+`.ci/run` on a clean clone of commit 41801f3 passed with an empty HOME in 23.8 minutes on 8 cores, with 814 tests, the models configuration in `SIGNOFF PASS` (59 of 59 rows in 951 s, 4 of 4 planted faults in 306 s) and the drawn core's configuration in `SIGNOFF PASS`. The four planted faults of the models configuration were caught in that run: a start-up circuit removed (startup, from the zero-current state), two code bits crossed between the register and the amplifier (tran_code), the rppd across the second gates written 0.7u long for 7u (model_s21) and a register that resets to code 3 (logic_failures). Without its start-up device the reference stays off at typical and at the slow corner, while at ff, 125 C junction leakage alone starts it within about 100 ns, so that fault fails the startup row at the typical and slow corners only. The drawn core's own configuration, `signoff/unavar_core.toml`, gave zero DRC errors, an LVS match, the bracket rows on the extracted core alone, and caught its layout fault. Nothing is signed off until `signoff run` ends in `SIGNOFF PASS`, and signoff/pending is empty.
 
 The three transformers are one-turn octagons on TopMetal2 and TopMetal1 from 140 to 243 um across, and take 0.121 mm2 of die as the squares around their outer windings (datasheet, section Matching network). Their lumped models are computed from the geometry alone: the couplings of each winding's halves and of its centre-tap lead are held within 0.05, and the common-mode inductances within 15%, of a filament sum over the drawn windings, and no transformer has been solved in a field solver yet.
 
