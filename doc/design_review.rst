@@ -158,7 +158,7 @@ The design signed off on the geometry-based transformers at both bounds of the d
      - Fix
      - Covered by
    * - R21
-     - The model coupled the two halves of every winding by a fixed 0.4, which suits a symmetric two-turn winding but not a one-turn loop, whose halves couple weakly and with the opposite sign. Five of the six windings were one turn, so their common-mode inductance from the ends to the centre tap was 2.3 to 2.5 times too low and their common-mode Q about 5 instead of 13. With the halves and the centre-tap leads coupled as drawn, S21 and S11 stayed at 14.53 dB and -11.9 dB at tt, but drive_flags read 1 at tt, at ff, -40 C, 1.32 V and at ss, 125 C, 1.08 V at pre_layout=1, with vg1 crossing zero reactance near 20 to 21.4 GHz at -1.0 to -3.8 ohm.
+     - The model coupled the two halves of every winding by a fixed 0.4, which suits a symmetric two-turn winding but not a one-turn loop, whose halves couple weakly and with the opposite sign. Five of the six windings were one turn, so their common-mode inductance from the ends to the centre tap was 2.3 to 2.5 times too low and their common-mode Q about 5 instead of 13. With the halves and the centre-tap leads coupled as drawn, S21 and S11 stayed at 14.53 dB and -11.9 dB at tt, but drive_flags read 1 at tt and at ff, -40 C, 1.32 V on the extracted core and at ss, 125 C, 1.08 V at pre_layout=1, with vg1 crossing zero reactance near 20 to 21.4 GHz at -1.0 to -3.8 ohm.
      - Blocks common-mode stability
      - The couplings between a winding's halves and between halves of different windings follow the drawn arrangement, while the windings' whole mutual inductance is kept. Each centre tap has a 30 um lead with its own inductance, its coupling to the halves and to the other lead, and its winding's loss per um. The common-mode loss follows from the series resistance that sets the differential Q of 12, which gives the one-turn windings a common-mode Q near 13. About 56 ohm of rppd in series with each gate centre-tap feed, outside the core, damps the gate common mode and carries no signal current. Rows drive_flags and drive_flags_bound then read 0 at all 27 points in ``make signoff``, and the common-mode kick at the first gates decays by 18.9 to 20.5 dB in 2 ns at all 27 points (tran bench with ``signoff sim``). The tran bench also kicks the first gates in common mode (see the design failures).
      - Rows drive_flags and drive_flags_bound at all 27 points, kick_cc and kick_gate_cc (at most -10 dB 2 ns after the kick) at every corner, and tests/test_xfmr_geometry.py, which holds the model's couplings within 0.05 and its common-mode inductance within 15% of an independent filament sum.

@@ -4,7 +4,7 @@
 * each winding has its ends at the bottom across the gap and a centre-tap lead at the top
 * the input was chosen by searches over the extracted core at both bounds of the device wiring
 * capacitance (pre_layout 0 and 1) at six corner points, for the noise figure at the pessimistic bound
-* and the in-band s11 at both; the interstage and output are unchanged
+* and the in-band s11 at both, with the interstage and output geometries held
 
 * input: one turn of topmetal2 over one of topmetal1 with the same outline, so the windings run in step
 * and couple at about 0.69, which keeps the input loss low for the noise figure
