@@ -140,7 +140,7 @@ The model's couplings are held by a test (tests/test_xfmr_geometry.py) to within
      - 205 pH, 155 pH
      - 62.6 GHz, 62.7 GHz
 
-The inductances, couplings and common-mode inductances are the model's equations evaluated at these geometries (read at the pins by tests/test_xfmr_geometry.py), and the self-resonances come from the srf bench (SIGNOFF_RUN). The three transformers take 0.121 mm2 of die as the squares around their outer windings. The input windings share one outline and couple at 0.69, which keeps the input's loss, and so the noise figure, low. About 16 fF of cap_cmim across the input, about 60 fF of cap_cmim and 2.6 kOhm of rppd across the first gates tune the input and lower its Q, so that S11 holds at both bounds of the device's own wiring capacitance. About 480 ohm of rppd across the second gates lowers the interstage Q for the same reason. About 56 ohm of rppd in each gate centre-tap feed damps the gates' common mode and carries no signal current. The loosely coupled interstage and output windings stagger their two tanks, which widens the band. The output transformer presents a low drain load, so that the output drains stay within 1.65 V at -22 dBm of input.
+The inductances, couplings and common-mode inductances are the model's equations evaluated at these geometries (read at the pins by tests/test_xfmr_geometry.py), and the self-resonances come from the srf bench (``make signoff`` on the circuits of commit b7ccc71). The three transformers take 0.121 mm2 of die as the squares around their outer windings. The input windings share one outline and couple at 0.69, which keeps the input's loss, and so the noise figure, low. About 16 fF of cap_cmim across the input, about 60 fF of cap_cmim and 2.6 kOhm of rppd across the first gates tune the input and lower its Q, so that S11 holds at both bounds of the device's own wiring capacitance. About 480 ohm of rppd across the second gates lowers the interstage Q for the same reason. About 56 ohm of rppd in each gate centre-tap feed damps the gates' common mode and carries no signal current. The loosely coupled interstage and output windings stagger their two tanks, which widens the band. The output transformer presents a low drain load, so that the output drains stay within 1.65 V at -22 dBm of input.
 
 Neutralization code
 -------------------

@@ -172,3 +172,5 @@ The design signed off on the geometry-based transformers at both bounds of the d
      - Blocks NF
      - The noise bench puts the core's schematic, with the kit's default device wiring, in place of the extracted core in its own copy of the netlist. The noise_extracted and noise_bound benches hold the NF of the extracted core as drawn and at pre_layout=1, and sparam_bound runs the whole sparam deck at pre_layout=1. The noise was recovered by the stacked one-turn input transformer (coupling 0.69 against 0.57), about 470 ohm across the second gates, about 60 fF and 2.6 kohm across the first gates and about 16 fF across the input. In ``make signoff`` on the circuits of commit b7ccc71 the NF is at most 7.09 dB on the schematic, 6.16 dB on the extracted core and 6.77 dB at pre_layout=1 (ss, 125 C, 1.08 V), and S11 is at most -7.48 dB on the extracted core (ff, -40 C, 1.32 V) and -7.65 dB at pre_layout=1 (ss, 27 C, 1.32 V).
      - Row nf on the schematic, rows nf_extracted, nf_bound and their reference-current rows at all 27 points, and rows s12_bound, k_dd_bound, delta_dd_bound, k_cc_bound, delta_cc_bound, drive_flags_bound and iref_sparam_bound beside s21_bound and s11_bound.
+
+The new rows were run once on slips planted in a scratch copy, with ``signoff sim`` at one point each. The previous input network fails nf (8.31 dB on the schematic) and nf_bound (8.04 dB) at ss, 125 C, 1.08 V. The corrected transformer model without the centre-tap feed resistors fails drive_flags and drive_flags_bound. The rppd across the second gates written 0.7u long for 7u fails nf_extracted (9.09 dB), nf_bound (9.98 dB) and s21_bound (2.75 dB) at ss, 125 C, 1.08 V. The beta multiplier's rppd written 136u long for 13.6u sets the reference at 8.7 uA and fails every new reference-current row, nf_extracted and nf_bound at tt. The core's DC block joined to its own drain (the layout fault) fails s12_bound (-17.2 dB), k_dd_bound (-0.42) and delta_dd_bound (39.8) at tt. No slip was found that fails k_cc_bound, delta_cc_bound or kick_gate_cc: without the feed resistors the gate kick still decays by 17.6 dB in 2 ns.
