@@ -2,6 +2,11 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORE_GDS := build/layout/unavar_core.gds
+XFMR_GDS := build/layout/unavar_xfmr.gds
+EM_DIR := build/em
+EM_PYTHON := $(EM_DIR)/venv/bin/python
+EM_PACKAGES := gds2palace==0.9.2 palace-solver==0.18.1.post5 scikit-rf==2.3.0 gmsh==4.15.2
+EM_SOLUTIONS := $(EM_DIR)/unavar_xfmr_in.s6p $(EM_DIR)/unavar_xfmr_mid.s6p $(EM_DIR)/unavar_xfmr_out.s6p $(EM_DIR)/kit_octagon_2nh.s1p
 REGISTER_DIR := build/register
 REGISTER_SP := $(REGISTER_DIR)/unavar_code_reg.sp
 REGISTER_PORTS := clk rst_n load code_in0 code_in1 code_in2 code0 code1 code2
@@ -9,7 +14,7 @@ REGISTER_PORTS := clk rst_n load code_in0 code_in1 code_in2 code0 code1 code2
 # the kit's PCells load from here, in KLayout's sg13g2 technology
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: test typical layout layout-png register signoff trim crossings midscale swing rows model-params compression clean
+.PHONY: test typical layout xfmr-layout em layout-png register signoff trim crossings midscale swing rows model-params compression clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -18,13 +23,45 @@ typical:
 	signoff sim signoff/unavar.toml sparam noise startup --corner tt --at vdd=1.2 --at temp=27 --samples 0 \
 	  | tr ',:' '\n\n' | grep -E '^ *(s21_db|s12_db|s11_db|nf_db|pdc_mw|iref_ua)=' | sort -u
 
-layout: $(CORE_GDS)
+layout: $(CORE_GDS) $(XFMR_GDS)
 
 $(CORE_GDS): layout/unavar_core.py
 	mkdir -p $(dir $@)
 	UNAVAR_CORE_GDS=$@ $(KLAYOUT) -zz -r layout/unavar_core.py
 
-layout-png: doc/img/unavar_core_layout.png
+# the three transformers from the geometry in spice/unavar.sp, and a copy of each with the field solver's ports
+xfmr-layout: $(XFMR_GDS)
+
+$(XFMR_GDS): layout/unavar_xfmr.py spice/unavar.sp
+	$(PYTHON) layout/unavar_xfmr.py $@ --em $(EM_DIR)/gds
+
+# field solutions of the three transformers and of the kit's octagon, four processes each, one at a time
+# about 10 to 20 minutes and 5 GB a solution, made again only when its drawing changed; not part of ci
+em:
+	$(MAKE) xfmr-layout
+	$(MAKE) $(EM_SOLUTIONS)
+	$(PYTHON) flow/em/figures.py $(EM_DIR) doc/xfmr_em.txt --commit "$$(git describe --always --dirty)" \
+	  --fixture tests/fixtures/kit_em_octagon_2nh
+	$(PYTHON) flow/em/plots.py $(EM_DIR) doc/img
+
+$(EM_DIR)/%.s6p: $(EM_DIR)/gds/%.gds flow/em/solve.py $(EM_DIR)/venv/.installed
+	$(EM_PYTHON) flow/em/solve.py $(EM_DIR)/gds/$*.gds $@ --ports $(EM_DIR)/gds/$*.ports
+
+$(EM_DIR)/kit_octagon_2nh.s1p: $(EM_DIR)/gds/kit_octagon_2nh.gds flow/em/solve.py $(EM_DIR)/venv/.installed
+	$(EM_PYTHON) flow/em/solve.py $(EM_DIR)/gds/kit_octagon_2nh.gds $@
+
+$(EM_DIR)/venv/.installed:
+	rm -rf $(EM_DIR)/venv
+	python3 -m venv $(EM_DIR)/venv
+	$(EM_DIR)/venv/bin/pip install --quiet $(EM_PACKAGES)
+	touch $@
+
+layout-png: doc/img/unavar_core_layout.png doc/img/unavar_rf_layout.png
+
+# the transformers around the core, for the picture only
+doc/img/unavar_rf_layout.png: $(CORE_GDS) layout/unavar_xfmr.py spice/unavar.sp layout/core_png.py
+	$(PYTHON) layout/unavar_xfmr.py $(XFMR_GDS) --em $(EM_DIR)/gds --beside $(CORE_GDS) build/layout/unavar_rf.gds
+	UNAVAR_CORE_GDS=build/layout/unavar_rf.gds UNAVAR_CORE_PNG=$@ $(KLAYOUT) -zz -r layout/core_png.py
 
 doc/img/unavar_core_layout.png: $(CORE_GDS) layout/core_png.py
 	UNAVAR_CORE_GDS=$(CORE_GDS) UNAVAR_CORE_PNG=$@ $(KLAYOUT) -zz -r layout/core_png.py

@@ -24,21 +24,51 @@
 .param fill_p = {(outer_p - inner_p)/(outer_p + inner_p)} fill_s = {(outer_s - inner_s)/(outer_s + inner_s)}
 .param length_p = {turns_p*8*tan(3.14159265/8)*mean_p - gap} length_s = {turns_s*8*tan(3.14159265/8)*mean_s - gap}
 
-* inductance, current-sheet expression for an octagon (Mohan et al., 1999, table 2: 1.07, 2.29, 0, 0.19)
-.param lp = {mu*turns_p*turns_p*mean_p*1e-6*1.07/2*(ln(2.29/fill_p) + 0.19*fill_p*fill_p)}
-.param ls = {mu*turns_s*turns_s*mean_s*1e-6*1.07/2*(ln(2.29/fill_s) + 0.19*fill_s*fill_s)}
+* maxwell's formula for two coaxial filament loops close together, radii a and b in um, h apart
+.func loops(a, b, h) {mu*1e-6*sqrt(a*b)*(ln(8*sqrt(a*b)/sqrt(pwr(a - b, 2) + h*h)) - 2)}
 
-* coupling of two loops at their mean radii (Maxwell's formula for coaxial circles), each winding's
-* cross-section taken as a strip whose geometric mean distance is 0.2235 of its width and thickness
+* turn radii; a second turn lies one pitch inside the first
+.param turn1_p = {(outer_p - width_p)/2} turn2_p = {turn1_p - width_p - space_p}
+.param turn1_s = {(outer_s - width_s)/2} turn2_s = {turn1_s - width_s - space_s}
 .param radius_p = {mean_p/2} radius_s = {mean_s/2}
-.param gmd_p = {0.2235*(turns_p*width_p + (turns_p - 1)*space_p + thick_tm2)}
-.param gmd_s = {0.2235*(turns_s*width_s + (turns_s - 1)*space_s + thick_s)}
-.param rise = {stacked ? thick_tm2/2 + gap_tm + thick_tm1/2 : 0}
-.param apart = {sqrt(pwr(radius_p - radius_s, 2) + rise*rise + gmd_p*gmd_s)}
-.param loop_p = {radius_p*(ln(8*radius_p/gmd_p) - 2)} loop_s = {radius_s*(ln(8*radius_s/gmd_s) - 2)}
-.param loop_ps = {sqrt(radius_p*radius_s)*(ln(8*sqrt(radius_p*radius_s)/apart) - 2)}
-.param k = {secondary ? loop_ps/sqrt(loop_p*loop_s) : 1e-6}
-.param mps = {k*sqrt(lp*ls)}
+.param rise = {stacked ? thick_tm2/2 + gap_tm + thick_s/2 : 0}
+
+* two-turn windings, current-sheet expression for an octagon (mohan et al., 1999, table 2: 1.07, 2.29, 0, 0.19)
+.param sheet_p = {mu*turns_p*turns_p*mean_p*1e-6*1.07/2*(ln(2.29/fill_p) + 0.19*fill_p*fill_p)}
+.param sheet_s = {mu*turns_s*turns_s*mean_s*1e-6*1.07/2*(ln(2.29/fill_s) + 0.19*fill_s*fill_s)}
+
+* one-turn windings: at the band the current keeps to each trace's surface and gathers at its two edges,
+* so each trace is two filament loops along its edges, on the circle with the octagon's area and cut
+* short by the gap; each trace's current is shared equally by its edges plus a circulation, out along one
+* edge and back along the other, which settles where it stores the least energy (the schur complement
+* of the circulations' block); an edge's geometric mean distance is 0.2235 of the thickness and the skin
+* depth at f0 in aluminium
+.param round = {sqrt(8*tan(3.14159265/8)/3.14159265)}
+.param skin = {1e6*sqrt(2.8e-8/(3.14159265*f0*mu))}
+.param edge_p = {0.2235*(thick_tm2 + skin)} edge_s = {0.2235*(thick_s + skin)}
+.param cut_p = {length_p/(length_p + gap)} cut_s = {length_s/(length_s + gap)}
+.param out_p = {round*(turn1_p + (width_p - edge_p)/2)} in_p = {round*(turn1_p - (width_p - edge_p)/2)}
+.param out_s = {round*(turn1_s + (width_s - edge_s)/2)} in_s = {round*(turn1_s - (width_s - edge_s)/2)}
+.param l_oo_p = {loops(out_p, out_p, edge_p)} l_ii_p = {loops(in_p, in_p, edge_p)} l_oi_p = {loops(out_p, in_p, 0)}
+.param l_oo_s = {loops(out_s, out_s, edge_s)} l_ii_s = {loops(in_s, in_s, edge_s)} l_oi_s = {loops(out_s, in_s, 0)}
+.param m_oo = {loops(out_p, out_s, rise)} m_oi = {loops(out_p, in_s, rise)}
+.param m_io = {loops(in_p, out_s, rise)} m_ii = {loops(in_p, in_s, rise)}
+.param even_p = {(l_oo_p + l_ii_p + 2*l_oi_p)/4} even_s = {(l_oo_s + l_ii_s + 2*l_oi_s)/4}
+.param even_ps = {(m_oo + m_oi + m_io + m_ii)/4}
+.param circ_p = {l_oo_p + l_ii_p - 2*l_oi_p} circ_s = {l_oo_s + l_ii_s - 2*l_oi_s}
+.param circ_ps = {m_oo - m_oi - m_io + m_ii}
+.param own_p = {(l_oo_p - l_ii_p)/2} own_s = {(l_oo_s - l_ii_s)/2}
+.param over_ps = {(m_oo + m_io - m_oi - m_ii)/2} over_sp = {(m_oo + m_oi - m_io - m_ii)/2}
+* a lone winding meets no other's circulation
+.param one_s = {secondary}
+.param det = {circ_p*circ_s - one_s*circ_ps*circ_ps}
+.param shut_p = {(own_p*own_p*circ_s - one_s*(2*own_p*over_ps*circ_ps - over_ps*over_ps*circ_p))/det}
+.param shut_s = {(over_sp*over_sp*circ_s - 2*over_sp*own_s*circ_ps + own_s*own_s*circ_p)/det}
+.param shut_ps = {(own_p*over_sp*circ_s - (own_p*own_s + over_ps*over_sp)*circ_ps + over_ps*own_s*circ_p)/det}
+.param lp = {turns_p > 1 ? sheet_p : cut_p*(even_p - shut_p)}
+.param ls = {!secondary ? 1e-12 : turns_s > 1 ? sheet_s : cut_s*(even_s - shut_s)}
+.param mps = {secondary ? sqrt(cut_p*cut_s)*(even_ps - shut_ps) : 0}
+.param k = {secondary ? mps/sqrt(lp*ls) : 1e-6}
 
 * halves
 * neumann's integral between two half circles on opposite sides, radii a and b in um, h apart, in henry:
@@ -50,13 +80,6 @@
 + + 0.5697023547*arc(a, b, h, 1.2826578642) + 0.5697023547*arc(a, b, h, 1.8589347894)
 + + 0.4927692470*arc(a, b, h, 2.3963007059) + 0.3493153121*arc(a, b, h, 2.8221971032)
 + + 0.1590094130*arc(a, b, h, 3.0792161060))}
-* maxwell's formula for two coaxial filament loops close together, radii a and b in um, h apart
-.func loops(a, b, h) {mu*1e-6*sqrt(a*b)*(ln(8*sqrt(a*b)/sqrt(pwr(a - b, 2) + h*h)) - 2)}
-
-* turn radii; a second turn lies one pitch inside the first
-.param turn1_p = {(outer_p - width_p)/2} turn2_p = {turn1_p - width_p - space_p}
-.param turn1_s = {(outer_s - width_s)/2} turn2_s = {turn1_s - width_s - space_s}
-
 * mutual inductance between a winding's halves, each running from its end to the centre tap
 * one turn: the two half circles face each other; two turns: half a is the outer turn's right and the
 * inner turn's left, so it also meets half b on the same side, where the loop's mutual is shared

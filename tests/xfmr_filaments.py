@@ -4,9 +4,14 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
+
+# the windings as layout/unavar_xfmr.py draws them
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+import unavar_xfmr as layout  # noqa: E402
 
 # mu0 / 4 pi in henry per um
 NEUMANN = 1e-13
@@ -139,38 +144,13 @@ def partial_matrix(start, end, gmd, path):
 
 def winding_path(turns, outer, width, space, gap):
     """Centreline corners of an octagonal winding from end 1 to end 2 in um, and the centre tap's index."""
-    pitch = width + space
-    apothem = (outer - width) / 2
-    corner = apothem * math.tan(math.pi / 8)
-    if gap <= 0 or gap >= 2 * corner:
-        raise ValueError(f"a gap of {gap} um does not fit the bottom side")
-    if turns == 1:
-        a, h = apothem, corner
-        points = [(gap / 2, -a), (h, -a), (a, -h), (a, h), (h, a), (0, a),
-                  (-h, a), (-a, h), (-a, -h), (-h, -a), (-gap / 2, -a)]
-        return np.array(points, dtype=float), 5
-    if turns == 2:
-        a0, h0 = apothem, corner
-        a1 = apothem - pitch
-        h1 = a1 * math.tan(math.pi / 8)
-        half = pitch / 2
-        if half >= h1:
-            raise ValueError("the crossovers do not fit the inner turn's top side")
-        points = [(gap / 2, -a0), (h0, -a0), (a0, -h0), (a0, h0), (h0, a0), (half, a0),
-                  (-half, a1), (-h1, a1), (-a1, h1), (-a1, -h1), (-h1, -a1), (0, -a1),
-                  (h1, -a1), (a1, -h1), (a1, h1), (h1, a1), (half, a1),
-                  (-half, a0), (-h0, a0), (-a0, h0), (-a0, -h0), (-h0, -a0), (-gap / 2, -a0)]
-        return np.array(points, dtype=float), 11
-    raise ValueError(f"no arrangement is drawn for {turns} turns")
+    points, tap = layout.winding_path(turns, outer, width, space, gap)
+    return np.array(points, dtype=float), tap
 
 
 def lead_path(points, tap, lead):
     """The centre-tap lead: up from a one-turn tap, down through the terminal gap from a two-turn one."""
-    if lead <= 0:
-        raise ValueError(f"a lead of {lead} um")
-    x, y = points[tap]
-    step = lead if y > 0 else -lead
-    return np.array([(x, y), (x, y + step)])
+    return np.array(layout.lead_path([tuple(point) for point in points], tap, lead), dtype=float)
 
 
 def trace_filaments(points, width, metal, across, through):
