@@ -8,16 +8,16 @@
 
 * input: one turn of topmetal2 over one of topmetal1 with the same outline, so the windings run in step
 * and couple at about 0.69, which keeps the input loss low for the noise figure
-.param tin_turns_p=1 tin_outer_p=158 tin_width_p=16 tin_space_p=3
-+ tin_turns_s=1 tin_outer_s=158 tin_width_s=5 tin_space_s=3 tin_stacked=1 tin_gap=10 tin_lead_p=30 tin_lead_s=30
+.param tin_turns_p=1 tin_outer_p=165 tin_width_p=16 tin_space_p=3
++ tin_turns_s=1 tin_outer_s=165 tin_width_s=5 tin_space_s=3 tin_stacked=1 tin_gap=10 tin_lead_p=30 tin_lead_s=30
 
 * interstage: one turn each, side by side on topmetal2, loosely coupled so the two tanks stagger
-.param tmid_turns_p=1 tmid_outer_p=228 tmid_width_p=11.5 tmid_space_p=3
-+ tmid_turns_s=1 tmid_outer_s=199 tmid_width_s=15.5 tmid_space_s=3 tmid_stacked=0 tmid_gap=10 tmid_lead_p=30 tmid_lead_s=30
+.param tmid_turns_p=1 tmid_outer_p=234 tmid_width_p=11.5 tmid_space_p=3
++ tmid_turns_s=1 tmid_outer_s=205 tmid_width_s=13.5 tmid_space_s=3 tmid_stacked=0 tmid_gap=10 tmid_lead_p=30 tmid_lead_s=30
 
 * output: one turn each, side by side on topmetal2; the drain load is kept low for the swing
-.param tout_turns_p=1 tout_outer_p=265 tout_width_p=7 tout_space_p=3
-+ tout_turns_s=1 tout_outer_s=245 tout_width_s=13.5 tout_space_s=3 tout_stacked=0 tout_gap=10 tout_lead_p=30 tout_lead_s=30
+.param tout_turns_p=1 tout_outer_p=268 tout_width_p=7 tout_space_p=3
++ tout_turns_s=1 tout_outer_s=248 tout_width_s=11.5 tout_space_s=3 tout_stacked=0 tout_gap=10 tout_lead_p=30 tout_lead_s=30
 
 .subckt unavar inp inn outp outn vdd vss code0 code1 code2
 

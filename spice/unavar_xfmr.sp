@@ -37,18 +37,17 @@
 .param sheet_p = {mu*turns_p*turns_p*mean_p*1e-6*1.07/2*(ln(2.29/fill_p) + 0.19*fill_p*fill_p)}
 .param sheet_s = {mu*turns_s*turns_s*mean_s*1e-6*1.07/2*(ln(2.29/fill_s) + 0.19*fill_s*fill_s)}
 
-* one-turn windings: at the band the current keeps to each trace's surface and gathers at its two edges,
-* so each trace is two filament loops along its edges, on the circle with the octagon's area and cut
-* short by the gap; each trace's current is shared equally by its edges plus a circulation, out along one
-* edge and back along the other, which settles where it stores the least energy (the schur complement
-* of the circulations' block); an edge's geometric mean distance is 0.2235 of the thickness and the skin
-* depth at f0 in aluminium
+* one-turn windings: at the band each trace carries the inductive limit's current, which gathers at
+* its edges (as 1/sqrt(1 - (2x/w)^2) across a thin strip), so each half of its width is a filament loop
+* at that half's current centroid, w/pi out from the centre line, with the half-strip's geometric mean
+* distance; each trace's current is shared equally by its halves plus a circulation, out along one half
+* and back along the other, which settles where it stores the least energy (the schur complement of the
+* circulations' block); the loops lie on the circle with the octagon's area and are cut short by the gap
 .param round = {sqrt(8*tan(3.14159265/8)/3.14159265)}
-.param skin = {1e6*sqrt(2.8e-8/(3.14159265*f0*mu))}
-.param edge_p = {0.2235*(thick_tm2 + skin)} edge_s = {0.2235*(thick_s + skin)}
+.param edge_p = {0.2235*(width_p/2 + thick_tm2)} edge_s = {0.2235*(width_s/2 + thick_s)}
 .param cut_p = {length_p/(length_p + gap)} cut_s = {length_s/(length_s + gap)}
-.param out_p = {round*(turn1_p + (width_p - edge_p)/2)} in_p = {round*(turn1_p - (width_p - edge_p)/2)}
-.param out_s = {round*(turn1_s + (width_s - edge_s)/2)} in_s = {round*(turn1_s - (width_s - edge_s)/2)}
+.param out_p = {round*(turn1_p + width_p/3.14159265)} in_p = {round*(turn1_p - width_p/3.14159265)}
+.param out_s = {round*(turn1_s + width_s/3.14159265)} in_s = {round*(turn1_s - width_s/3.14159265)}
 .param l_oo_p = {loops(out_p, out_p, edge_p)} l_ii_p = {loops(in_p, in_p, edge_p)} l_oi_p = {loops(out_p, in_p, 0)}
 .param l_oo_s = {loops(out_s, out_s, edge_s)} l_ii_s = {loops(in_s, in_s, edge_s)} l_oi_s = {loops(out_s, in_s, 0)}
 .param m_oo = {loops(out_p, out_s, rise)} m_oi = {loops(out_p, in_s, rise)}

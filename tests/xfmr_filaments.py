@@ -206,9 +206,17 @@ def transformer_filaments(geometry, across=ACROSS, through=THROUGH):
     return tuple(np.concatenate(column) for column in zip(*parts))
 
 
-def branch_matrix(geometry, across=ACROSS, through=THROUGH):
-    """6 x 6 inductance matrix of the branches in BRANCHES, halves from end 1 to end 2, leads outwards."""
-    return branch_inductance(*transformer_filaments(geometry, across, through), across * through)
+def branch_matrix(geometry, across=ACROSS, through=THROUGH, shared=False):
+    """6 x 6 inductance matrix of the branches in BRANCHES, halves from end 1 to end 2, leads outwards.
+
+    With shared, each branch's filaments share its current as the inductive limit does at the band:
+    they run in parallel from the branch's one end to its other, and their currents settle where the
+    voltage along every filament is the same.
+    """
+    start, end, gmd, path, branch = transformer_filaments(geometry, across, through)
+    if shared:
+        return shared_inductance(start, end, gmd, path, branch)
+    return branch_inductance(start, end, gmd, path, branch, across * through)
 
 
 def branch_inductance(start, end, gmd, path, branch, count):
@@ -216,6 +224,18 @@ def branch_inductance(start, end, gmd, path, branch, count):
     weights = np.zeros((len(start), len(BRANCHES)))
     weights[np.arange(len(start)), branch] = 1.0 / count
     return weights.T @ partial_matrix(start, end, gmd, path) @ weights
+
+
+def shared_inductance(start, end, gmd, path, branch):
+    """Branch matrix of filaments in parallel within each branch, their currents in the inductive limit."""
+    # a filament path is cut where its branch changes, at the centre tap
+    pieces, piece = np.unique(path * len(BRANCHES) + branch, return_inverse=True)
+    gather = np.zeros((len(start), len(pieces)))
+    gather[np.arange(len(start)), piece] = 1.0
+    paths = gather.T @ partial_matrix(start, end, gmd, path) @ gather
+    incidence = np.zeros((len(pieces), len(BRANCHES)))
+    incidence[np.arange(len(pieces)), pieces % len(BRANCHES)] = 1.0
+    return np.linalg.inv(incidence.T @ np.linalg.solve(paths, incidence))
 
 
 def port_matrix(branch):
