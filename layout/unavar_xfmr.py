@@ -197,20 +197,20 @@ def transformer(layout, name, geometry):
         drawing.path("TopMetal2", [lead_s[0], (0, via_top)], ws)
         drawing.pad(-ws / 2, via_top - ws, ws / 2, via_top)
         drawing.box("TopMetal1", -ws / 2, via_top - ws, ws / 2, top_s)
-        jog = -g["outer_p"] / 2 - JOG
-        bottom = jog - ws - JOG
+        # each inner end drops under the outer winding to just past its outline; the outer end's stub
+        # runs on over it to its own pin, clear of the topmetal1 below
+        end_s = -g["outer_p"] / 2 - JOG
+        bottom = end_s - 2 * JOG
         for sign, end in ((1, "1"), (-1, "2")):
             x_p = sorted((sign * gap / 2, sign * (gap / 2 + wp)))
             x_s = sorted((sign * gap / 2, sign * (gap / 2 + ws)))
-            x_out = sign * (gap / 2 + max(wp, ws) + 2 * JOG + ws)
             drawing.box("TopMetal2", x_p[0], -ap, x_p[1], bottom)
             drawing.pad(x_s[0], -as_ - ws / 2, x_s[1], -as_ + ws / 2)
-            drawing.box("TopMetal1", x_s[0], -as_, x_s[1], jog - ws)
-            drawing.box("TopMetal1", x_s[0], jog - ws, x_out, jog)
+            drawing.box("TopMetal1", x_s[0], -as_, x_s[1], end_s)
             ports["p" + end] = ("TopMetal2", x_p, bottom + 1.0, "x")
-            ports["s" + end] = ("TopMetal1", [jog - ws, jog], x_out - sign * 1.0, "y")
+            ports["s" + end] = ("TopMetal1", x_s, end_s + 1.0, "x")
             drawing.pin("p" + end, "TopMetal2", x_p[0], bottom, x_p[1], bottom + 2.0)
-            drawing.pin("s" + end, "TopMetal1", x_out - sign * 2.0, jog - ws, x_out, jog)
+            drawing.pin("s" + end, "TopMetal1", x_s[0], end_s, x_s[1], end_s + 2.0)
         ports["pct"] = ("TopMetal2", [-wp / 2, wp / 2], top_p - 1.0, "x")
         ports["sct"] = ("TopMetal1", [-ws / 2, ws / 2], top_s - 1.0, "x")
     drawing.pin("pct", "TopMetal2", -wp / 2, top_p - 2.0, wp / 2, top_p)

@@ -1,6 +1,6 @@
 .subckt unavar_xfmr p1 p2 pct s1 s2 sct
 + turns_p=1 outer_p=150 width_p=8 space_p=2 turns_s=1 outer_s=150 width_s=8 space_s=2 stacked=1
-+ gap=10 lead_p=30 lead_s=30 q=12 f0=24.125g secondary=1
++ gap=10 lead_p=30 lead_s=30 q=12 f0=24.125g secondary=1 terminals=1 stub=10 jog=3
 
 * octagonal windings, sizes in um; the primary is on topmetal2, the secondary on topmetal1 under it
 * (stacked=1) or on topmetal2 beside it (stacked=0); secondary=0 leaves the primary alone, as a lone inductor
@@ -97,12 +97,24 @@
 .param kcross = {secondary ? mcross/sqrt(lph*lsh) : 1e-6}
 .param kside = {secondary ? (mps/2 - mcross)/sqrt(lph*lsh) : 1e-6}
 
-* series loss sets q at f0 in the differential mode, and the same resistance per um sits in the leads
-.param rp = {2*3.14159265*f0*lp/q} rs = {2*3.14159265*f0*ls/q}
-.param rlead_p = {rp*lead_p/length_p} rlead_s = {rs*lead_s/length_s}
-
 * centre-tap leads, partial self-inductance of a straight bar (grover)
 .func bar(length, width, thick) {mu/(2*3.14159265)*length*1e-6*(ln(2*length/(width + thick)) + 0.5 + 0.2235*(width + thick)/length)}
+
+* terminal paths as layout/unavar_xfmr.py draws them, from the winding's end to the pin 1 um inside its end:
+* stacked, each end drops straight down, the primary's stub beyond the outline and the secondary's twice that;
+* side by side, the inner winding's ends pass under the outer one on topmetal1 to just past its outline, and
+* the outer one's stubs run on over them
+.param path_p = {terminals*(stacked ? width_p/2 + stub - 1 : width_p/2 + 3*jog - 1)}
+.param path_s = {terminals*secondary*(stacked ? width_s/2 + 2*stub - 1 : outer_p/2 + jog - turn1_s - 1)}
+.param lstub_p = {terminals*bar(max(path_p, 1), width_p, thick_tm2) + 1e-15}
+.param lstub_s = {terminals*secondary*bar(max(path_s, 1), width_s, thick_tm1) + 1e-15}
+
+* series loss sets q at f0 in the differential mode, terminal paths included, and the same resistance per um
+* sits in the terminal paths and the leads
+.param rp = {2*3.14159265*f0*(lp + 2*lstub_p)/q*length_p/(length_p + 2*path_p)}
+.param rs = {2*3.14159265*f0*(ls + 2*lstub_s)/q*length_s/(length_s + 2*path_s)}
+.param rlead_p = {rp*lead_p/length_p} rlead_s = {rs*lead_s/length_s}
+.param rstub_p = {max(rp*path_p/length_p, 1e-6)} rstub_s = {max(rs*path_s/length_s, 1e-6)}
 .param llead_p = {bar(lead_p, width_p, thick_tm2)}
 .param llead_s = {bar(lead_s, width_s, thick_s)}
 
@@ -128,19 +140,29 @@
 .func parallel(length, apart) {mu/(2*3.14159265)*length*1e-6*(ln(length/apart + sqrt(1 + pwr(length/apart, 2))) - sqrt(1 + pwr(apart/length, 2)) + apart/length)}
 .param mleads = {secondary*(3 - turns_p - turns_s > 0)*parallel(lead_both, lead_apart)}
 
+* terminal paths
+lstp1 p1 nstp1 {lstub_p}
+rstp1 nstp1 wp1 {rstub_p}
+lstp2 p2 nstp2 {lstub_p}
+rstp2 nstp2 wp2 {rstub_p}
+lsts1 s1 nsts1 {lstub_s}
+rsts1 nsts1 ws1 {rstub_s}
+lsts2 s2 nsts2 {lstub_s}
+rsts2 nsts2 ws2 {rstub_s}
+
 * primary
-lpa p1 npa {lph}
+lpa wp1 npa {lph}
 rpa npa tp {rp/2}
 lpb tp npb {lph}
-rpb npb p2 {rp/2}
+rpb npb wp2 {rp/2}
 lleadp tp nleadp {llead_p}
 rleadp nleadp pct {rlead_p}
 
 * secondary
-lsa s1 nsa {lsh}
+lsa ws1 nsa {lsh}
 rsa nsa ts {rs/2}
 lsb ts nsb {lsh}
-rsb nsb s2 {rs/2}
+rsb nsb ws2 {rs/2}
 lleads ts nleads {llead_s}
 rleads nleads sct {rlead_s}
 
@@ -190,17 +212,17 @@ kleads lleadp lleads {max(mleads, 1e-21)/sqrt(llead_p*llead_s)}
 * which stores the energy of a voltage that runs linearly from end to end
 * the windings are one-turn loops that run in step, end under end and tap under tap, so the same
 * weights hold between them
-cp1 p1 0 {csub_p/6}
+cp1 wp1 0 {csub_p/6}
 cpct tp 0 {2*csub_p/3}
-cp2 p2 0 {csub_p/6}
-cs1 s1 0 {csub_s/6}
+cp2 wp2 0 {csub_p/6}
+cs1 ws1 0 {csub_s/6}
 csct ts 0 {2*csub_s/3}
-cs2 s2 0 {csub_s/6}
-cturnp p1 p2 {max(cturn_p, 1e-18)}
-cturns s1 s2 {max(cturn_s, 1e-18)}
-cw1 p1 s1 {cwind/6}
+cs2 ws2 0 {csub_s/6}
+cturnp wp1 wp2 {max(cturn_p, 1e-18)}
+cturns ws1 ws2 {max(cturn_s, 1e-18)}
+cw1 wp1 ws1 {cwind/6}
 cwct tp ts {2*cwind/3}
-cw2 p2 s2 {cwind/6}
+cw2 wp2 ws2 {cwind/6}
 
 * leads to the substrate, and to each other
 cleadp pct 0 {max(unit_p*lead_p, 1e-21)}
