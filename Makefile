@@ -41,7 +41,7 @@ em:
 	$(MAKE) xfmr-layout
 	$(MAKE) $(EM_SOLUTIONS)
 	$(PYTHON) flow/em/figures.py $(EM_DIR) doc/xfmr_em.txt --commit "$$(git describe --always --dirty)" \
-	  --fixture tests/fixtures/kit_em_octagon_2nh
+	  --fixture tests/fixtures/kit_em_octagon_2nh --rst doc/xfmr_em_table.rst
 	$(PYTHON) flow/em/plots.py $(EM_DIR) doc/img
 
 $(EM_DIR)/%.s6p: $(EM_DIR)/gds/%.gds flow/em/solve.py $(EM_DIR)/venv/.installed

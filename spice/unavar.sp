@@ -2,12 +2,12 @@
 
 * transformer geometries, sizes in um, global so that the winding deck draws the same windings
 * each winding has its ends at the bottom across the gap and a centre-tap lead at the top
-* the input was chosen by searches over the extracted core at both bounds of the device wiring
-* capacitance (pre_layout 0 and 1) at six corner points, for the noise figure at the pessimistic bound
-* and the in-band s11 at both, with the interstage and output geometries held
+* the outlines were sized on the model that the field solutions hold (make em), so that each winding keeps
+* about the inductance that the amplifier is tuned to, and the input's outline then for the in-band s11 at
+* both bounds of the device wiring capacitance (pre_layout 0 and 1) and the noise figure at ss, 125 c, 1.08 v
 
 * input: one turn of topmetal2 over one of topmetal1 with the same outline, so the windings run in step
-* and couple at about 0.69, which keeps the input loss low for the noise figure
+* and couple at about 0.72, which keeps the input loss low for the noise figure
 .param tin_turns_p=1 tin_outer_p=165 tin_width_p=16 tin_space_p=3
 + tin_turns_s=1 tin_outer_s=165 tin_width_s=5 tin_space_s=3 tin_stacked=1 tin_gap=10 tin_lead_p=30 tin_lead_s=30
 
@@ -30,8 +30,8 @@ xtin inp inn vss g1p g1n tap1 unavar_xfmr
 + turns_s={tin_turns_s} outer_s={tin_outer_s} width_s={tin_width_s} space_s={tin_space_s} stacked={tin_stacked}
 + gap={tin_gap} lead_p={tin_lead_p} lead_s={tin_lead_s}
 
-* about 60 fF across the first gates tunes the 354 pH secondary into the band
-xcg1 g1p g1n cap_cmim w=6.3u l=6.3u
+* about 56 fF across the first gates tunes the secondary into the band
+xcg1 g1p g1n cap_cmim w=6.05u l=6.05u
 * about 2.6 kohm across the first gates lowers the input q, so s11 holds at both capacitance bounds
 xrg1 g1p g1n vss rppd w=2u l=20u b=0
 
