@@ -3,7 +3,7 @@ Unavar datasheet
 
 Unavar is a 24.125 GHz differential receive amplifier for the receive path of an automotive radar on IHP SG13G2. It amplifies a signal from a 100 ohm differential source into a 100 ohm differential load through two common-source stages in sg13_lv MOS between three lumped transformers. Each stage is neutralized by a cross-coupled pair of MOS varactors with the gain transistors' finger geometry. A 3-bit code, held in an on-chip code register, selects the varactors' control voltage from a control ladder, so that one code for each process corner keeps the amplifier matched, isolated and stable over supply and temperature. A constant-gm reference with start-up biases the gain transistors through replica mirrors.
 
-The IP is delivered as ngspice subcircuits (``unavar_top`` with the register, ``unavar`` without it), the core's klayout.db layout script, the register's synthesisable SystemVerilog with its flow script, and a real-number SystemVerilog model with its parameters at each process corner. Every figure below says whether it comes from the extracted layout, the schematic, the model or the RTL. Figures come from ``make signoff`` on the circuits and benches of commit b7ccc71, in which the models configuration met all 59 of its rows, unless the section names another run. The planted faults and the drawn core's own configuration are judged by the same command in CI (README, section Results).
+The IP is delivered as ngspice subcircuits (``unavar_top`` with the register, ``unavar`` without it), the core's klayout.db layout script, the register's synthesisable SystemVerilog with its flow script, and a real-number SystemVerilog model with its parameters at each process corner. Every figure below says whether it comes from the extracted layout, the schematic, the model or the RTL. Figures come from ``make signoff`` on the circuits and benches of commit b7ccc71, in which the models configuration met all 59 of its rows, unless the section names another run. The transformers have since been drawn, field-solved and resized (commits 758a3b4 to ba62d05); on the circuits of ba62d05 ``signoff run signoff/unavar.toml -j 4`` met all 59 rows and caught all four planted faults, and the main curves and the table of every row (section Electrical characteristics) come from that run. The matching-network figures, the large-signal table, the model parameters and the mid-scale and crossing tables below are still those of b7ccc71 and were not rerun on the resized transformers. The planted faults and the drawn core's own configuration are judged by the same command in CI (README, section Results).
 
 Ports
 -----
@@ -178,7 +178,7 @@ The table below compares the table code with the fixed mid-scale code 4 that the
 Electrical characteristics
 --------------------------
 
-The table gives every row of sign-off at every process corner: the range over the nine supply and temperature points where the row is held there, or the one figure of a row held at one point. The figures come from ``make signoff`` on the circuits and benches of commit b7ccc71, which met every row. The source column says what was simulated: the extracted core means the drawn core's extracted netlist (capacitance, every gain and varactor finger in the kit's RF mode, pre_layout=0) between the geometry-based transformer models, reference and ladder. The core's schematic means the core's own netlist with the kit's default device wiring (pre_layout=1), which the nf row simulates because the specification takes the noise figure from .noise on the schematic. The rows of the sparam_bound and noise_bound benches simulate the extracted netlist with the kit's pre-layout estimate of the device wiring (pre_layout=1). "not held" marks a corner at which the specification does not hold the row. signoff's own report marks the transistor rows "met on the schematic", because the reference, the ladder, the transformers and the register have no layout. The core in those runs is the extracted one, which its entry in signoff/unavar.toml gives with its layout and parasitics.
+The table gives every row of sign-off at every process corner: the range over the nine supply and temperature points where the row is held there, or the one figure of a row held at one point. The figures come from ``signoff run signoff/unavar.toml -j 4`` on the circuits and benches of commit ba62d05, which met every row. The source column says what was simulated: the extracted core means the drawn core's extracted netlist (capacitance, every gain and varactor finger in the kit's RF mode, pre_layout=0) between the geometry-based transformer models, reference and ladder. The core's schematic means the core's own netlist with the kit's default device wiring (pre_layout=1), which the nf row simulates because the specification takes the noise figure from .noise on the schematic. The rows of the sparam_bound and noise_bound benches simulate the extracted netlist with the kit's pre-layout estimate of the device wiring (pre_layout=1). "not held" marks a corner at which the specification does not hold the row. signoff's own report marks the transistor rows "met on the schematic", because the reference, the ladder, the transformers and the register have no layout. The core in those runs is the extracted one, which its entry in signoff/unavar.toml gives with its layout and parasitics.
 
 .. include:: rows_table.rst
 
@@ -241,7 +241,7 @@ S21 at 24.125 GHz against code at the three process corners at 1.2 V and 27 C (t
 
 Transient gain against available input power at the three corners (p1db bench on the extracted core, ``make swing``).
 
-The first three plots come from the run folders of ``make signoff`` on the circuits of commit b7ccc71 and the last from ``make swing`` on commit b7ccc71, drawn by ``python3 doc/plots.py build/signoff/unavar/spec doc/img build/swing/spec``.
+The first three plots come from the run folders of ``signoff run signoff/unavar.toml -j 4`` on the circuits of commit ba62d05 and the last from ``make swing`` on commit ba62d05, drawn by ``python3 doc/plots.py build/signoff/unavar/spec doc/img build/swing/spec``.
 
 Layout
 ------

@@ -262,3 +262,20 @@ Start-up stall on the corrected transformer model
 
 With the halves and centre-tap leads coupled as drawn, the startup bench's first transient at ss, 1.08 V, -40 C made no progress in 25 minutes of the first ``make signoff`` on the changed design, while tt and ff finished in about a minute. A copy of that run with the previous transformer model finished in under a minute, and so did a copy with the charge tolerance raised from 1e-14 to 1e-12 C, which the bias and tran benches already set for the same cold RF-mode charges. Both copies gave the same reference current after the release from the zero-current state (30.43 uA). The startup bench now sets the charge tolerance to 1e-12 C as well.
 
+
+Ground ring slit between the ends' ports
+-----------------------------------------
+
+The first field solutions of the drawn transformers referred all six ports to a Metal1 ring slit on the mirror axis below the windings, so that the ring stayed symmetric. The slit lay between the two ends' ports, and the differential current had to return round the whole ring: the input primary read 0.66 nH with a Q of 1.4 at 5 GHz, where the winding alone is near 0.25 nH. The slit now sits at the middle of the ring's left side, and both ends' ports meet the ring's bottom bar a few tens of um apart. The ring's slit is then off the axis, so the columns of p2 and s2 that are taken from p1 and s1 by mirror symmetry carry the small asymmetry of the ring's path between the two ends' contacts.
+
+Six driven ports a solution
+---------------------------
+
+With each of the six ports driven in turn, Palace's adaptive sweep took about 8 to 11 minutes an excitation on four processes, near an hour a transformer. Each transformer is mirror-symmetric about its vertical axis, so only p1, pct, s1 and sct are driven, the p2 and s2 ports are loaded but not driven, and their columns come from p1's and s1's with the two ends of each winding exchanged (flow/em/solve.py). A solution then takes about 25 minutes.
+
+Current-sheet inductance of one-turn windings
+----------------------------------------------
+
+The model took each winding's inductance from the current-sheet expression for planar spirals, which for these one-turn windings read 7 to 13% above a filament sum with the current spread evenly, and about 20% above a trial field solution of the interstage transformer (0.395 against 0.483 nH for the primary at 5 GHz). At the band the current keeps to the traces' edges, and a filament sum in which each trace's filaments share its current in the inductive limit came within 3% of that trial solution. The model now takes each trace as its two halves, each a loop at its half's current centroid with the half-strip's geometric mean distance, and eliminates the circulation between the halves. A first form of it, with the loops at the traces' very edges, read the secondaries' inductance 8 to 10% high and the stacked input's coupling 0.09 low against the same filament sum, and was replaced.
+
+With the new model the typical S21 peak moved from 26.0 to 28.3 GHz and S11 at 24.125 GHz rose to -3.3 dB. Tuning it back with cap_cmim across the first drains, the second gates and the second drains, and more capacitance across the input and the first gates, held S21 and S11 at typical but lowered every tank's impedance: the NF at ss, 125 C, 1.08 V went to 7.90 dB on the schematic and 7.92 dB at the pessimistic bound. The windings were enlarged instead, so that each keeps about its former inductance.

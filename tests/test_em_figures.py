@@ -333,7 +333,9 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 def test_failed_run_fails(tmp_path):
     model = tmp_path / "broken_xfmr.sp"
-    model.write_text(lumped.MODEL.read_text().replace("lpa p1 npa {lph}", "lpa p1 npa {undefined_inductance}"))
+    text = lumped.MODEL.read_text()
+    assert "{lph}" in text
+    model.write_text(text.replace("{lph}", "{undefined_inductance}", 1))
     with pytest.raises(RuntimeError, match="ngspice failed"):
         lumped.model_impedance("tmid", tmp_path / "run", model=model)
     assert not (tmp_path / "run" / lumped.OUTPUT).exists()
@@ -348,10 +350,10 @@ def test_interstage_sweep_and_reciprocity(interstage):
 
 
 def test_interstage_terminal_order(interstage):
-    # the primary is the larger winding, and both windings run the same way round
+    # the primary is the larger winding (234 against 205 um across), and both windings run the same way round
     _, frequency, z = interstage
     found = figures.figures(frequency, z)
-    assert found["l_p_5g"] > 1.2 * found["l_s_5g"]
+    assert found["l_p_5g"] > 1.1 * found["l_s_5g"]
     assert 0.3 < found["k_5g"] < 0.9
     assert 0 < found["l_cm_p_5g"] < found["l_p_5g"] / 2
     assert 0 < found["l_cm_s_5g"] < found["l_s_5g"] / 2
@@ -409,3 +411,26 @@ def test_plot_curves_of_the_analytic_six_port(analytic):
     assert inductance[five] == pytest.approx(analytic["l_p_5g"], rel=1e-9)
     assert quality[five] == pytest.approx(analytic["q_p_5g"], rel=1e-9)
     assert curves["secondary"][0][five] == pytest.approx(analytic["l_s_5g"], rel=1e-9)
+
+
+# the datasheet's table of the solutions beside the model
+
+def test_comparison_table_marks_each_figure():
+    rows = {"unavar_xfmr_mid": {"l_p_5g": 0.400, "k_5g": 0.60, "q_p_5g": 7.0, "srf_p": 60.0, "srf_s_above": 80.0,
+                                "l_cm_p_5g": 0.20}}
+    models = {"unavar_xfmr_mid": {"l_p_5g": 0.430, "k_5g": 0.62, "q_p_5g": 2.5, "srf_p": 70.0, "srf_s": 75.0,
+                                  "l_cm_p_5g": 0.10}}
+    text = figures.comparison_table(rows, models, "abc1234")
+    assert "commit abc1234" in text.splitlines()[0]
+    cells = [line.split("- ", 1)[1] for line in text.splitlines() if line.startswith(("   * -", "     -"))]
+    records = [cells[index:index + 7] for index in range(7, len(cells), 7)]
+    found = {(record[1], record[2]): record for record in records}
+    # 7.5% on an inductance misses 5%, 0.02 on a coupling is within 0.03
+    assert found["primary inductance (nH)", "5 GHz"][6] == "no"
+    assert found["coupling", "5 GHz"][6] == "yes"
+    assert found["primary Q", "5 GHz"][5].startswith("not held")
+    # 70 against 60 GHz misses 10%; a model resonance at 75 GHz is within 10% of a solution above 80 GHz
+    assert found["primary self-resonance (GHz)", ""][6] == "no"
+    assert found["secondary self-resonance (GHz)", ""][3] == "above 80"
+    assert found["secondary self-resonance (GHz)", ""][6] == "yes"
+    assert found["primary common mode, ends to tap (nH)", "5 GHz"][6] == "no"

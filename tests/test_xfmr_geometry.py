@@ -20,6 +20,7 @@ MU0 = 4e-7 * math.pi
 # the model against the filament sum
 COUPLING_TOLERANCE = 0.05
 COMMON_TOLERANCE = 0.15
+INDUCTANCE_TOLERANCE = 0.05
 
 LABELS = {
     "l_diff_p": "primary inductance",
@@ -385,15 +386,26 @@ def model(tmp_path_factory):
 
     def run(prefix):
         if prefix not in runs:
-            given = xf.instance_parameters(AMPLIFIER, prefix)
+            # the filament sum holds the windings and leads, so the model's terminal paths are left out here
+            given = dict(xf.instance_parameters(AMPLIFIER, prefix), terminals=0)
             runs[prefix] = xf.model_port_matrix(HALVES, XFMR, given, tmp_path_factory.mktemp(prefix))
         return runs[prefix]
     return run
 
 
+# the model stands for the band, where each trace's filaments share its current as the inductive limit does
 @functools.lru_cache(maxsize=None)
 def filament_sum(prefix):
-    return xf.branch_matrix(xf.read_geometry(AMPLIFIER, prefix))
+    return xf.branch_matrix(xf.read_geometry(AMPLIFIER, prefix), shared=True)
+
+
+@pytest.mark.parametrize("prefix", TRANSFORMERS)
+def test_shared_current_stores_less_energy(prefix):
+    geometry = xf.read_geometry(AMPLIFIER, prefix)
+    uniform = xf.figures(xf.port_matrix(xf.branch_matrix(geometry)))
+    shared = xf.figures(xf.port_matrix(filament_sum(prefix)))
+    for name in ("l_diff_p", "l_diff_s", "l_cm_p", "l_cm_s"):
+        assert 0.7 * uniform[name] < shared[name] < uniform[name], name
 
 
 @pytest.mark.parametrize("prefix", TRANSFORMERS)
@@ -427,7 +439,8 @@ def test_filament_sum_of_each_transformer(model, prefix):
 
 
 # the model's halves can be read only at its pins, so the filament sum's are read there too, leads and all
-COMPARED = ("k_half_p", "k_half_s", "k", "k_pa_sa", "k_pa_sb", "k_pb_sa", "k_pb_sb", "l_cm_p", "l_cm_s")
+COMPARED = ("l_diff_p", "l_diff_s", "k_half_p", "k_half_s", "k", "k_pa_sa", "k_pa_sb", "k_pb_sa", "k_pb_sb",
+            "l_cm_p", "l_cm_s")
 
 # comparisons that miss their tolerance, each with its figures; none since the halves come from the geometry
 MISSES = {}
@@ -446,7 +459,9 @@ def test_model_against_filament_sum(model, prefix, name):
     modelled = xf.figures(model(prefix)[1][0])[name]
     line = f"{prefix} {LABELS[name]}: model {shown(name, modelled)}, filament sum {shown(name, summed)}"
     print(line)
-    if name.startswith("l_"):
+    if name.startswith("l_diff_"):
+        assert modelled == pytest.approx(summed, rel=INDUCTANCE_TOLERANCE), line
+    elif name.startswith("l_"):
         assert modelled == pytest.approx(summed, rel=COMMON_TOLERANCE), line
     else:
         assert modelled == pytest.approx(summed, abs=COUPLING_TOLERANCE), line
