@@ -37,7 +37,7 @@ The inputs must settle within 4 ns of the clock edge at the registers and hold f
 
 ## Results
 
-All figures come from one run of `make signoff` on the circuits and benches of commit b7ccc71, in which the models configuration met 59 of 59 rows (1079 s on 8 cores, with the layout and the register built first). The planted faults and the drawn core's configuration come from `.ci/run` on a clean clone of commit 41801f3, whose circuits and benches are those of that run (see below). Every transistor row but the noise figure simulates the drawn core as extracted (capacitance only, every gain and varactor finger in the kit's RF mode), between the geometry-based transformer models and beside the reference, the ladder and the code register, which are simulated as schematics. The noise figure row simulates the core's own schematic, with the kit's default device wiring (pre_layout=1), as the specification takes it from .noise on the schematic. Only the core is drawn and extracted. The RF rows are held again, noise included, on the extracted netlist with the kit's own pre-layout estimate of the device wiring (pre_layout=1), the other bound of the device capacitance. The transformers are lumped models computed from their geometry and checked against a filament sum, and no field solution of them stands behind any row. The code table holds code 3 at the typical, slow and fast corners, as the trim search chose. The typical column is tt, 1.2 V, 27 C. The worst column is the worst of the 27 points of tt, ss and ff at 1.08, 1.2 and 1.32 V and -40, 27 and 125 C where the row is held there (ss carries the slow resistors and capacitors, ff the fast ones). The datasheet gives every row at every corner.
+The transformers have since been drawn, solved in a field solver (`make em`) and resized, and the model changed with them (commits 758a3b4 to ba62d05): on the circuits of ba62d05, `signoff run signoff/unavar.toml -j 4` met 59 of 59 rows (worst S21 13.7 dB, worst S11 -8.42 dB, worst NF on the schematic 6.67 dB) and caught 4 of 4 planted faults. The lumped model still misses the field solutions in common-mode inductance and in inductance at 24.125 GHz (listed in tests/test_xfmr_em_solutions.py). The table below is that of the earlier run and was not redone. All figures below come from one run of `make signoff` on the circuits and benches of commit b7ccc71, in which the models configuration met 59 of 59 rows (1079 s on 8 cores, with the layout and the register built first). The planted faults and the drawn core's configuration come from `.ci/run` on a clean clone of commit 41801f3, whose circuits and benches are those of that run (see below). Every transistor row but the noise figure simulates the drawn core as extracted (capacitance only, every gain and varactor finger in the kit's RF mode), between the geometry-based transformer models and beside the reference, the ladder and the code register, which are simulated as schematics. The noise figure row simulates the core's own schematic, with the kit's default device wiring (pre_layout=1), as the specification takes it from .noise on the schematic. Only the core is drawn and extracted. The RF rows are held again, noise included, on the extracted netlist with the kit's own pre-layout estimate of the device wiring (pre_layout=1), the other bound of the device capacitance. The transformers are lumped models computed from their geometry and checked against a filament sum, and no field solution of them stands behind any row. The code table holds code 3 at the typical, slow and fast corners, as the trim search chose. The typical column is tt, 1.2 V, 27 C. The worst column is the worst of the 27 points of tt, ss and ff at 1.08, 1.2 and 1.32 V and -40, 27 and 125 C where the row is held there (ss carries the slow resistors and capacitors, ff the fast ones). The datasheet gives every row at every corner.
 
 | figure | limit | typical | worst over the corners | where the worst lies |
 | --- | --- | --- | --- | --- |
