@@ -14,7 +14,7 @@ REGISTER_PORTS := clk rst_n load code_in0 code_in1 code_in2 code0 code1 code2
 # the kit's PCells load from here, in KLayout's sg13g2 technology
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: test typical layout xfmr-layout em layout-png register signoff trim crossings midscale swing rows model-params compression clean
+.PHONY: test typical layout xfmr-layout ground em layout-png register signoff trim crossings midscale swing rows model-params compression clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -34,6 +34,10 @@ xfmr-layout: $(XFMR_GDS)
 
 $(XFMR_GDS): layout/unavar_xfmr.py spice/unavar.sp
 	$(PYTHON) layout/unavar_xfmr.py $@ --em $(EM_DIR)/gds
+
+# the ground returns' block of the amplifier's netlist, from the drawn spine and the field solutions' ring
+ground:
+	$(PYTHON) flow/em/ground.py
 
 # field solutions of the three transformers and of the kit's octagon, four processes each, one at a time
 # about 10 to 20 minutes and 5 GB a solution, made again only when its drawing changed; not part of ci

@@ -222,7 +222,7 @@ Common mode of the one-turn windings
 
 The transformer model coupled the two halves of every winding by a fixed 0.4, the figure of a symmetric two-turn winding. The halves of a one-turn loop couple weakly and with the opposite sign, so five of the six windings carried too little common-mode inductance and too low a common-mode Q (design review, R21). The model now takes the coupling between a winding's halves and between halves of different windings from Neumann's integral between half circles at each turn's radius, weighted by the arc that meets each angle difference and summed by eight-point Gauss-Legendre, with Maxwell's formula for whole loops. The windings' whole mutual inductance is kept, and only its split between the sides follows the arcs. Each centre tap has a straight 30 um lead with Grover's bar inductance and its winding's loss per um.
 
-An independent filament sum (tests/xfmr_filaments.py, 6 by 2 filaments a trace) is compared with the model in ngspice by tests/test_xfmr_geometry.py, and all 27 comparisons pass. At the pins the interstage primary's halves couple at -0.108 in the model against -0.121 in the filament sum, and the interstage primary's common-mode inductance is 149.5 against 138.2 pH. The differential inductance is printed only, since the model's current-sheet expression reads it 7 to 13% above the filament sum.
+An independent filament sum (flow/em/filaments.py, 6 by 2 filaments a trace) is compared with the model in ngspice by tests/test_xfmr_geometry.py, and all 27 comparisons pass. At the pins the interstage primary's halves couple at -0.108 in the model against -0.121 in the filament sum, and the interstage primary's common-mode inductance is 149.5 against 138.2 pH. The differential inductance is printed only, since the model's current-sheet expression reads it 7 to 13% above the filament sum.
 
 With the couplings as drawn, a scratch copy of the sparam deck on the signed-off circuit kept S21 and S11 at 14.53 dB and -11.9 dB at tt, but drive_flags read 1 at tt and at ff, -40 C, 1.32 V on the extracted core and at ss, 125 C, 1.08 V at pre_layout=1. The flag lay at vg1 near 20 to 21.4 GHz with -1.0 to -3.8 ohm, where the centre-tap leads and the halves' own coupling tune the gate common mode. About 56 ohm of rppd in series with each gate centre-tap feed, outside the core (xrt1 and xrt2), damps that mode, and since the tap carries no signal current the differential figures do not see it. The driving-point flags then read 0 at all 27 points at both bounds in ``make signoff`` on the circuits of commit b7ccc71. The tran bench now also kicks the first gates in common mode, and row kick_gate_cc holds the decay 2 ns later at -10 dB or less. On a copy of the tran deck at tt without the two feed resistors that kick still decayed by 17.6 dB (19.7 dB with them), so the driving-point rows, not the kick, catch the missing resistors. A copy without the resistors and without the core's damping of the centre-tap decoupling did not finish its transient in 38 minutes, against about 4 minutes for the deck as it is, and gave no figure.
 

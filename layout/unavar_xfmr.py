@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "spice" / "unavar.sp"
 
 LAYERS = {"Metal1": (8, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0)}
-PINS = {"TopMetal1": (126, 2), "TopMetal2": (134, 2)}
-TEXTS = {"TopMetal1": (126, 25), "TopMetal2": (134, 25)}
+PINS = {"Metal1": (8, 2), "TopMetal1": (126, 2), "TopMetal2": (134, 2)}
+TEXTS = {"Metal1": (8, 25), "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
 
 # topvia2 cut, space and enclosure
 VIA = (0.9, 1.06, 0.5)
@@ -20,13 +20,14 @@ TRANSFORMERS = {"unavar_xfmr_in": "tin", "unavar_xfmr_mid": "tmid", "unavar_xfmr
 GEOMETRY = ("turns_p", "outer_p", "width_p", "space_p", "turns_s", "outer_s", "width_s", "space_s",
             "stacked", "gap", "lead_p", "lead_s")
 
-# terminal stubs beyond the outer edge, and the field solver's ground ring
+# terminal stubs beyond the outer edge, the product's return spine, and the field solver's ground ring
 STUB = 10.0
 JOG = 3.0
 SPACE = 2.0
 RING_GAP = 15.0
 RING_WIDTH = 6.0
 SLIT = 10.0
+SPINE = 6.0
 
 # the kit's 2 nH octagon, as its em example draws it
 OCTAGON = {"turns_p": 2, "outer_p": 254.0, "width_p": 12.0, "space_p": 3.0, "gap": 10.0}
@@ -218,6 +219,35 @@ def transformer(layout, name, geometry):
     return cell, ports
 
 
+def spine_path(box):
+    """The spine's centreline from the top of the taps' leads to the bottom of the ends' terminals."""
+    return [(0.0, box.top), (0.0, box.bottom)]
+
+
+def add_spine(layout, cell):
+    """A metal1 spine down the axis under the windings, for the amplifier's own cell.
+
+    The spine returns the centre taps' current from their decoupling at the top to the ground at the
+    ends, symmetric about the axis, so that no common-mode current induces a differential voltage.
+    """
+    drawing = Drawing(layout, cell)
+    (_, top), (_, bottom) = spine_path(cell.dbbox())
+    drawing.box("Metal1", -SPINE / 2, bottom, SPINE / 2, top)
+    drawing.pin("gnd", "Metal1", -SPINE / 2, bottom, SPINE / 2, bottom + 2.0)
+
+
+def ring_box(box):
+    """The ground ring's inner edge around the windings and terminals in box."""
+    return box.enlarged(RING_GAP, RING_GAP)
+
+
+def ring_path(inner):
+    """Centreline of the ring's current path from above the taps, round its right side, to below the ends."""
+    half = RING_WIDTH / 2
+    top, bottom, right = inner.top + half, inner.bottom - half, inner.right + half
+    return [(0.0, top), (right, top), (right, bottom), (0.0, bottom)]
+
+
 def kit_octagon(layout):
     """The kit's two-turn 2 nH octagon with its 57 um feed lines and one port across their ends."""
     cell = layout.create_cell("kit_octagon_2nh")
@@ -232,17 +262,17 @@ def kit_octagon(layout):
     return cell, end
 
 
-# the field solver's copy: a metal1 ring, slit at the middle of its left side so that it carries no loop
-# current, and a port sheet from each terminal down to it; a slit between the two ends' ports would send
-# the differential current round the whole ring
+# the field solver's copy: the windings in a metal1 ground ring, slit at the middle of its left side so
+# that it carries no loop current, and a port sheet from each terminal down to a metal1 strip to the ring;
+# a slit between the two ends' ports would send the differential current round the whole ring
 
 def em_copy(layout, cell, ports):
-    """A cell with the transformer, its ground ring, and port sheets on layers 201 to 206 in PORTS order."""
+    """A cell with the windings, their ground ring, and port sheets on layers 201 to 206 in PORTS order."""
     em = layout.create_cell(cell.name + "_em")
     em.insert(db.DCellInstArray(cell.cell_index(), db.DTrans()))
     drawing = Drawing(layout, em)
-    box = cell.dbbox().enlarged(RING_GAP, RING_GAP)
-    left, bottom, right, top = box.left, box.bottom, box.right, box.top
+    inner = ring_box(cell.dbbox())
+    left, bottom, right, top = inner.left, inner.bottom, inner.right, inner.top
     drawing.box("Metal1", left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, bottom)
     drawing.box("Metal1", left - RING_WIDTH, top, right + RING_WIDTH, top + RING_WIDTH)
     drawing.box("Metal1", right, bottom, right + RING_WIDTH, top)
@@ -329,7 +359,7 @@ def main():
     made = {}
     for name, prefix in TRANSFORMERS.items():
         made[name] = transformer(layout, name, read_geometry(options.netlist, prefix))
-    octagon, end = kit_octagon(layout)
+        add_spine(layout, made[name][0])
 
     Path(options.gds).parent.mkdir(parents=True, exist_ok=True)
     out = db.Layout()
@@ -338,15 +368,20 @@ def main():
         out.create_cell(name).copy_tree(cell)
     out.write(options.gds)
 
+    # the field solver's windings have no spine; the ring takes the taps' return there
     if options.em:
         folder = Path(options.em)
         folder.mkdir(parents=True, exist_ok=True)
-        for name, (cell, ports) in made.items():
-            em, sheets = em_copy(layout, cell, ports)
-            write(layout, em, folder / f"{name}.gds")
+        solved = db.Layout()
+        solved.dbu = layout.dbu
+        for name, prefix in TRANSFORMERS.items():
+            cell, ports = transformer(solved, name, read_geometry(options.netlist, prefix))
+            em, sheets = em_copy(solved, cell, ports)
+            write(solved, em, folder / f"{name}.gds")
             (folder / f"{name}.ports").write_text(
                 "".join(f"{terminal} {number} {metal}\n" for terminal, (number, metal) in sheets.items()))
-        write(layout, octagon_em(layout, octagon, end), folder / "kit_octagon_2nh.gds")
+        octagon, end = kit_octagon(solved)
+        write(solved, octagon_em(solved, octagon, end), folder / "kit_octagon_2nh.gds")
 
     if options.beside:
         beside(layout, made, *options.beside)

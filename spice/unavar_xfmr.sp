@@ -1,12 +1,16 @@
 .subckt unavar_xfmr p1 p2 pct s1 s2 sct
 + turns_p=1 outer_p=150 width_p=8 space_p=2 turns_s=1 outer_s=150 width_s=8 space_s=2 stacked=1
 + gap=10 lead_p=30 lead_s=30 q=12 f0=24.125g secondary=1 terminals=1 stub=10 jog=3
++ ground_l=0 ground_pa=0 ground_pb=0 ground_plead=0 ground_sa=0 ground_sb=0 ground_slead=0 fit=0.938
 
 * octagonal windings, sizes in um; the primary is on topmetal2, the secondary on topmetal1 under it
 * (stacked=1) or on topmetal2 beside it (stacked=0); secondary=0 leaves the primary alone, as a lone inductor
 * both windings have their ends at the bottom across a gap, and a one-turn winding its centre tap at the top,
 * with a straight lead of its own width running away from the winding
 * a two-turn winding is symmetric, crossing over at the top, and has its centre tap on the inner turn at the bottom
+* ground_l and the other ground_ parameters, from flow/em/ground.py, put the ground return in series with both
+* centre taps, the path that their current takes from the taps' decoupling back to the ends; ground_l=0
+* leaves an ideal ground
 
 * interconnect stack, from the kit's typical itf: metal bottoms above the substrate and thicknesses
 .param eps = {4.1*8.854e-18}
@@ -109,10 +113,14 @@
 .param lstub_p = {terminals*bar(max(path_p, 1), width_p, thick_tm2) + 1e-15}
 .param lstub_s = {terminals*secondary*bar(max(path_s, 1), width_s, thick_tm1) + 1e-15}
 
+* every inductance is scaled by fit, the mean ratio of the field solutions' differential inductance at 5 ghz
+* to the model's over the six windings (make em on the layout of commit 726aae9); filaments finer than
+* the 6 by 2 that the half-loop expressions were checked on account for about 4 of its 6%
+
 * series loss sets q at f0 in the differential mode, terminal paths included, and the same resistance per um
 * sits in the terminal paths and the leads
-.param rp = {2*3.14159265*f0*(lp + 2*lstub_p)/q*length_p/(length_p + 2*path_p)}
-.param rs = {2*3.14159265*f0*(ls + 2*lstub_s)/q*length_s/(length_s + 2*path_s)}
+.param rp = {2*3.14159265*f0*fit*(lp + 2*lstub_p)/q*length_p/(length_p + 2*path_p)}
+.param rs = {2*3.14159265*f0*fit*(ls + 2*lstub_s)/q*length_s/(length_s + 2*path_s)}
 .param rlead_p = {rp*lead_p/length_p} rlead_s = {rs*lead_s/length_s}
 .param rstub_p = {max(rp*path_p/length_p, 1e-6)} rstub_s = {max(rs*path_s/length_s, 1e-6)}
 .param llead_p = {bar(lead_p, width_p, thick_tm2)}
@@ -141,30 +149,38 @@
 .param mleads = {secondary*(3 - turns_p - turns_s > 0)*parallel(lead_both, lead_apart)}
 
 * terminal paths
-lstp1 p1 nstp1 {lstub_p}
+lstp1 p1 nstp1 {fit*lstub_p}
 rstp1 nstp1 wp1 {rstub_p}
-lstp2 p2 nstp2 {lstub_p}
+lstp2 p2 nstp2 {fit*lstub_p}
 rstp2 nstp2 wp2 {rstub_p}
-lsts1 s1 nsts1 {lstub_s}
+lsts1 s1 nsts1 {fit*lstub_s}
 rsts1 nsts1 ws1 {rstub_s}
-lsts2 s2 nsts2 {lstub_s}
+lsts2 s2 nsts2 {fit*lstub_s}
 rsts2 nsts2 ws2 {rstub_s}
 
 * primary
-lpa wp1 npa {lph}
+lpa wp1 npa {fit*lph}
 rpa npa tp {rp/2}
-lpb tp npb {lph}
+lpb tp npb {fit*lph}
 rpb npb wp2 {rp/2}
-lleadp tp nleadp {llead_p}
-rleadp nleadp pct {rlead_p}
+lleadp tp nleadp {fit*llead_p}
+rleadp nleadp nringp {rlead_p}
 
 * secondary
-lsa ws1 nsa {lsh}
+lsa ws1 nsa {fit*lsh}
 rsa nsa ts {rs/2}
-lsb ts nsb {lsh}
+lsb ts nsb {fit*lsh}
 rsb nsb ws2 {rs/2}
-lleads ts nleads {llead_s}
-rleads nleads sct {rlead_s}
+lleads ts nleads {fit*llead_s}
+rleads nleads nrings {rlead_s}
+
+* ground return, one conductor in both taps' paths, so the two couple fully; its metal1 loss is left out,
+* because the taps' supply and bias reach them by their own routing at dc, and the return's loss would only
+* damp the common mode
+.param ringed = {ground_l > 0}
+.param lring = {ringed ? ground_l : 1e-15}
+lringp nringp pct {fit*lring}
+lrings nrings sct {fit*lring}
 
 * coupling between halves and windings
 kpp lpa lpb {khalf_p}
@@ -182,6 +198,20 @@ kleadpsb lleadp lsb {-max(mlead_ps, 1e-21)/sqrt(llead_p*lsh)}
 kleadspa lleads lpa {max(mlead_sp, 1e-21)/sqrt(llead_s*lph)}
 kleadspb lleads lpb {-max(mlead_sp, 1e-21)/sqrt(llead_s*lph)}
 kleads lleadp lleads {max(mleads, 1e-21)/sqrt(llead_p*llead_s)}
+kring lringp lrings {ringed ? 1 : 1e-6}
+.func ringk(m, l) {ringed ? m/sqrt(ground_l*l) : 1e-9}
+kringppa lringp lpa {ringk(ground_pa, lph)}
+kringppb lringp lpb {ringk(ground_pb, lph)}
+kringplp lringp lleadp {ringk(ground_plead, llead_p)}
+kringpsa lringp lsa {ringk(ground_sa, lsh)}
+kringpsb lringp lsb {ringk(ground_sb, lsh)}
+kringpls lringp lleads {ringk(ground_slead, llead_s)}
+kringspa lrings lpa {ringk(ground_pa, lph)}
+kringspb lrings lpb {ringk(ground_pb, lph)}
+kringslp lrings lleadp {ringk(ground_plead, llead_p)}
+kringssa lrings lsa {ringk(ground_sa, lsh)}
+kringssb lrings lsb {ringk(ground_sb, lsh)}
+kringsls lrings lleads {ringk(ground_slead, llead_s)}
 
 * capacitance of a trace to the substrate per um (Sakurai and Tamaru, 1983), and of neighbours
 * side by side on the same metal, edge to edge across the space
@@ -208,16 +238,39 @@ kleads lleadp lleads {max(mleads, 1e-21)/sqrt(llead_p*llead_s)}
 .param clead = {!secondary ? 1e-21 : stacked ? plate*min(lead_p, lead_s) :
 + eps*(1.15*width_p*width_s/gap_tm + 2.80*pwr(thick_tm2/gap_tm, 0.222)*min(width_p, width_s))}
 
+* silicon under the windings, from the kit's stack as gds2palace ships it (bulk 180 um at 2 s/m under the
+* epitaxial layer); the field reaches it over each trace's width and the oxide's height to either side
+.param eps_si = {11.9*8.854e-18} depth_si = 180.12 sigma_si = 2e-6
+.param area_p = {length_p*(width_p + 2*height_tm2)} area_s = {length_s*(width_s + 2*height_s)}
+.param csi_p = {eps_si*area_p/depth_si} csi_s = {secondary ? eps_si*area_s/depth_si : 1e-21}
+.param rsi_p = {depth_si/(sigma_si*area_p)} rsi_s = {depth_si/(sigma_si*area_s)}
+
 * distributed capacitance as three lumps, weighted 1/6, 2/3, 1/6 along the winding (simpson's rule),
 * which stores the energy of a voltage that runs linearly from end to end
 * the windings are one-turn loops that run in step, end under end and tap under tap, so the same
 * weights hold between them
-cp1 wp1 0 {csub_p/6}
-cpct tp 0 {2*csub_p/3}
-cp2 wp2 0 {csub_p/6}
-cs1 ws1 0 {csub_s/6}
-csct ts 0 {2*csub_s/3}
-cs2 ws2 0 {csub_s/6}
+cp1 wp1 bp1 {csub_p/6}
+cpct tp bpct {2*csub_p/3}
+cp2 wp2 bp2 {csub_p/6}
+cs1 ws1 bs1 {csub_s/6}
+csct ts bsct {2*csub_s/3}
+cs2 ws2 bs2 {csub_s/6}
+
+* the silicon under each lump, down to the grounded back of the die: above its dielectric relaxation
+* frequency (about 3 ghz) its capacitance, not its conductance, carries the current, so the oxide's
+* capacitance sees this one in series (yue and wong, 1998), which keeps the self-resonance up
+csip1 bp1 0 {csi_p/6}
+csipct bpct 0 {2*csi_p/3}
+csip2 bp2 0 {csi_p/6}
+csis1 bs1 0 {csi_s/6}
+csisct bsct 0 {2*csi_s/3}
+csis2 bs2 0 {csi_s/6}
+rsip1 bp1 0 {6*rsi_p}
+rsipct bpct 0 {1.5*rsi_p}
+rsip2 bp2 0 {6*rsi_p}
+rsis1 bs1 0 {6*rsi_s}
+rsisct bsct 0 {1.5*rsi_s}
+rsis2 bs2 0 {6*rsi_s}
 cturnp wp1 wp2 {max(cturn_p, 1e-18)}
 cturns ws1 ws2 {max(cturn_s, 1e-18)}
 cw1 wp1 ws1 {cwind/6}

@@ -297,11 +297,30 @@ def interstage(tmp_path_factory):
 @pytest.mark.parametrize("prefix", ["tin", "tmid", "tout"])
 def test_instance_passes_its_whole_geometry(prefix):
     text = re.sub(r"\n\+", " ", lumped.NETLIST.read_text())
-    geometry = dict(re.findall(rf"\b{prefix}_(\w+)=([-+0-9.eE]+)", text))
+    found = dict(re.findall(rf"\b{prefix}_(\w+)=([-+0-9.eE]+)", text))
+    geometry = {name: float(value) for name, value in found.items() if not name.startswith(("spine_", "ring_"))}
+    spine = {"ground_" + name[6:]: float(value) for name, value in found.items() if name.startswith("spine_")}
     given = lumped.instance_parameters(prefix)
-    assert len(geometry) == 12
-    assert given == {name: float(value) for name, value in geometry.items()}
+    assert (len(geometry), len(spine)) == (12, 7)
+    assert given == geometry | spine
     assert set(given) <= lumped.declared_parameters(lumped.MODEL)
+
+
+@pytest.mark.parametrize("prefix", ["tin", "tmid", "tout"])
+def test_fixture_takes_the_solutions_ring(prefix):
+    text = re.sub(r"\n\+", " ", lumped.NETLIST.read_text())
+    ring = {"ground_" + name: float(value) for name, value in re.findall(rf"\b{prefix}_ring_(\w+)=([-+0-9.eE]+)", text)}
+    given = lumped.fixture_parameters(prefix)
+    assert len(ring) == 7 and ring["ground_l"] > 0
+    assert given == lumped.instance_parameters(prefix) | ring
+    assert given["ground_l"] != lumped.instance_parameters(prefix)["ground_l"]
+
+
+def test_fixture_without_a_ring_fails(tmp_path):
+    netlist = tmp_path / "unavar.sp"
+    netlist.write_text(re.sub(r"tmid_ring_pa=\S+ ", "", lumped.NETLIST.read_text()))
+    with pytest.raises(LookupError, match="tmid_ring_pa"):
+        lumped.fixture_parameters("tmid", netlist)
 
 
 def test_instance_of_a_case():
@@ -334,8 +353,8 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 def test_failed_run_fails(tmp_path):
     model = tmp_path / "broken_xfmr.sp"
     text = lumped.MODEL.read_text()
-    assert "{lph}" in text
-    model.write_text(text.replace("{lph}", "{undefined_inductance}", 1))
+    assert "{fit*lph}" in text
+    model.write_text(text.replace("{fit*lph}", "{undefined_inductance}", 1))
     with pytest.raises(RuntimeError, match="ngspice failed"):
         lumped.model_impedance("tmid", tmp_path / "run", model=model)
     assert not (tmp_path / "run" / lumped.OUTPUT).exists()
@@ -350,20 +369,21 @@ def test_interstage_sweep_and_reciprocity(interstage):
 
 
 def test_interstage_terminal_order(interstage):
-    # the primary is the larger winding (234 against 205 um across), and both windings run the same way round
+    # the primary is the larger winding (234 against 205 um across), and both windings run the same way round;
+    # the common mode closes round the ring, which doubles it or so
     _, frequency, z = interstage
     found = figures.figures(frequency, z)
     assert found["l_p_5g"] > 1.1 * found["l_s_5g"]
     assert 0.3 < found["k_5g"] < 0.9
-    assert 0 < found["l_cm_p_5g"] < found["l_p_5g"] / 2
-    assert 0 < found["l_cm_s_5g"] < found["l_s_5g"] / 2
+    assert 0.5 * found["l_p_5g"] < found["l_cm_p_5g"] < 1.5 * found["l_p_5g"]
+    assert 0.5 * found["l_s_5g"] < found["l_cm_s_5g"] < 1.5 * found["l_s_5g"]
 
 
 def test_another_geometry_gives_other_figures(interstage, tmp_path):
     _, frequency, z = interstage
     middle = figures.figures(frequency, z)
     output = figures.figures(*lumped.model_impedance("tout", tmp_path))
-    for figure in ("l_p_5g", "l_s_5g", "k_5g", "l_cm_p_5g", "srf_p"):
+    for figure in ("l_p_5g", "l_s_5g", "k_5g", "l_cm_p_5g", "l_cm_s_5g"):
         assert abs(output[figure] / middle[figure] - 1) > 0.02, figure
 
 

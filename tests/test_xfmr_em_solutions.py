@@ -23,38 +23,13 @@ COMPARED = tuple(f"{kind}_{band}" for band in BANDS for kind in ("l_p", "l_s", "
 QUALITY = tuple(f"q_{winding}_{band}" for band in BANDS for winding in ("p", "s"))
 UNITS = {"l": "nH", "k": "", "srf": "GHz"}
 
-# comparisons that miss their tolerance, each with its figures (make em on the layout of commit ba62d05)
-# the common mode of each solution closes through the ground ring from the tap's port at the top to the
-# ends' ports at the bottom, which the model's ideal ground leaves out; the model's inductance rises
-# toward the band faster than the solutions', whose lossy substrate and current sharing are not modelled
+# comparisons that miss their tolerance, each with its figures (make em on the layout of commit 726aae9)
+# the output windings couple more in the model at 5 GHz, and the model leaves out the capacitance of
+# the solutions' ring and port strips, so its output self-resonance is above the sweep
 MISSES = {
-    ("unavar_xfmr_in", "l_s_5g"): "model 0.3807 nH, solution 0.36 nH (+5.7%)",
-    ("unavar_xfmr_in", "l_cm_p_5g"): "model 0.09309 nH, solution 0.3493 nH (-73.3%)",
-    ("unavar_xfmr_in", "l_cm_s_5g"): "model 0.1269 nH, solution 0.3721 nH (-65.9%)",
-    ("unavar_xfmr_in", "l_p_24.125g"): "model 0.283 nH, solution 0.2607 nH (+8.5%)",
-    ("unavar_xfmr_in", "l_s_24.125g"): "model 0.4043 nH, solution 0.3545 nH (+14.0%)",
-    ("unavar_xfmr_in", "l_cm_p_24.125g"): "model 0.09649 nH, solution 0.353 nH (-72.7%)",
-    ("unavar_xfmr_in", "l_cm_s_24.125g"): "model 0.1322 nH, solution 0.3757 nH (-64.8%)",
-    ("unavar_xfmr_mid", "l_p_5g"): "model 0.4701 nH, solution 0.4283 nH (+9.7%)",
-    ("unavar_xfmr_mid", "l_s_5g"): "model 0.3957 nH, solution 0.3715 nH (+6.5%)",
-    ("unavar_xfmr_mid", "l_cm_p_5g"): "model 0.1478 nH, solution 0.4519 nH (-67.3%)",
-    ("unavar_xfmr_mid", "l_cm_s_5g"): "model 0.1273 nH, solution 0.4787 nH (-73.4%)",
-    ("unavar_xfmr_mid", "l_p_24.125g"): "model 0.5205 nH, solution 0.4317 nH (+20.6%)",
-    ("unavar_xfmr_mid", "l_s_24.125g"): "model 0.4313 nH, solution 0.3812 nH (+13.1%)",
-    ("unavar_xfmr_mid", "l_cm_p_24.125g"): "model 0.1586 nH, solution 0.4721 nH (-66.4%)",
-    ("unavar_xfmr_mid", "l_cm_s_24.125g"): "model 0.1354 nH, solution 0.4952 nH (-72.7%)",
-    ("unavar_xfmr_out", "l_p_5g"): "model 0.645 nH, solution 0.5908 nH (+9.2%)",
-    ("unavar_xfmr_out", "l_s_5g"): "model 0.538 nH, solution 0.5027 nH (+7.0%)",
-    ("unavar_xfmr_out", "k_5g"): "model 0.664, solution 0.621",
-    ("unavar_xfmr_out", "l_cm_p_5g"): "model 0.1949 nH, solution 0.5245 nH (-62.8%)",
-    ("unavar_xfmr_out", "l_cm_s_5g"): "model 0.1652 nH, solution 0.5403 nH (-69.4%)",
-    ("unavar_xfmr_out", "l_p_24.125g"): "model 0.7545 nH, solution 0.602 nH (+25.3%)",
-    ("unavar_xfmr_out", "l_s_24.125g"): "model 0.6213 nH, solution 0.5228 nH (+18.8%)",
-    ("unavar_xfmr_out", "k_24.125g"): "model 0.696, solution 0.662",
-    ("unavar_xfmr_out", "l_cm_p_24.125g"): "model 0.2168 nH, solution 0.5671 nH (-61.8%)",
-    ("unavar_xfmr_out", "l_cm_s_24.125g"): "model 0.1824 nH, solution 0.5801 nH (-68.6%)",
-    ("unavar_xfmr_out", "srf_p"): "model 59.64 GHz, solution 75.79 GHz (-21.3%)",
-    ("unavar_xfmr_out", "srf_s"): "model 59.65 GHz, solution 75.26 GHz (-20.7%)",
+    ("unavar_xfmr_out", "k_5g"): "model 0.662, solution 0.6215",
+    ("unavar_xfmr_out", "srf_p"): "model above 80 GHz, solution 75.79 GHz",
+    ("unavar_xfmr_out", "srf_s"): "model above 80 GHz, solution 75.26 GHz",
 }
 
 

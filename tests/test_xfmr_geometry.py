@@ -1,13 +1,16 @@
 import functools
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-import xfmr_filaments as xf
-
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "flow" / "em"))
+
+import filaments as xf  # noqa: E402
+
 AMPLIFIER = HERE.parent / "spice" / "unavar.sp"
 XFMR = HERE.parent / "spice" / "unavar_xfmr.sp"
 HALVES = HERE / "cases" / "xfmr_halves.sp"
@@ -386,8 +389,9 @@ def model(tmp_path_factory):
 
     def run(prefix):
         if prefix not in runs:
-            # the filament sum holds the windings and leads, so the model's terminal paths are left out here
-            given = dict(xf.instance_parameters(AMPLIFIER, prefix), terminals=0)
+            # the filament sum holds the windings and leads alone, so the model's terminal paths, ground return
+            # and fitted scale are left out here
+            given = dict(xf.instance_parameters(AMPLIFIER, prefix), terminals=0, ground_l=0, fit=1)
             runs[prefix] = xf.model_port_matrix(HALVES, XFMR, given, tmp_path_factory.mktemp(prefix))
         return runs[prefix]
     return run

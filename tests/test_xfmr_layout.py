@@ -119,3 +119,19 @@ def test_two_turn_windings_have_no_terminals_here():
     geometry = drawn.read_geometry(NETLIST, "tmid") | {"turns_p": 2}
     with pytest.raises(ValueError, match="one-turn"):
         drawn.transformer(layout, "x", geometry)
+
+
+@pytest.mark.parametrize("name", PREFIXES)
+def test_spine_runs_the_axis_from_taps_to_ends(name):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, _ = drawn.transformer(layout, name, drawn.read_geometry(NETLIST, PREFIXES[name]))
+    windings = cell.dbbox()
+    assert region(layout, cell, "Metal1").is_empty()
+    drawn.add_spine(layout, cell)
+    spine = region(layout, cell, "Metal1")
+    assert spine.count() == 1
+    box = spine.bbox().to_dtype(layout.dbu)
+    assert (box.left, box.right) == pytest.approx((-drawn.SPINE / 2, drawn.SPINE / 2))
+    assert (box.bottom, box.top) == pytest.approx((windings.bottom, windings.top))
+    assert cell.dbbox() == windings

@@ -73,6 +73,24 @@ def instance_parameters(prefix, netlist=NETLIST):
     raise LookupError(f"{Path(netlist).name} has no instance x{prefix} of unavar_xfmr")
 
 
+def fixture_parameters(prefix, netlist=NETLIST):
+    """The instance's parameters with the field solutions' ground ring in place of the amplifier's return."""
+    given = instance_parameters(prefix, netlist)
+    values = {}
+    for statement in statements(netlist):
+        if statement.lower().startswith(".param"):
+            values.update(assignments(statement[len(".param"):]))
+    returns = [name for name in given if name.startswith("ground_")]
+    if not returns:
+        raise LookupError(f"x{prefix} in {Path(netlist).name} passes no ground return")
+    for name in returns:
+        key = f"{prefix}_ring_{name[len('ground_'):]}"
+        if key not in values:
+            raise LookupError(f"{Path(netlist).name} sets no .param {key}")
+        given[name] = number(values[key], key)
+    return given
+
+
 def declared_parameters(model):
     for statement in statements(model):
         fields = statement.lower().split()
@@ -138,12 +156,11 @@ def model_impedance(prefix, folder, netlist=NETLIST, model=MODEL):
     """Frequency in Hz and the model's Z (points, 6, 6) for the geometry of prefix (tin, tmid, tout)."""
     if not shutil.which("ngspice"):
         raise OSError("ngspice is not installed")
-    given = instance_parameters(prefix, netlist)
-
     # ngspice drops an instance parameter that the subcircuit does not declare without a word
-    unknown = sorted(set(given) - declared_parameters(model))
+    unknown = sorted(set(instance_parameters(prefix, netlist)) - declared_parameters(model))
     if unknown:
         raise ValueError(f"{Path(model).name} declares no {', '.join(unknown)}")
+    given = fixture_parameters(prefix, netlist)
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 # the windings as layout/unavar_xfmr.py draws them
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "layout"))
 import unavar_xfmr as layout  # noqa: E402
 
 # mu0 / 4 pi in henry per um
