@@ -454,3 +454,13 @@ def test_comparison_table_marks_each_figure():
     assert found["secondary self-resonance (GHz)", ""][3] == "above 80"
     assert found["secondary self-resonance (GHz)", ""][6] == "yes"
     assert found["primary common mode, ends to tap (nH)", "5 GHz"][6] == "no"
+
+
+def test_comparison_table_takes_a_model_above_the_sweep_as_a_miss():
+    rows = {"unavar_xfmr_out": {"srf_p": 76.0, "srf_s_above": 80.0}}
+    models = {"unavar_xfmr_out": {"srf_p_above": 80.0, "srf_s_above": 80.0}}
+    text = figures.comparison_table(rows, models, "abc1234")
+    cells = [line.split("- ", 1)[1] for line in text.splitlines() if line.startswith(("   * -", "     -"))]
+    records = {record[1]: record for record in (cells[index:index + 7] for index in range(7, len(cells), 7))}
+    assert records["primary self-resonance (GHz)"][3:] == ["76", "above 80", "10%", "no"]
+    assert records["secondary self-resonance (GHz)"][3:] == ["above 80", "above 80", "10%", "yes"]

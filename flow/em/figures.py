@@ -258,7 +258,10 @@ def comparison_table(rows, models, commit):
             else:
                 mode, limit = TOLERANCES[base]
                 held = f"{limit:g}" if mode == "abs" else f"{100 * limit:g}%"
-                if above or model_above:
+                if model_above and not above:
+                    # a resonance above the sweep cannot be shown within the tolerance of one inside it
+                    within = "no"
+                elif above or model_above:
                     within = "yes" if (modelled is not None and modelled >= solved * (1 - limit)) else "no"
                 elif mode == "abs":
                     within = "yes" if abs(modelled - solved) <= limit else "no"
