@@ -1,7 +1,7 @@
 unavar bracket: varactor through its dc block against cgd at every code
 .include $ROOT/spice/unavar.sp
 
-* klu, because the amplifier beside the core tripled the time of the default solver
+* klu, because the default solver took up to three times as long over the core's operating points
 .options klu
 
 * supply through the bond wire
@@ -23,6 +23,8 @@ rcode2 drive2 code2 1k
 
 * the whole amplifier at the same point, for the drain voltages
 * its own bond wire from the same supply, code pins and ports as in the sparam bench
+.param with_amp = 1
+.if (with_amp == 1)
 rbondamp vbond vwireamp 0.5
 lbondamp vwireamp vdd_amp 1n
 vampcode0 ampdrive0 0 {vdd*table_bit0}
@@ -36,6 +38,7 @@ rinn inn 0 50
 routp outp 0 50
 routn outn 0 50
 xamp inp inn outp outn vdd_amp 0 ampcode0 ampcode1 ampcode2 unavar
+.endif
 
 * the table code as a node voltage, so the control section can read it
 vtable table 0 {table_code}
@@ -71,6 +74,11 @@ let iref_ua = @n.xref.xmn1.nsg13_lv_nmos[ids]*1e6
 echo "iref_ua = $&iref_ua"
 let table_code = v(table)
 echo "table_code $&table_code" > bracket_setup.txt
+
+* the amplifier is parsed out once its operating point is known, because it made each later operating point
+* up to thirty times slower; its drains are still read below from that first operating point's plot
+alterparam with_amp = 0
+reset
 
 * the windings drop the amplifier's drains below the supply
 alter @vd1p[dc] = v(xamp.d1p)

@@ -5,7 +5,7 @@ import numpy as np
 import rfmeasure as rf
 
 WINDINGS = ("tin_p", "tin_s", "tmid_p", "tmid_s", "tout_p", "tout_s")
-SPAN_HZ = (1.0e9, 120.0e9)
+SPAN_HZ = (1.0e9, 300.0e9)
 
 
 def self_resonance(frequency, impedance, name=""):

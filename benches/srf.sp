@@ -42,7 +42,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-ac lin 2381 1G 120G
+ac lin 5981 1G 300G
 let z_tin_p = v(tin_p1) - v(tin_p2)
 let z_tin_s = v(tin_s1) - v(tin_s2)
 let z_tmid_p = v(tmid_p1) - v(tmid_p2)

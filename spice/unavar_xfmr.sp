@@ -258,7 +258,7 @@ cs2 ws2 bs2 {csub_s/6}
 
 * the silicon under each lump, down to the grounded back of the die: above its dielectric relaxation
 * frequency (about 3 ghz) its capacitance, not its conductance, carries the current, so the oxide's
-* capacitance sees this one in series (yue and wong, 1998), which keeps the self-resonance up
+* capacitance sees this one in series (yue and wong, 2000), which keeps the self-resonance up
 csip1 bp1 0 {csi_p/6}
 csipct bpct 0 {2*csi_p/3}
 csip2 bp2 0 {csi_p/6}

@@ -6,7 +6,7 @@ import pytest
 from postrun import corrupt_table, expect_fail, expect_pass
 from test_rfmeasure import write_wrdata
 
-SWEEP_HZ = np.linspace(1e9, 120e9, 2381)
+SWEEP_HZ = np.linspace(1e9, 300e9, 5981)
 WINDINGS = ("tin_p", "tin_s", "tmid_p", "tmid_s", "tout_p", "tout_s")
 
 
@@ -78,8 +78,8 @@ def test_first_of_two_resonances(tmp_path):
 # failures
 
 def test_no_crossing_in_the_sweep_fails(tmp_path):
-    # 0.2 nH across 5 fF resonates near 159 GHz
-    expect_fail("post_srf.py", write_case(tmp_path, {"tout_p": (0.2e-9, 5e-15, 2.0)}))
+    # 0.1 nH across 2 fF resonates near 356 GHz
+    expect_fail("post_srf.py", write_case(tmp_path, {"tout_p": (0.1e-9, 2e-15, 2.0)}))
 
 
 def test_capacitive_start_fails(tmp_path):
@@ -93,7 +93,7 @@ def test_reversed_drive_fails(tmp_path):
 
 
 def test_short_sweep_fails(tmp_path):
-    expect_fail("post_srf.py", write_case(tmp_path, frequency=np.linspace(1e9, 60e9, 1181)))
+    expect_fail("post_srf.py", write_case(tmp_path, frequency=np.linspace(1e9, 120e9, 2381)))
 
 
 @pytest.mark.parametrize("how", ["missing file", "missing column", "garbled number", "nan"])
