@@ -100,9 +100,7 @@ The amplifier draws 26.0 mW at typical, 1.2 V and 27 C (startup bench, extracted
 Matching network
 ----------------
 
-Three transformers match the 100 ohm source to the first gates, the first drains to the second gates and the second drains to the 100 ohm load. Each is an octagonal geometry that the kit's top metals can make, and its model (spice/unavar_xfmr.sp) computes the inductance of each winding from the current-sheet expression for planar spirals (Mohan, del Mar Hershenson, Boyd and Lee, "Simple accurate expressions for planar spiral inductances", 1999), the coupling of the windings from two loops at their mean radii (Maxwell's formula), the capacitance to the substrate and between neighbouring traces from the kit's typical interconnect stack (TopMetal2 3 um thick at 11.63 um, TopMetal1 2 um thick at 6.83 um) and the series loss that gives each winding a Q of 12 at 24.125 GHz. Each winding is two halves with a centre tap, and every winding here is one turn with its ends at the bottom and its centre tap at the top. The coupling between the halves of a winding, and between halves of different windings, comes from Neumann's integral between half circles at each turn's radius, so a one-turn winding's halves couple weakly and with the opposite sign to a two-turn winding's. Each centre tap has a 30 um lead with its own inductance (Grover's bar formula), its coupling to the halves and to the other winding's lead in closed form, and its winding's loss per um. The common-mode loss follows from the same series resistance, which gives the one-turn windings a common-mode Q near 13. A winding's distributed capacitance is lumped 1/6, 2/3 and 1/6 at its ends and centre tap, which holds between two windings whose voltages run in step, end under end and tap under tap, as they do here.
-
-The model's couplings are held by a test (tests/test_xfmr_geometry.py) to within 0.05 of an independent filament sum over the drawn octagons, leads included, and its common-mode inductances to within 15%. Every comparison passes. The largest differences are 0.048 in the coupling of the interstage halves on one side and 10% in the output primary's common-mode inductance. The model's differential inductances lie 7 to 13% above the filament sum's. Built as the kit's EM example of a 2 nH octagon, the model gives 7.5% more inductance at 2 to 3 GHz, an 8.3% higher self-resonance and 21% less winding capacitance than the kit's field solution (tests/test_xfmr_em.py).
+Three transformers match the 100 ohm source to the first gates, the first drains to the second gates and the second drains to the 100 ohm load. Each winding is one octagonal turn of the kit's top metal with its ends at the bottom and its centre tap at the top, and layout/unavar_xfmr.py draws all three from the geometry in spice/unavar.sp. Under each transformer a 6 um Metal1 spine runs down the mirror axis from the centre taps' leads to the ends, and the taps' decoupling returns on it. The spine's mutual inductances with a winding's two halves are equal and opposite, so common-mode current in the taps induces no differential voltage.
 
 .. list-table::
    :header-rows: 1
@@ -111,36 +109,62 @@ The model's couplings are held by a test (tests/test_xfmr_geometry.py) to within
      - Primary
      - Secondary
      - Arrangement
-     - Inductance (primary, secondary)
-     - Coupling
-     - Common mode, ends to centre tap (primary, secondary)
-     - Self-resonance alone (primary, secondary)
    * - input
-     - 1 turn of 16 um, 140 um across, port side
-     - 1 turn of 6 um, 140 um across, gate side
-     - TopMetal2 over TopMetal1
-     - 240 pH, 354 pH
-     - 0.69
-     - 85 pH, 119 pH
-     - 103 GHz, 103 GHz
+     - 16 um wide, 165 um across, port side, centre tap grounded
+     - 5 um wide, 165 um across, first gates
+     - TopMetal2 over TopMetal1, in step
    * - interstage
-     - 1 turn of 11.5 um, 207 um across, first drains
-     - 1 turn of 15.5 um, 178 um across, second gates
+     - 11.5 um wide, 234 um across, first drains
+     - 13.5 um wide, 205 um across, second gates
      - side by side on TopMetal2, 3 um apart
-     - 481 pH, 347 pH
-     - 0.53
-     - 150 pH, 113 pH
-     - 79.9 GHz, 79.9 GHz
    * - output
-     - 1 turn of 7 um, 243 um across, second drains
-     - 1 turn of 13.5 um, 223 um across, port side
+     - 7 um wide, 268 um across, second drains
+     - 11.5 um wide, 248 um across, port side, centre tap grounded
      - side by side on TopMetal2, 3 um apart
-     - 689 pH, 503 pH
-     - 0.59
-     - 205 pH, 155 pH
-     - 62.6 GHz, 62.7 GHz
 
-The inductances, couplings and common-mode inductances are the model's equations evaluated at these geometries (read at the pins by tests/test_xfmr_geometry.py), and the self-resonances come from the srf bench (``make signoff`` on the circuits of commit b7ccc71). The three transformers take 0.121 mm2 of die as the squares around their outer windings. The input windings share one outline and couple at 0.69, which keeps the input's loss, and so the noise figure, low. About 16 fF of cap_cmim across the input, about 60 fF of cap_cmim and 2.6 kOhm of rppd across the first gates tune the input and lower its Q, so that S11 holds at both bounds of the device's own wiring capacitance. About 480 ohm of rppd across the second gates lowers the interstage Q for the same reason. About 56 ohm of rppd in each gate centre-tap feed damps the gates' common mode and carries no signal current. The loosely coupled interstage and output windings stagger their two tanks, which widens the band. The output transformer presents a low drain load, so that the output drains stay within 1.65 V at -22 dBm of input.
+.. image:: img/unavar_rf_layout.png
+
+Each transformer was solved in Palace through gds2palace on the kit's stackup, with a port from each of its six terminals to a Metal1 ground ring slit at the middle of its left side, from 1 to 80 GHz (``make em``). The same set-up gives the kit's 2 nH octagon within 0.8% of the kit's openEMS inductance at 2 and 3 GHz, 1.5% of its self-resonance and 2.3% and 5.3% of its Q at 9 and 17 GHz. The solutions were made on commits 2675a5e (input) and b0926a5 (interstage and output), and ``make em`` on commit 70649a9, whose field solver's drawings are the same files byte for byte, wrote the committed table from them (doc/xfmr_em.txt). The table below gives the figures at 24.125 GHz, with the lumped model's in the ring's place beside them. Self-resonance is that of one winding with the other open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transformer
+     - Inductance, primary and secondary (solution / model)
+     - Coupling (solution / model)
+     - Q, primary and secondary (solution / model)
+     - Common mode through the ring, ends to centre tap (solution / model)
+     - Self-resonance (solution / model)
+   * - input
+     - 261 / 254 pH, 355 / 362 pH
+     - 0.696 / 0.687
+     - 22.8 / 11.8, 10.3 / 11.5
+     - 353 / 380 pH, 376 / 401 pH
+     - above 80 GHz / above 80 GHz
+   * - interstage
+     - 432 / 448 pH, 381 / 375 pH
+     - 0.649 / 0.622
+     - 15.4 / 11.6, 21.7 / 11.7
+     - 472 / 522 pH, 495 / 534 pH
+     - above 80 GHz / above 80 GHz
+   * - output
+     - 602 / 619 pH, 523 / 514 pH
+     - 0.662 / 0.662
+     - 12.6 / 11.4, 18.3 / 11.5
+     - 567 / 619 pH, 580 / 620 pH
+     - 75.8 and 75.3 GHz / above 80 GHz
+
+The lumped model (spice/unavar_xfmr.sp) is what every bench simulates. At the band each trace's current keeps to its edges, so each half of a trace is a loop at its half's current centroid with the half-strip's geometric mean distance, and the circulation between the halves is eliminated. The halves of a winding, and of different windings, couple by Neumann's integral between half circles. Each centre tap has a 30 um lead and each end a terminal path as drawn, with its own inductance (Grover's bar formula) and couplings. The ground return in series with both centre taps, the spine in the amplifier and the ring in the comparison, comes from a filament sum over its drawn path (flow/em/ground.py). Each lump of the capacitance to the silicon, from the kit's typical interconnect stack, sees the silicon's capacitance and conductance in series down to the back of the die (Yue and Wong, "Physical modeling of spiral inductors on silicon", 2000). Every inductance is scaled by 0.938, the mean ratio of the solutions' differential inductance at 5 GHz to the model's over the six windings, for which no expression was found. The series loss gives each winding the specification's Q of 12 at 24.125 GHz, terminal paths included, and the model's Q is not compared with the solutions'.
+
+tests/test_xfmr_em_solutions.py holds the model against the committed table at 5 and 24.125 GHz: inductance within 5%, coupling within 0.03, common mode within 15% and self-resonance within 10%. Of its 36 comparisons 33 pass. Three miss and are listed in the test: the output's coupling at 5 GHz (0.662 against 0.622), and the output's self-resonances, which the model puts above the 80 GHz sweep against 75.8 and 75.3 GHz, because it leaves out the capacitance of the solutions' ring and port strips. doc/xfmr_em_table.rst gives every comparison, and the plots below give each winding's inductance and Q against frequency.
+
+.. image:: img/xfmr_em_in.png
+
+.. image:: img/xfmr_em_mid.png
+
+.. image:: img/xfmr_em_out.png
+
+With the spine, the model's common-mode inductance from the ends to the centre tap at 24.125 GHz is 180 and 205 pH for the input, 271 and 251 pH for the interstage and 344 and 315 pH for the output windings. About 22 fF of cap_cmim across the input, about 66 fF and 2.6 kohm of rppd across the first gates, and about 18 fF of cap_cmim across each of the first drains, the second gates, the second drains and the output tune the tanks into the band and keep S11 at both bounds of the device's own wiring capacitance. About 470 ohm of rppd across the second gates lowers the interstage Q for the same reason, and about 56 ohm of rppd in each gate centre-tap feed damps the gates' common mode and carries no signal current.
 
 Neutralization code
 -------------------

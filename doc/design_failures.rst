@@ -279,3 +279,30 @@ Current-sheet inductance of one-turn windings
 The model took each winding's inductance from the current-sheet expression for planar spirals, which for these one-turn windings read 7 to 13% above a filament sum with the current spread evenly, and about 20% above a trial field solution of the interstage transformer (0.395 against 0.483 nH for the primary at 5 GHz). At the band the current keeps to the traces' edges, and a filament sum in which each trace's filaments share its current in the inductive limit came within 3% of that trial solution. The model now takes each trace as its two halves, each a loop at its half's current centroid with the half-strip's geometric mean distance, and eliminates the circulation between the halves. A first form of it, with the loops at the traces' very edges, read the secondaries' inductance 8 to 10% high and the stacked input's coupling 0.09 low against the same filament sum, and was replaced.
 
 With the new model the typical S21 peak moved from 26.0 to 28.3 GHz and S11 at 24.125 GHz rose to -3.3 dB. Tuning it back with cap_cmim across the first drains, the second gates and the second drains, and more capacitance across the input and the first gates, held S21 and S11 at typical but lowered every tank's impedance: the NF at ss, 125 C, 1.08 V went to 7.90 dB on the schematic and 7.92 dB at the pessimistic bound. The windings were enlarged instead, so that each keeps about its former inductance.
+
+Common mode with an ideal ground
+--------------------------------
+
+Against the field solutions the model read every winding's common-mode inductance, from the ends to the centre tap, 3 to 4 times low (0.093 against 0.349 nH for the input primary at 5 GHz). In the solutions the tap's current returns to the ends' ports round the right side of the ground ring, about 0.4 to 0.6 nH of return path, while the model's centre taps met an ideal ground. The model now carries the return in series with both taps, one conductor for both, with its self-inductance and its mutual inductance with each half and each lead from a filament sum over the drawn path (flow/em/ground.py, ``make ground``). With the solutions' ring in that place it reads the common mode 4 to 12% high.
+
+The ring returns the current along one side only, so its mutual inductance with a winding's two halves differs (-80 against +13 pH for the input secondary), and common-mode current in the taps induces a differential voltage. With that ring on all three transformers, ``make typical`` gave 6.36 dB of NF against 5.06 dB with the input transformer's ring taken out (resized outlines, before the retune below): the 56 ohm gate-tap feed's noise reached the first gates in the differential mode. The amplifier's transformers now return their taps' current on a Metal1 spine down the mirror axis, from the taps' leads to the ends, whose mutual inductances with the two halves are equal and opposite. The ring stays in the field solver's copy only, and the comparison with the solutions puts the ring's figures in the model.
+
+Substrate as a ground plane at the silicon
+------------------------------------------
+
+The model took each winding's capacitance to a ground at the silicon's surface, so its inductance rose 5 to 17% from 5 to 24.125 GHz, against 1 to 2% in the solutions, and it read the inductance at the band 8 to 25% high. The kit's silicon (2 S/m) relaxes near 3 GHz, and above that the field runs through it as a dielectric to the grounded back of the die, 180 um down. Each lump of the oxide's capacitance now sees the silicon's capacitance and conductance in series (Yue and Wong, "Physical modeling of spiral inductors on silicon", 2000), over each trace's width and the oxide's height on either side. The inductance then rises 1 to 3% toward the band.
+
+Inductance a few percent high
+-----------------------------
+
+With the ground return and the silicon in place, the model still read 4 to 9% more differential inductance than the solutions at 5 GHz. A filament sum of the interstage in the inductive limit falls by 5% from 6 by 2 to 24 by 4 filaments a trace, which accounts for most of it, and the half-loop expressions had been checked against the 6 by 2 sum. No expression was found for the rest, so every inductance of the model is scaled by 0.938, the mean ratio of the solutions' differential inductance at 5 GHz to the model's over the six windings. Every differential inductance then lies within 4% of its solution at both frequencies, every common mode within 11%, and every coupling within 0.03 but the output's at 5 GHz (0.662 against 0.622).
+
+Band above 24 GHz on the agreeing model
+---------------------------------------
+
+On the agreeing model the typical S21 peak moved to 27.4 GHz, with 12.6 dB of S21 and -5.8 dB of S11 at 24.125 GHz (``signoff sim`` on the sparam bench at tt, 1.2 V, 27 C), because the model's windings had lost both inductance at the band and capacitance to the silicon. Enlarging the outlines by 8 to 15% brought the inductance back, but drawn outlines that the field solutions no longer described. The solved outlines were kept, and cap_cmim of about 18 fF across the first drains, the second gates, the second drains and the output, with about 22 fF across the input and 66 fF across the first gates, brought the peak back to 24.0 GHz with 18.9 dB of S21, -11.5 dB of S11 and 4.82 dB of NF at typical. At ss, 1.08 V, 125 C the NF reads 6.58 dB on the schematic and 7.06 dB at the pessimistic bound (``signoff sim`` at that point).
+
+Kit octagon's self-resonance on the silicon in series
+-----------------------------------------------------
+
+With the silicon's capacitance in series under the oxide, the model of the kit's two-turn 2 nH octagon resonates at 38.1 GHz against 22.75 GHz in the kit's openEMS solution, where the surface ground had given 8.3% high (tests/test_xfmr_em.py, the octagon deck swept to 80 GHz by hand). The one-turn transformers' solutions point the same way, with the output windings resonating at 75.8 and 75.3 GHz and the model above the 80 GHz sweep. So the model now has too little capacitance to the silicon for these windings, while the surface ground had too much for the transformers (59.6 GHz at the output). The two octagon comparisons stay in the tests as listed misses. The amplifier's windings resonate far above the band either way (row winding_srf), and the model's inductance at the band is held to the solutions within 4%.
