@@ -3,7 +3,7 @@ Unavar datasheet
 
 Unavar is a 24.125 GHz differential receive amplifier for the receive path of an automotive radar on IHP SG13G2. It amplifies a signal from a 100 ohm differential source into a 100 ohm differential load through two common-source stages in sg13_lv MOS between three lumped transformers. Each stage is neutralized by a cross-coupled pair of MOS varactors with the gain transistors' finger geometry. A 3-bit code, held in an on-chip code register, selects the varactors' control voltage from a control ladder, so that one code for each process corner keeps the amplifier matched, isolated and stable over supply and temperature. A constant-gm reference with start-up biases the gain transistors through replica mirrors.
 
-The IP is delivered as ngspice subcircuits (``unavar_top`` with the register, ``unavar`` without it), the core's klayout.db layout script, the register's synthesisable SystemVerilog with its flow script, and a real-number SystemVerilog model with its parameters at each process corner. Every figure below says whether it comes from the extracted layout, the schematic, the model or the RTL. Figures come from ``make signoff`` on the circuits and benches of commit b7ccc71, in which the models configuration met all 59 of its rows, unless the section names another run. The transformers have since been drawn, field-solved and resized (commits 758a3b4 to ba62d05); on the circuits of ba62d05 ``signoff run signoff/unavar.toml -j 4`` met all 59 rows and caught all four planted faults, and the main curves and the table of every row (section Electrical characteristics) come from that run. The matching-network figures, the large-signal table, the model parameters and the mid-scale and crossing tables below are still those of b7ccc71 and were not rerun on the resized transformers. The planted faults and the drawn core's own configuration are judged by the same command in CI (README, section Results).
+The IP is delivered as ngspice subcircuits (``unavar_top`` with the register, ``unavar`` without it), the core's klayout.db layout script, the register's synthesisable SystemVerilog with its flow script, and a real-number SystemVerilog model with its parameters at each process corner. Every figure below says whether it comes from the extracted layout, the schematic, the model or the RTL. The electrical characteristics, the main curves and the matching network's figures come from the transformers' present model and ``.ci/run`` on a clean clone of commit 926be55, in which the models configuration met all 59 of its rows and caught its four planted faults, unless the section names another run. The large-signal table, the real-number model's parameters and the mid-scale and crossing tables come from ``make signoff`` and the named make targets on the circuits of commit b7ccc71, before the transformers were drawn and field-solved, and were not rerun on the present model.
 
 Ports
 -----
@@ -183,7 +183,7 @@ The code of each process corner comes from the trim search (``make trim``), whic
    * - typical
      - 3
      - 0.933
-     - 0.979
+     - 0.978
    * - slow
      - 3
      - 0.939
@@ -193,7 +193,7 @@ The code of each process corner comes from the trim search (``make trim``), whic
      - 0.942
      - 0.996
 
-Rollett K stays above 4.9 and delta below 0.84 in both modes at every code and every grid point of the three corners (trim bench), so a load that passes through any code leaves the amplifier stable.
+Rollett K stays above 2.4 and delta below 0.83 in both modes at every code and every grid point of the three corners (trim bench), so a load that passes through any code leaves the amplifier stable.
 
 The table below compares the table code with the fixed mid-scale code 4 that the register holds after reset, at every corner and grid point (sparam bench on the extracted core, noise bench on the core's schematic, ``make midscale`` on commit b7ccc71). Mid-scale still meets every row, with S11 no worse than -7.2 dB, and it gives 0.3 to 0.8 dB more S21 and 0.02 to 0.04 dB less NF, because it neutralizes slightly less. The table code buys isolation and stability: 15 to 41 dB less S12, a least Rollett K 5 to 62 times higher and 0.2 to 1.3 dB more return loss in S11.
 
@@ -202,7 +202,7 @@ The table below compares the table code with the fixed mid-scale code 4 that the
 Electrical characteristics
 --------------------------
 
-The table gives every row of sign-off at every process corner: the range over the nine supply and temperature points where the row is held there, or the one figure of a row held at one point. The figures come from ``signoff run signoff/unavar.toml -j 4`` on the circuits and benches of commit ba62d05, which met every row. The source column says what was simulated: the extracted core means the drawn core's extracted netlist (capacitance, every gain and varactor finger in the kit's RF mode, pre_layout=0) between the geometry-based transformer models, reference and ladder. The core's schematic means the core's own netlist with the kit's default device wiring (pre_layout=1), which the nf row simulates because the specification takes the noise figure from .noise on the schematic. The rows of the sparam_bound and noise_bound benches simulate the extracted netlist with the kit's pre-layout estimate of the device wiring (pre_layout=1). "not held" marks a corner at which the specification does not hold the row. signoff's own report marks the transistor rows "met on the schematic", because the reference, the ladder, the transformers and the register have no layout. The core in those runs is the extracted one, which its entry in signoff/unavar.toml gives with its layout and parasitics.
+The table gives every row of sign-off at every process corner: the range over the nine supply and temperature points where the row is held there, or the one figure of a row held at one point. The figures come from ``.ci/run`` on a clean clone of commit 926be55, which met every row. The source column says what was simulated: the extracted core means the drawn core's extracted netlist (capacitance, every gain and varactor finger in the kit's RF mode, pre_layout=0) between the transformers' lumped models, reference and ladder. The core's schematic means the core's own netlist with the kit's default device wiring (pre_layout=1), which the nf row simulates because the specification takes the noise figure from .noise on the schematic. The rows of the sparam_bound and noise_bound benches simulate the extracted netlist with the kit's pre-layout estimate of the device wiring (pre_layout=1). "not held" marks a corner at which the specification does not hold the row. signoff's own report marks the transistor rows "met on the schematic", because the reference, the ladder, the transformers and the register have no layout. The core in those runs is the extracted one, which its entry in signoff/unavar.toml gives with its layout and parasitics.
 
 .. include:: rows_table.rst
 
@@ -251,7 +251,7 @@ Main curves
 
 .. image:: img/sparam_corners.png
 
-Differential S21 and S11 at the table code at typical and at ss, 1.08 V, 125 C, where S21 is worst over both bounds, each at both bounds of the device wiring capacitance: the extracted core as signoff simulates it (solid, sparam bench) and the same netlist with the kit's pre-layout estimate (dashed, sparam_bound bench). The two bounds' S21 peaks lie on either side of 24.125 GHz.
+Differential S21 and S11 at the table code at typical and at ss, 1.08 V, 125 C, where S21 is worst over both bounds, each at both bounds of the device wiring capacitance: the extracted core as signoff simulates it (solid, sparam bench) and the same netlist with the kit's pre-layout estimate (dashed, sparam_bound bench). The pre-layout bound's S21 peak lies about 2 GHz below the extracted core's, which peaks near 24 GHz.
 
 .. image:: img/nf_corners.png
 
@@ -265,7 +265,7 @@ S21 at 24.125 GHz against code at the three process corners at 1.2 V and 27 C (t
 
 Transient gain against available input power at the three corners (p1db bench on the extracted core, ``make swing``).
 
-The first three plots come from the run folders of ``signoff run signoff/unavar.toml -j 4`` on the circuits of commit ba62d05 and the last from ``make swing`` on commit ba62d05, drawn by ``python3 doc/plots.py build/signoff/unavar/spec doc/img build/swing/spec``.
+The first three plots come from the run folders of ``.ci/run`` on a clean clone of commit 926be55 and the last from ``make swing`` on commit ba62d05, before the present transformer model, drawn by ``python3 doc/plots.py build/signoff/unavar/spec doc/img build/swing/spec``.
 
 Layout
 ------

@@ -172,5 +172,10 @@ The design signed off on the geometry-based transformers at both bounds of the d
      - Blocks NF
      - The noise bench puts the core's schematic, with the kit's default device wiring, in place of the extracted core in its own copy of the netlist. The noise_extracted and noise_bound benches hold the NF of the extracted core as drawn and at pre_layout=1, and sparam_bound runs the whole sparam deck at pre_layout=1. The noise was recovered by the stacked one-turn input transformer (coupling 0.69 against 0.57), about 470 ohm across the second gates, about 60 fF and 2.6 kohm across the first gates and about 16 fF across the input. In ``make signoff`` on the circuits of commit b7ccc71 the NF is at most 7.09 dB on the schematic, 6.16 dB on the extracted core and 6.77 dB at pre_layout=1 (ss, 125 C, 1.08 V), and S11 is at most -7.48 dB on the extracted core (ff, -40 C, 1.32 V) and -7.65 dB at pre_layout=1 (ss, 27 C, 1.32 V).
      - Row nf on the schematic, rows nf_extracted, nf_bound and their reference-current rows at all 27 points, and rows s12_bound, k_dd_bound, delta_dd_bound, k_cc_bound, delta_cc_bound, drive_flags_bound and iref_sparam_bound beside s21_bound and s11_bound.
+   * - R24
+     - A trial field solution of the interstage transformer, drawn from its geometry without centre taps or leads, gave 0.424 and 0.329 nH at 24 GHz and a coupling of 0.62 at 5 GHz, where the lumped model gave 0.481 and 0.347 nH and 0.534. Once all three transformers were drawn and solved with their six terminals (``make em``), the model read the common mode from the ends to the centre tap 3 to 4 times low, and the differential inductance 4 to 10% high at 5 GHz and 8 to 25% high at 24.125 GHz.
+     - Costs margin; moves the band and the match
+     - The model now carries the taps' ground return in series with both centre taps, the silicon's capacitance and conductance in series under the oxide, each terminal path as drawn, and every inductance scaled by 0.938 from the solutions (design failures, sections Common mode with an ideal ground, Substrate as a ground plane at the silicon and Inductance a few percent high). The amplifier's transformers return their taps' current on a Metal1 spine down the mirror axis, because the solutions' one-sided ring cost 1.3 dB of NF. On the agreeing model the band moved to 27.4 GHz, and cap_cmim across each tank brought it back on the solved outlines. In ``.ci/run`` on a clean clone of commit 926be55 every row of the models configuration was met: worst S21 14.88 dB, worst S11 -8.34 dB, worst NF 6.58 dB on the schematic, 5.76 dB extracted and 7.06 dB at the pessimistic bound, worst S11 at that bound -7.93 dB, drain swing 1.60 V, and the trim search kept code 3 at every corner.
+     - tests/test_xfmr_em_solutions.py, which holds the model against the committed solutions at 5 and 24.125 GHz (33 of 36 comparisons met, three listed misses), and every row of the models configuration.
 
 The new rows were run once on slips planted in a scratch copy, with ``signoff sim`` at one point each. The previous input network fails nf (8.31 dB on the schematic) and nf_bound (8.04 dB) at ss, 125 C, 1.08 V. The corrected transformer model without the centre-tap feed resistors fails drive_flags and drive_flags_bound. The rppd across the second gates written 0.7u long for 7u fails nf_extracted (9.09 dB), nf_bound (9.98 dB) and s21_bound (2.75 dB) at ss, 125 C, 1.08 V. The beta multiplier's rppd written 136u long for 13.6u sets the reference at 8.7 uA and fails every new reference-current row, nf_extracted and nf_bound at tt. The core's DC block joined to its own drain (the layout fault) fails s12_bound (-17.2 dB), k_dd_bound (-0.42) and delta_dd_bound (39.8) at tt. No slip was found that fails k_cc_bound, delta_cc_bound or kick_gate_cc: without the feed resistors the gate kick still decays by 17.6 dB in 2 ns.

@@ -37,73 +37,67 @@ The inputs must settle within 4 ns of the clock edge at the registers and hold f
 
 ## Results
 
-The transformers have since been drawn, solved in a field solver (`make em`) and resized, and the model changed with them (commits 758a3b4 to ba62d05): on the circuits of ba62d05, `signoff run signoff/unavar.toml -j 4` met 59 of 59 rows (worst S21 13.7 dB, worst S11 -8.42 dB, worst NF on the schematic 6.67 dB) and caught 4 of 4 planted faults. The lumped model still misses the field solutions in common-mode inductance and in inductance at 24.125 GHz (listed in tests/test_xfmr_em_solutions.py). The table below is that of the earlier run and was not redone. All figures below come from one run of `make signoff` on the circuits and benches of commit b7ccc71, in which the models configuration met 59 of 59 rows (1079 s on 8 cores, with the layout and the register built first). The planted faults and the drawn core's configuration come from `.ci/run` on a clean clone of commit 41801f3, whose circuits and benches are those of that run (see below). Every transistor row but the noise figure simulates the drawn core as extracted (capacitance only, every gain and varactor finger in the kit's RF mode), between the geometry-based transformer models and beside the reference, the ladder and the code register, which are simulated as schematics. The noise figure row simulates the core's own schematic, with the kit's default device wiring (pre_layout=1), as the specification takes it from .noise on the schematic. Only the core is drawn and extracted. The RF rows are held again, noise included, on the extracted netlist with the kit's own pre-layout estimate of the device wiring (pre_layout=1), the other bound of the device capacitance. The transformers are lumped models computed from their geometry and checked against a filament sum, and no field solution of them stands behind any row. The code table holds code 3 at the typical, slow and fast corners, as the trim search chose. The typical column is tt, 1.2 V, 27 C. The worst column is the worst of the 27 points of tt, ss and ff at 1.08, 1.2 and 1.32 V and -40, 27 and 125 C where the row is held there (ss carries the slow resistors and capacitors, ff the fast ones). The datasheet gives every row at every corner.
+All figures below come from `.ci/run` on a clean clone of commit 926be55, which passed with an empty HOME in 28.5 minutes on 8 cores: 963 tests passed and 5 listed misses failed as listed, the models configuration ended in `SIGNOFF PASS` (59 of 59 rows in 1037 s, 4 of 4 planted faults caught in 463 s), the drawn core's in `SIGNOFF PASS`, and the transformers' in `SIGNOFF OPEN` on its 'tool:' rows. Every transistor row but the noise figure simulates the drawn core as extracted (capacitance only, every gain and varactor finger in the kit's RF mode), between the transformers' lumped models and beside the reference, the ladder and the code register, which are simulated as schematics. The noise figure row simulates the core's own schematic with the kit's default device wiring (pre_layout=1), as the specification takes it from .noise on the schematic. The RF rows are held again, noise included, on the extracted netlist with the kit's pre-layout estimate of the device wiring, the other bound of the device capacitance.
+
+The transformers are drawn (layout/unavar_xfmr.py) and were solved in a field solver (`make em`). Every row rests on their lumped model, which tests/test_xfmr_em_solutions.py holds against those solutions: 33 of 36 comparisons of inductance, coupling, common mode and self-resonance are within their tolerances, and three are listed misses (datasheet, section Matching network). The code table holds code 3 at the typical, slow and fast corners, as the trim search chose. The typical column is tt, 1.2 V, 27 C. The worst column is the worst of the 27 points of tt, ss and ff at 1.08, 1.2 and 1.32 V and -40, 27 and 125 C where the row is held there (ss carries the slow resistors and capacitors, ff the fast ones). The datasheet gives every row at every corner.
 
 | figure | limit | typical | worst over the corners | where the worst lies |
 | --- | --- | --- | --- | --- |
-| differential S21 at 24.125 GHz, extracted core | at least 7 dB | 16.1 dB | 11.9 dB | ss, -40 C, 1.08 V |
-| differential S12 at 24.125 GHz, extracted core | at most -25 dB | -74.6 dB | -71.3 dB | tt, 27 C, 1.08 V |
-| S12 over 30 fixed-seed mismatch samples at typical | at most -25 dB | | -64.4 dB | sample 23 |
-| worst S11 from 24.0 to 24.25 GHz, extracted core | at most -7 dB | -9.6 dB | -7.5 dB | ff, -40 C, 1.32 V |
-| least Rollett K, differential mode, 1 to 60 GHz | above 1 | 173 | 136 | tt, 27 C, 1.08 V |
-| largest delta, differential mode | below 1 | 0.829 | 0.829 | ss, -40 C, 1.08 V |
-| least Rollett K, common mode | above 1 | 77.0 | 72.3 | ss, -40 C, 1.32 V |
-| largest delta, common mode | below 1 | 0.796 | 0.796 | |
-| noise figure at 24.125 GHz, 290 K source, core's schematic | at most 7.5 dB | 5.2 dB | 7.1 dB | ss, 125 C, 1.08 V |
+| differential S21 at 24.125 GHz, extracted core | at least 7 dB | 18.9 dB | 14.9 dB | ss, -40 C, 1.08 V |
+| differential S12 at 24.125 GHz, extracted core | at most -25 dB | -72.0 dB | -68.8 dB | tt, 27 C, 1.08 V |
+| S12 over 30 fixed-seed mismatch samples at typical | at most -25 dB | | -59.0 dB | sample 12 |
+| worst S11 from 24.0 to 24.25 GHz, extracted core | at most -7 dB | -11.5 dB | -8.3 dB | ff, -40 C, 1.32 V |
+| least Rollett K, differential mode, 1 to 60 GHz | above 1 | 171 | 135 | tt, 27 C, 1.08 V |
+| largest delta, differential mode | below 1 | 0.826 | 0.826 | ff, -40 C, 1.08 V |
+| least Rollett K, common mode | above 1 | 50.9 | 48.8 | ff, -40 C, 1.32 V |
+| largest delta, common mode | below 1 | 0.799 | 0.800 | ss, -40 C, 1.08 V |
+| noise figure at 24.125 GHz, 290 K source, core's schematic | at most 7.5 dB | 4.8 dB | 6.6 dB | ss, 125 C, 1.08 V |
 | control node against its tap, eight codes | at most 10 mV at ff, 125 C | | 0.034 mV | ff, 125 C, 1.08 V |
 | supply power, no input | at most 55 mW at typical | 26.0 mW | | |
 | reference current after power-up and after release from the zero-current state | at least 10 uA | 51.7 uA | 30.4 uA | ss, -40 C, 1.08 V |
-| transient gain after power-up through the code register (-30 dBm tone) | at least 7 dB | 16.6 dB | 12.7 dB | ss, -40 C, 1.08 V |
-| model's S21 against the transistors', between the fitted points | at most 1 dB at typical | 0.092 dB | | |
+| transient gain after power-up through the code register (-30 dBm tone) | at least 7 dB | 18.7 dB | 14.3 dB | ss, -40 C, 1.08 V |
+| model's S21 against the transistors', between the fitted points | at most 1 dB at typical | 0.072 dB | | |
 | failed checks of the code register's Icarus testbench around the model | 0 | 0 | | |
 | unknown register outputs from reset on, in Icarus | 0 | 0 | | |
 | routing and DRC violations of the register's flow | 0 | 0 | | |
 | worst setup or hold slack of the register, slow and fast corners, 5% derate | at least 0 ns | | 0.119 ns | hold, fast corner |
-| S21 at typical (stretch) | at least 13 dB | 16.1 dB | | |
-| input P1dB (stretch) | at least -22 dBm | -12.1 dBm | | |
+| S21 at typical (stretch) | at least 13 dB | 18.9 dB | | |
 
 The project's own rows in the same run:
 
 | figure | limit | typical | worst over the corners |
 | --- | --- | --- | --- |
-| noise figure, extracted core as drawn (noise_extracted) | at most 7.5 dB | 4.6 dB | 6.2 dB (ss, 125 C, 1.08 V) |
-| noise figure, extracted core at the kit's pre-layout device capacitance (noise_bound) | at most 7.5 dB | 4.9 dB | 6.8 dB (ss, 125 C, 1.08 V) |
-| S21 at 24.125 GHz at the pre-layout device capacitance (sparam_bound) | at least 7 dB | 16.4 dB | 12.4 dB (ss, 125 C, 1.08 V) |
-| worst S11 from 24.0 to 24.25 GHz at the pre-layout device capacitance | at most -7 dB | -9.3 dB | -7.6 dB (ss, 27 C, 1.32 V) |
-| S12 at 24.125 GHz at the pre-layout device capacitance | at most -25 dB | -51.0 dB | -49.8 dB (tt, 27 C, 1.08 V) |
-| least Rollett K at the pre-layout device capacitance, differential and common mode | above 1 | 22.1 and 134 | 19.0 and 121 |
-| largest delta at the pre-layout device capacitance, differential and common mode | below 1 | 0.829 and 0.796 | 0.829 and 0.796 |
-| driving-point flags at the pre-layout device capacitance | 0 | 0 | 0 |
-| lowest self-resonance of any transformer winding alone | at least 36.19 GHz (1.5 times 24.125 GHz) | 62.6 GHz | 62.6 GHz |
-| largest drain-source peak of a gain transistor at -22 dBm of input | at most 1.65 V | 1.44 V | 1.59 V (ff, 125 C, 1.32 V) |
-| codes wrong in the tran bench, at the register and at the ladder's control node (mid-scale after reset, the table code after the load and after two more edges) | 0 | 0 | 0 |
-| the model's S21 at the table code, least over the grid and the points between | at least 7 dB | 14.1 dB | |
-| driving-point flags, interstage and output in both modes, vdd, vg1, vg2 | 0 | 0 | 0 |
-| decay 2 ns after a differential kick at the interstage | at most -10 dB | -125 dB | -112 dB |
-| decay 2 ns after a common-mode kick at the interstage | at most -10 dB | -34.4 dB | -32.9 dB |
-| decay 2 ns after a common-mode kick at the first gates | at most -10 dB | -19.7 dB | -19.7 dB |
-| varactor through its block over Cgd, code 0 | above 1 | 1.26 | 1.20 |
-| varactor through its block over Cgd, code 7 | below 1 | 0.63 | 0.65 |
-| varactor through its block over Cgd, table code, drains at the amplifier's operating point | 0.9 to 1.1 | 0.942 | 0.932 to 0.996 |
+| noise figure, extracted core as drawn (noise_extracted) | at most 7.5 dB | 4.3 dB | 5.8 dB (ss, 125 C, 1.08 V) |
+| noise figure, extracted core at the kit's pre-layout device capacitance (noise_bound) | at most 7.5 dB | 5.0 dB | 7.1 dB (ss, 125 C, 1.08 V) |
+| S21 at 24.125 GHz at the pre-layout device capacitance (sparam_bound) | at least 7 dB | 13.3 dB | 8.5 dB (ss, -40 C, 1.08 V) |
+| worst S11 from 24.0 to 24.25 GHz at the pre-layout device capacitance | at most -7 dB | -10.1 dB | -7.9 dB (ss, -40 C, 1.32 V) |
+| S12 at 24.125 GHz at the pre-layout device capacitance | at most -25 dB | -54.3 dB | -53.0 dB (tt, 27 C, 1.08 V) |
+| least Rollett K at the pre-layout device capacitance, differential and common mode | above 1 | 23.3 and 94.4 | 20.3 and 91.8 |
+| driving-point flags, both bounds | 0 | 0 | 0 |
+| lowest self-resonance of any transformer winding alone, lumped model | at least 36.19 GHz (1.5 times 24.125 GHz) | 143 GHz | 143 GHz |
+| largest drain-source peak of a gain transistor at -22 dBm of input | at most 1.65 V | 1.44 V | 1.60 V (ff, 125 C, 1.32 V) |
+| decay 2 ns after a differential kick at the interstage | at most -10 dB | -87.1 dB | -87.1 dB |
+| decay 2 ns after a common-mode kick at the interstage | at most -10 dB | -36.1 dB | -34.6 dB |
+| decay 2 ns after a common-mode kick at the first gates | at most -10 dB | -19.8 dB | -19.8 dB |
+| varactor through its block over Cgd, table code, drains at the amplifier's operating point | 0.9 to 1.1 | 0.943 | 0.933 to 0.996 |
 | code table against the trim search | 0 | 0 | 0 |
-| least Rollett K over all eight codes, differential and common mode | above 1 | 2.83 and 57.9 | 2.05 and 56.8 |
-| largest delta over all eight codes | below 1 | 0.829 | 0.829 |
-| driving-point flags over all eight codes | 0 | 0 | 0 |
+| least Rollett K over all eight codes, differential and common mode | above 1 | 3.17 and 41.1 | 2.42 and 40.2 |
 | gate-bias settling after a 20 ns supply ramp | at most 100 ns | 34 ns | 53 ns |
 | reference current at every bench's operating point | at least 10 uA | 51.7 uA | 30.4 uA |
 
-`.ci/run` on a clean clone of commit 41801f3 passed with an empty HOME in 23.8 minutes on 8 cores, with 814 tests, the models configuration in `SIGNOFF PASS` (59 of 59 rows in 951 s, 4 of 4 planted faults in 306 s) and the drawn core's configuration in `SIGNOFF PASS`. The four planted faults of the models configuration were caught in that run: a start-up circuit removed (startup, from the zero-current state), two code bits crossed between the register and the amplifier (tran_code), the rppd across the second gates written 0.7u long for 7u (model_s21) and a register that resets to code 3 (logic_failures). Without its start-up device the reference stays off at typical and at the slow corner, while at ff, 125 C junction leakage alone starts it within about 100 ns, so that fault fails the startup row at the typical and slow corners only. The drawn core's own configuration, `signoff/unavar_core.toml`, gave zero DRC errors, an LVS match, the bracket rows on the extracted core alone, and caught its layout fault. Nothing is signed off until `signoff run` ends in `SIGNOFF PASS`, and signoff/pending is empty.
-
-The three transformers are one-turn octagons on TopMetal2 and TopMetal1 from 140 to 243 um across, and take 0.121 mm2 of die as the squares around their outer windings (datasheet, section Matching network). Their lumped models are computed from the geometry alone: the couplings of each winding's halves and of its centre-tap lead are held within 0.05, and the common-mode inductances within 15%, of a filament sum over the drawn windings, and no transformer has been solved in a field solver yet.
+The input P1dB, the model parameters in model/params and the mid-scale and crossing tables of the datasheet were not rerun on the present transformer model; they come from earlier circuits, which the datasheet names. The planted faults of the models configuration are a start-up circuit removed (startup), two code bits crossed between the register and the amplifier (tran_code), the rppd across the second gates written 0.7u long for 7u (model_s21) and a register that resets to code 3 (logic_failures). The drawn core's own configuration, `signoff/unavar_core.toml`, gives zero DRC errors, an LVS match, the bracket rows on the extracted core alone, and catches its layout fault. The transformers' configuration, `signoff/unavar_xfmr.toml`, passes DRC on the three drawn cells, and its LVS, extraction and bench rows stay open in signoff/pending with their 'tool:' reasons. Nothing is signed off until `signoff run` ends in `SIGNOFF PASS`.
 
 ## Using it
 
 | command | what it does |
 | --- | --- |
 | `make typical` | the whole amplifier at typical: prints S21, S12, S11, NF and supply power |
-| `make test` | the tests of the project's own measurements, of the transformer model against the kit's EM solution and against a filament sum over its drawn windings, of the kit's resistor noise, of the code register's transistor netlist, of the flow bench's report reader and of the logic bench |
+| `make test` | the tests of the project's own measurements, of the transformer model against the committed field solutions, the kit's EM solution and a filament sum over its drawn windings, of the kit's resistor noise, of the code register's transistor netlist, of the flow bench's report reader and of the logic bench |
 | `make register` | the code register's transistor netlist in build/register from its synthesised gates (about 5 s) |
-| `make layout` | the core's GDS in build/layout from layout/unavar_core.py |
+| `make layout` | the core's and the transformers' GDS in build/layout from layout/unavar_core.py and layout/unavar_xfmr.py |
+| `make xfmr-layout` | the transformers' GDS, and the field solver's copies with their ground ring and port sheets in build/em/gds |
+| `make ground` | the ground returns' block of spice/unavar.sp (the drawn spine and the field solutions' ring) from a filament sum |
+| `make em` | field solutions of the three transformers and the kit's octagon (Palace, four processes, about 25 to 35 minutes each, not part of CI), then doc/xfmr_em.txt, doc/xfmr_em_table.rst and the plots against the model |
 | `make signoff` | `signoff run` on every configuration in signoff/, after `make layout` and `make register` |
 | `make trim` | the trim search at the three process corners, which writes spice/code_table.sp |
 | `make crossings` | each block's shortest bench at the corners beyond sign-off's (benches/crossings.toml) |
