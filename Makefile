@@ -14,7 +14,7 @@ REGISTER_PORTS := clk rst_n load code_in0 code_in1 code_in2 code0 code1 code2
 # the kit's PCells load from here, in KLayout's sg13g2 technology
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: test typical layout xfmr-layout ground em layout-png register signoff trim crossings midscale swing rows model-params compression clean
+.PHONY: wires test typical layout xfmr-layout ground em layout-png register signoff trim crossings midscale swing rows model-params compression clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -69,6 +69,11 @@ doc/img/unavar_rf_layout.png: $(CORE_GDS) layout/unavar_xfmr.py spice/unavar.sp 
 
 doc/img/unavar_core_layout.png: $(CORE_GDS) layout/core_png.py
 	UNAVAR_CORE_GDS=$(CORE_GDS) UNAVAR_CORE_PNG=$@ $(KLAYOUT) -zz -r layout/core_png.py
+
+# the noise bench's wire loads on the core's schematic, from the drawn core's extraction
+wires: $(CORE_GDS)
+	signoff extract signoff/unavar_core.toml unavar_core
+	$(PYTHON) benches/core_wires.py
 
 # the code register in transistors, from its synthesised gates
 # the routed netlist adds only clock-tree and port buffers, and takes the whole flow

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
+import core_wires  # noqa: E402
 import netlist_bench as nb  # noqa: E402
 import noise_bound  # noqa: E402
 import noise_schematic as schematic  # noqa: E402
@@ -21,6 +23,22 @@ HEADER = (".lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n.param process_inde
 LOG = "No. of Data Rows : 1\niref_ua = 38.25\nNo. of Data Rows : 19\n"
 PARTS = [(path, path.read_text()) for path in schematic.SCHEMATIC]
 CORE_LINE = ".subckt unavar_core g1p g1n d1p d1n g2p g2n d2p d2n vg1 vg2 ib1 ib2 vctrl vss"
+WIRES = """* wire loads written for the tests
+cw_d1n_vss d1n vss 31f $ extracted 30.98 fF
+cw_d1n_d1p d1n d1p 2.6f
+cw_ctlp_vss xstage1.ctlp vss 5.6f
+cw_d1n_ctlp d1n xstage1.ctlp 1.2f
+cw_ctln_g2n xstage2.ctln g2n 1.3f
+"""
+EXTRACTION = """.subckt unavar_core g1p g1n d1p d1n g2p g2n d2p d2n vg1 vg2 ib1 ib2 vctrl vss
+Cw0 d1n d1p 2.58517e-15
+Cw1 d1n vss 3.1e-14
+Cw2 xstage1_ctlp vss 5.43229e-15
+Cw3 net_9_92 xstage1_ctlp 8.576e-17
+Cw4 net_9_92 vss 8.897e-16
+Rfloat0 net_9_92 0 1e15
+.ends unavar_core
+"""
 
 
 def case_netlist():
@@ -29,6 +47,16 @@ def case_netlist():
 
 def subckt_lines(text):
     return [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")]
+
+
+def cell_lines(text, name):
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(f".subckt {name} "))
+    return lines[start + 1:lines.index(f".ends {name}", start)]
+
+
+def wired(wires=WIRES, parts=PARTS):
+    return schematic.wired_schematic(parts, schematic.wire_loads(wires, "wires.sp"), "wires.sp")
 
 
 # the core's schematic in place of its extraction
@@ -149,6 +177,106 @@ def test_prepare_fails_on_a_missing_part(tmp_path):
     with pytest.raises(nb.BenchError, match="unavar_gain_cell.sp"):
         schematic.prepare(tmp_path, HEADER, netlist, parts)
     assert not (tmp_path / "run.sp").exists()
+
+
+# wire loads on the schematic core
+
+def test_wire_loads_land_once_on_their_nets():
+    text, _ = schematic.schematic_netlist(case_netlist(), wired())
+    lines = text.splitlines()
+    for name in ("cw_d1n_vss", "cw_d1n_d1p", "cw_ctlp_vss", "cw_d1n_ctlp", "cw_ctln_g2n"):
+        assert sum(line.split()[0] == name for line in lines if line.strip()) == 1
+
+    # the core's own nets in the core, the nets inside an instance in that instance's own copy of its cell
+    core = cell_lines(text, "unavar_core")
+    assert core[-3:] == ["* wire loads from wires.sp", "cw_d1n_vss d1n vss 31f", "cw_d1n_d1p d1n d1p 2.6f"]
+    assert "xstage1 g1p g1n d1p d1n vctrl vss unavar_gain_cell_xstage1" in core
+    assert "xstage2 g2p g2n d2p d2n vctrl vss unavar_gain_cell_xstage2" in core
+    assert "xmirror ib1 ib2 vg1 vg2 vss unavar_bias_mirror" in core
+    first = cell_lines(text, "unavar_gain_cell_xstage1")
+    assert first[-2:] == ["cw_ctlp_vss ctlp vss 5.6f", "cw_d1n_ctlp dn ctlp 1.2f"]
+    assert cell_lines(text, "unavar_gain_cell_xstage2")[-1] == "cw_ctln_g2n ctln gn 1.3f"
+    assert cell_lines(text, "unavar_gain_cell") == cell_lines(PARTS[1][1], "unavar_gain_cell")
+    assert "unavar_bias_mirror_xmirror" not in text
+
+
+def test_wire_file_fits_the_schematic():
+    loads = schematic.wire_loads(schematic.WIRES.read_text(), schematic.WIRES)
+    wired(schematic.WIRES.read_text())
+    grounded = {net for load in loads for net in load.nets if "vss" in load.nets}
+    ports = CORE_LINE.split()[2:]
+    assert grounded >= set(ports)
+    assert {"xstage1.ctlp", "xstage1.ctln", "xstage2.ctlp", "xstage2.ctln"} <= grounded
+
+
+def test_prepared_run_holds_the_wire_loads(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(case_netlist())
+    schematic.prepare(tmp_path, HEADER, netlist)
+    copy = (tmp_path / schematic.NETLIST_FILE).read_text()
+    loads = schematic.wire_loads(schematic.WIRES.read_text(), schematic.WIRES)
+    words = [line.split()[0] for line in copy.splitlines() if line.strip()]
+    assert all(words.count(load.name) == 1 for load in loads)
+    assert sum(word.startswith("cw_") for word in words) == len(loads)
+
+
+def test_prepare_fails_without_its_wire_loads(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(case_netlist())
+    with pytest.raises(nb.BenchError, match="missing_wires.sp"):
+        schematic.prepare(tmp_path, HEADER, netlist, wires=tmp_path / "missing_wires.sp")
+    assert not (tmp_path / "run.sp").exists()
+
+
+@pytest.mark.parametrize("change", [
+    ("d1n vss 31f", "d1n vss"),
+    ("31f", "31q"),
+    ("31f", "0f"),
+    ("2.6f\n", "\n+ 2.6f\n"),
+    ("cw_d1n_vss", "rw_d1n_vss"),
+    ("d1n d1p", "d1n d1n"),
+    ("cw_d1n_d1p d1n d1p", "cw_d1n_d1p vss d1n"),
+    ("cw_d1n_d1p", "cw_d1n_vss"),
+])
+def test_garbled_wire_loads_fail(change):
+    with pytest.raises(nb.BenchError, match="wires.sp"):
+        schematic.wire_loads(WIRES.replace(*change), "wires.sp")
+
+
+def test_wire_file_without_a_load_fails():
+    with pytest.raises(nb.BenchError, match="no capacitor"):
+        schematic.wire_loads("* nothing\n\n", "wires.sp")
+
+
+@pytest.mark.parametrize("net", ["d1x", "xstage3.ctlp", "xstage1.ctlq", "xstage1.gp", "xstage1.xmv1.ctlp"])
+def test_wire_load_on_a_net_that_is_not_there_fails(net):
+    with pytest.raises(nb.BenchError, match=f"{re.escape(net)}, which the schematic core does not have"):
+        wired(WIRES.replace("d1n xstage1.ctlp", f"d1n {net}"))
+
+
+@pytest.mark.parametrize("nets, message", [
+    ("xstage1.ctlp xstage2.ctlp", "two instances"),
+    ("g2n xstage1.ctlp", "not connected"),
+])
+def test_wire_load_that_cannot_be_placed_fails(nets, message):
+    with pytest.raises(nb.BenchError, match=message):
+        wired(WIRES.replace("d1n xstage1.ctlp", nets))
+
+
+def test_wire_file_from_an_extraction():
+    text = core_wires.wire_file(EXTRACTION, PARTS)
+    assert text.startswith("* generated by benches/core_wires.py")
+    loads = {load.nets: load.value for load in schematic.wire_loads(text, "wires.sp")}
+
+    # exact figures stay, the others round up, floating metal goes to ground
+    assert loads == {("d1n", "vss"): "31f", ("xstage1.ctlp", "vss"): "5.6f", ("d1n", "d1p"): "2.6f"}
+    assert "cw_xstage1_ctlp_vss xstage1.ctlp vss 5.6f $ extracted 5.432 fF and 0.08576 fF to floating metal" in text
+    wired(text)
+
+
+def test_extraction_with_a_net_the_schematic_lacks_fails():
+    with pytest.raises(nb.BenchError, match="xstage3_ctlp"):
+        core_wires.wire_file(EXTRACTION.replace("xstage1_ctlp vss", "xstage3_ctlp vss"), PARTS)
 
 
 # the extracted core at the pre-layout bound
