@@ -1,16 +1,30 @@
 .subckt unavar_xfmr p1 p2 pct s1 s2 sct
 + turns_p=1 outer_p=150 width_p=8 space_p=2 turns_s=1 outer_s=150 width_s=8 space_s=2 stacked=1
 + gap=10 lead_p=30 lead_s=30 q=12 f0=24.125g secondary=1 terminals=1 stub=10 jog=3
-+ ground_l=0 ground_pa=0 ground_pb=0 ground_plead=0 ground_sa=0 ground_sb=0 ground_slead=0 fit=0.938
++ ground_lp=0 ground_ls=0 ground_m=0 ground_p_pa=0 ground_p_pb=0 ground_p_plead=0 ground_p_sa=0 ground_p_sb=0
++ ground_p_slead=0 ground_s_pa=0 ground_s_pb=0 ground_s_plead=0 ground_s_sa=0 ground_s_sb=0 ground_s_slead=0
++ loss=0 fit=0.918 oxide=0.806 spread=1.03 crowd_l=0.371 crowd_r=8.66 skin_l=0.0965 skin_r=2.14 edge=2.54 ret=0.852
++ trim_p=1 trim_s=1 trim_k=1 trim_r_p=1 trim_r_s=1
 
 * octagonal windings, sizes in um; the primary is on topmetal2, the secondary on topmetal1 under it
 * (stacked=1) or on topmetal2 beside it (stacked=0); secondary=0 leaves the primary alone, as a lone inductor
 * both windings have their ends at the bottom across a gap, and a one-turn winding its centre tap at the top,
 * with a straight lead of its own width running away from the winding
 * a two-turn winding is symmetric, crossing over at the top, and has its centre tap on the inner turn at the bottom
-* ground_l and the other ground_ parameters, from flow/em/ground.py, put the ground return in series with both
-* centre taps, the path that their current takes from the taps' decoupling back to the ends; ground_l=0
-* leaves an ideal ground
+* the ground_ parameters, from flow/em/ground.py, put each centre tap's ground return in series with it, the
+* path that its current takes from the tap's decoupling back to the ends; ground_lp=0 leaves an ideal ground
+* loss=0 gives each winding the q of 12 at f0 that the specification sets, loss=1 the loss of its own metal
+
+* constants calibrated together on the four field solutions (make em: the kit's 2 nH octagon and the three
+* transformers as drawn, 2 to 80 GHz), each beside the physics it scales:
+*   fit       every winding inductance, set by the kit's octagon at 2 to 3 GHz
+*   ret       the ground returns' filament sums, set by the solutions' rings through the common mode
+*   oxide     the trace's capacitance to the silicon
+*   spread    the silicon's reach to the surrounding ground
+*   crowd_l, crowd_r, skin_l, skin_r   the two sections that follow current crowding and skin depth
+*   edge      the capacitance edge to edge between neighbouring traces
+* the trim_ parameters hold for one transformer alone, where the shared constants leave its inductances,
+* coupling or loss outside the comparison's tolerance; the amplifier's netlist gives each transformer its own
 
 * interconnect stack, from the kit's typical itf: metal bottoms above the substrate and thicknesses
 .param eps = {4.1*8.854e-18}
@@ -37,9 +51,13 @@
 .param radius_p = {mean_p/2} radius_s = {mean_s/2}
 .param rise = {stacked ? thick_tm2/2 + gap_tm + thick_s/2 : 0}
 
-* two-turn windings, current-sheet expression for an octagon (mohan et al., 1999, table 2: 1.07, 2.29, 0, 0.19)
-.param sheet_p = {mu*turns_p*turns_p*mean_p*1e-6*1.07/2*(ln(2.29/fill_p) + 0.19*fill_p*fill_p)}
-.param sheet_s = {mu*turns_s*turns_s*mean_s*1e-6*1.07/2*(ln(2.29/fill_s) + 0.19*fill_s*fill_s)}
+* two-turn windings: each turn a loop on the circle of the octagon's area, with the trace's geometric
+* mean distance, and the two turns' mutual
+.param round = {sqrt(8*tan(3.14159265/8)/3.14159265)}
+.param sheet_p = {loops(round*turn1_p, round*turn1_p, 0.2235*(width_p + thick_tm2))
++ + loops(round*turn2_p, round*turn2_p, 0.2235*(width_p + thick_tm2)) + 2*loops(round*turn1_p, round*turn2_p, 0)}
+.param sheet_s = {loops(round*turn1_s, round*turn1_s, 0.2235*(width_s + thick_s))
++ + loops(round*turn2_s, round*turn2_s, 0.2235*(width_s + thick_s)) + 2*loops(round*turn1_s, round*turn2_s, 0)}
 
 * one-turn windings: at the band each trace carries the inductive limit's current, which gathers at
 * its edges (as 1/sqrt(1 - (2x/w)^2) across a thin strip), so each half of its width is a filament loop
@@ -47,7 +65,6 @@
 * distance; each trace's current is shared equally by its halves plus a circulation, out along one half
 * and back along the other, which settles where it stores the least energy (the schur complement of the
 * circulations' block); the loops lie on the circle with the octagon's area and are cut short by the gap
-.param round = {sqrt(8*tan(3.14159265/8)/3.14159265)}
 .param edge_p = {0.2235*(width_p/2 + thick_tm2)} edge_s = {0.2235*(width_s/2 + thick_s)}
 .param cut_p = {length_p/(length_p + gap)} cut_s = {length_s/(length_s + gap)}
 .param out_p = {round*(turn1_p + width_p/3.14159265)} in_p = {round*(turn1_p - width_p/3.14159265)}
@@ -68,8 +85,8 @@
 .param shut_p = {(own_p*own_p*circ_s - one_s*(2*own_p*over_ps*circ_ps - over_ps*over_ps*circ_p))/det}
 .param shut_s = {(over_sp*over_sp*circ_s - 2*over_sp*own_s*circ_ps + own_s*own_s*circ_p)/det}
 .param shut_ps = {(own_p*over_sp*circ_s - (own_p*own_s + over_ps*over_sp)*circ_ps + over_ps*own_s*circ_p)/det}
-.param lp = {turns_p > 1 ? sheet_p : cut_p*(even_p - shut_p)}
-.param ls = {!secondary ? 1e-12 : turns_s > 1 ? sheet_s : cut_s*(even_s - shut_s)}
+.param lp = {turns_p > 1 ? cut_p*sheet_p : cut_p*(even_p - shut_p)}
+.param ls = {!secondary ? 1e-12 : turns_s > 1 ? cut_s*sheet_s : cut_s*(even_s - shut_s)}
 .param mps = {secondary ? sqrt(cut_p*cut_s)*(even_ps - shut_ps) : 0}
 .param k = {secondary ? mps/sqrt(lp*ls) : 1e-6}
 
@@ -113,14 +130,36 @@
 .param lstub_p = {terminals*bar(max(path_p, 1), width_p, thick_tm2) + 1e-15}
 .param lstub_s = {terminals*secondary*bar(max(path_s, 1), width_s, thick_tm1) + 1e-15}
 
-* every inductance is scaled by fit, the mean ratio of the field solutions' differential inductance at 5 ghz
-* to the model's over the six windings (make em on the layout of commit 726aae9); filaments finer than
-* the 6 by 2 that the half-loop expressions were checked on account for about 4 of its 6%
+* sheet resistance of the top metals (the kit's typical itf), and each trace's resistance at dc
+.param rsheet_tm2 = 0.011 rsheet_tm1 = 0.018
+.param rsheet_s = {stacked ? rsheet_tm1 : rsheet_tm2}
+.param rdc_p = {trim_r_p*rsheet_tm2*length_p/width_p} rdc_s = {trim_r_s*rsheet_s*length_s/width_s}
 
-* series loss sets q at f0 in the differential mode, terminal paths included, and the same resistance per um
-* sits in the terminal paths and the leads
-.param rp = {2*3.14159265*f0*fit*(lp + 2*lstub_p)/q*length_p/(length_p + 2*path_p)}
-.param rs = {2*3.14159265*f0*fit*(ls + 2*lstub_s)/q*length_s/(length_s + 2*path_s)}
+* current crowding: at dc the current fills each trace, which adds the inductance of a loop of the trace's
+* own geometric mean distance over that of the band's edge currents; the redistribution is a second
+* section of the series branch, that inductance across the resistance the crowded current meets
+* (the frequency-independent ladder of cao et al., ieee journal of solid-state circuits, 2003)
+.param uniform_p = {cut_p*loops(round*turn1_p, round*turn1_p, 0.2235*(width_p + thick_tm2))}
+.param uniform_s = {cut_s*loops(round*turn1_s, round*turn1_s, 0.2235*(width_s + thick_s))}
+.param lx_p = {crowd_l*max(uniform_p - lp, 1e-15)*(turns_p < 2) + 1e-15}
+.param lx_s = {crowd_l*max(uniform_s - ls, 1e-15)*(turns_s < 2)*secondary + 1e-15}
+.param rx_p = {crowd_r*rdc_p} rx_s = {crowd_r*rdc_s}
+
+* skin effect: the crowded current's depth in the metal shrinks with frequency, a third section of a share of
+* the band's inductance across a resistance in proportion to the trace's own
+.param ly_p = {skin_l*lp + 1e-15} ly_s = {skin_l*ls + 1e-15}
+.param ry_p = {skin_r*rdc_p} ry_s = {skin_r*rdc_s}
+
+* the specification's loss: more series resistance, so that the differential q at f0 is q
+.param w0 = {2*3.14159265*f0}
+.func zre(r, l) {r*pwr(w0*l, 2)/(r*r + pwr(w0*l, 2))}
+.func zim(r, l) {w0*l*r*r/(r*r + pwr(w0*l, 2))}
+.param xp = {fit*trim_p*w0*(lp + 2*lstub_p) + zim(rx_p, fit*trim_p*lx_p) + zim(ry_p, fit*trim_p*ly_p)}
+.param xs = {fit*trim_s*w0*(ls + 2*lstub_s) + zim(rx_s, fit*trim_s*lx_s) + zim(ry_s, fit*trim_s*ly_s)}
+.param rlossy_p = {rdc_p*(length_p + 2*path_p)/length_p + zre(rx_p, fit*trim_p*lx_p) + zre(ry_p, fit*trim_p*ly_p)}
+.param rlossy_s = {rdc_s*(length_s + 2*path_s)/length_s + zre(rx_s, fit*trim_s*lx_s) + zre(ry_s, fit*trim_s*ly_s)}
+.param radd_p = {loss ? 0 : max(xp/q - rlossy_p, 0)} radd_s = {loss ? 0 : max(xs/q - rlossy_s, 0)}
+.param rp = {rdc_p + radd_p*length_p/(length_p + 2*path_p)} rs = {rdc_s + radd_s*length_s/(length_s + 2*path_s)}
 .param rlead_p = {rp*lead_p/length_p} rlead_s = {rs*lead_s/length_s}
 .param rstub_p = {max(rp*path_p/length_p, 1e-6)} rstub_s = {max(rs*path_s/length_s, 1e-6)}
 .param llead_p = {bar(lead_p, width_p, thick_tm2)}
@@ -149,46 +188,61 @@
 .param mleads = {secondary*(3 - turns_p - turns_s > 0)*parallel(lead_both, lead_apart)}
 
 * terminal paths
-lstp1 p1 nstp1 {fit*lstub_p}
+lstp1 p1 nstp1 {fit*trim_p*lstub_p}
 rstp1 nstp1 wp1 {rstub_p}
-lstp2 p2 nstp2 {fit*lstub_p}
+lstp2 p2 nstp2 {fit*trim_p*lstub_p}
 rstp2 nstp2 wp2 {rstub_p}
-lsts1 s1 nsts1 {fit*lstub_s}
+lsts1 s1 nsts1 {fit*trim_s*lstub_s}
 rsts1 nsts1 ws1 {rstub_s}
-lsts2 s2 nsts2 {fit*lstub_s}
+lsts2 s2 nsts2 {fit*trim_s*lstub_s}
 rsts2 nsts2 ws2 {rstub_s}
 
 * primary
-lpa wp1 npa {fit*lph}
-rpa npa tp {rp/2}
-lpb tp npb {fit*lph}
-rpb npb wp2 {rp/2}
-lleadp tp nleadp {fit*llead_p}
+lpa wp1 npa {fit*trim_p*lph}
+rpa npa xpa {rp/2}
+lxpa xpa ypa {fit*trim_p*lx_p/2}
+rxpa xpa ypa {rx_p/2}
+lypa ypa tp {fit*trim_p*ly_p/2}
+rypa ypa tp {ry_p/2}
+lpb tp npb {fit*trim_p*lph}
+rpb npb xpb {rp/2}
+lxpb xpb ypb {fit*trim_p*lx_p/2}
+rxpb xpb ypb {rx_p/2}
+lypb ypb wp2 {fit*trim_p*ly_p/2}
+rypb ypb wp2 {ry_p/2}
+lleadp tp nleadp {fit*trim_p*llead_p}
 rleadp nleadp nringp {rlead_p}
 
 * secondary
-lsa ws1 nsa {fit*lsh}
-rsa nsa ts {rs/2}
-lsb ts nsb {fit*lsh}
-rsb nsb ws2 {rs/2}
-lleads ts nleads {fit*llead_s}
+lsa ws1 nsa {fit*trim_s*lsh}
+rsa nsa xsa {rs/2}
+lxsa xsa ysa {fit*trim_s*lx_s/2}
+rxsa xsa ysa {rx_s/2}
+lysa ysa ts {fit*trim_s*ly_s/2}
+rysa ysa ts {ry_s/2}
+lsb ts nsb {fit*trim_s*lsh}
+rsb nsb xsb {rs/2}
+lxsb xsb ysb {fit*trim_s*lx_s/2}
+rxsb xsb ysb {rx_s/2}
+lysb ysb ws2 {fit*trim_s*ly_s/2}
+rysb ysb ws2 {ry_s/2}
+lleads ts nleads {fit*trim_s*llead_s}
 rleads nleads nrings {rlead_s}
 
-* ground return, one conductor in both taps' paths, so the two couple fully; its metal1 loss is left out,
-* because the taps' supply and bias reach them by their own routing at dc, and the return's loss would only
-* damp the common mode
-.param ringed = {ground_l > 0}
-.param lring = {ringed ? ground_l : 1e-15}
-lringp nringp pct {fit*lring}
-lrings nrings sct {fit*lring}
+* ground returns, one for each tap's current from where it reaches the ground; the two share most of
+* their path, so they couple closely, though never fully, because each starts at its own tap
+.param ringed = {ground_lp > 0}
+.param lring_p = {ringed ? ground_lp : 1e-15} lring_s = {ringed ? ground_ls : 1e-15}
+lringp nringp pct {ret*lring_p}
+lrings nrings sct {ret*lring_s}
 
 * coupling between halves and windings
 kpp lpa lpb {khalf_p}
 kss lsa lsb {khalf_s}
-kaa lpa lsa {kside}
-kbb lpb lsb {kside}
-kab lpa lsb {kcross}
-kba lpb lsa {kcross}
+kaa lpa lsa {trim_k*kside}
+kbb lpb lsb {trim_k*kside}
+kab lpa lsb {trim_k*kcross}
+kba lpb lsa {trim_k*kcross}
 kleadpa lleadp lpa {mlead_p/sqrt(llead_p*lph)}
 kleadpb lleadp lpb {-mlead_p/sqrt(llead_p*lph)}
 kleadsa lleads lsa {mlead_s/sqrt(llead_s*lsh)}
@@ -198,28 +252,29 @@ kleadpsb lleadp lsb {-max(mlead_ps, 1e-21)/sqrt(llead_p*lsh)}
 kleadspa lleads lpa {max(mlead_sp, 1e-21)/sqrt(llead_s*lph)}
 kleadspb lleads lpb {-max(mlead_sp, 1e-21)/sqrt(llead_s*lph)}
 kleads lleadp lleads {max(mleads, 1e-21)/sqrt(llead_p*llead_s)}
-kring lringp lrings {ringed ? 1 : 1e-6}
-.func ringk(m, l) {ringed ? m/sqrt(ground_l*l) : 1e-9}
-kringppa lringp lpa {ringk(ground_pa, lph)}
-kringppb lringp lpb {ringk(ground_pb, lph)}
-kringplp lringp lleadp {ringk(ground_plead, llead_p)}
-kringpsa lringp lsa {ringk(ground_sa, lsh)}
-kringpsb lringp lsb {ringk(ground_sb, lsh)}
-kringpls lringp lleads {ringk(ground_slead, llead_s)}
-kringspa lrings lpa {ringk(ground_pa, lph)}
-kringspb lrings lpb {ringk(ground_pb, lph)}
-kringslp lrings lleadp {ringk(ground_plead, llead_p)}
-kringssa lrings lsa {ringk(ground_sa, lsh)}
-kringssb lrings lsb {ringk(ground_sb, lsh)}
-kringsls lrings lleads {ringk(ground_slead, llead_s)}
+kring lringp lrings {ringed ? ground_m/sqrt(ground_lp*ground_ls) : 1e-6}
+.func ringk(m, l, lr) {ringed ? m/sqrt(lr*l) : 1e-9}
+kringppa lringp lpa {ringk(ground_p_pa, lph, ground_lp)}
+kringppb lringp lpb {ringk(ground_p_pb, lph, ground_lp)}
+kringplp lringp lleadp {ringk(ground_p_plead, llead_p, ground_lp)}
+kringpsa lringp lsa {ringk(ground_p_sa, lsh, ground_lp)}
+kringpsb lringp lsb {ringk(ground_p_sb, lsh, ground_lp)}
+kringpls lringp lleads {ringk(ground_p_slead, llead_s, ground_lp)}
+kringspa lrings lpa {ringk(ground_s_pa, lph, ground_ls)}
+kringspb lrings lpb {ringk(ground_s_pb, lph, ground_ls)}
+kringslp lrings lleadp {ringk(ground_s_plead, llead_p, ground_ls)}
+kringssa lrings lsa {ringk(ground_s_sa, lsh, ground_ls)}
+kringssb lrings lsb {ringk(ground_s_sb, lsh, ground_ls)}
+kringsls lrings lleads {ringk(ground_s_slead, llead_s, ground_ls)}
 
 * capacitance of a trace to the substrate per um (Sakurai and Tamaru, 1983), and of neighbours
 * side by side on the same metal, edge to edge across the space
 .param unit_p = {eps*(1.15*width_p/height_tm2 + 2.80*pwr(thick_tm2/height_tm2, 0.222))}
 .param unit_s = {eps*(1.15*width_s/height_s + 2.80*pwr(thick_s/height_s, 0.222))}
-.param side_p = {eps*(0.03*width_p/height_tm2 + 0.83*thick_tm2/height_tm2 - 0.07*pwr(thick_tm2/height_tm2, 0.222))*pwr(height_tm2/space_p, 1.34)}
-.param side_s = {eps*(0.03*width_s/height_s + 0.83*thick_s/height_s - 0.07*pwr(thick_s/height_s, 0.222))*pwr(height_s/space_s, 1.34)}
+.param side_p = {edge*eps*(0.03*width_p/height_tm2 + 0.83*thick_tm2/height_tm2 - 0.07*pwr(thick_tm2/height_tm2, 0.222))*pwr(height_tm2/space_p, 1.34)}
+.param side_s = {edge*eps*(0.03*width_s/height_s + 0.83*thick_s/height_s - 0.07*pwr(thick_s/height_s, 0.222))*pwr(height_s/space_s, 1.34)}
 .param csub_p = {unit_p*length_p} csub_s = {secondary ? unit_s*length_s : 1e-21}
+.param cstub_p = {unit_p*path_p + 1e-21} cstub_s = {secondary ? unit_s*path_s + 1e-21 : 1e-21}
 
 * adjacent turns differ by 1/n of the winding's voltage along (n-1)/n of its length
 .param cturn_p = {side_p*length_p*(turns_p - 1)/turns_p/(turns_p*turns_p)}
@@ -231,46 +286,42 @@ kringsls lrings lleads {ringk(ground_slead, llead_s)}
 .param space_ps = {max(abs(radius_p - radius_s) - (width_p + width_s)/2, 1.0)}
 .param plate = {eps*(1.15*narrow/gap_tm + 2.80*pwr(thick_tm2/gap_tm, 0.222))}
 .param cwind = {!secondary ? 1e-21 : stacked ? plate*overlap :
-+ eps*(0.03*narrow/height_tm2 + 0.83*thick_tm2/height_tm2 - 0.07*pwr(thick_tm2/height_tm2, 0.222))*pwr(height_tm2/space_ps, 1.34)*overlap}
++ edge*eps*(0.03*narrow/height_tm2 + 0.83*thick_tm2/height_tm2 - 0.07*pwr(thick_tm2/height_tm2, 0.222))*pwr(height_tm2/space_ps, 1.34)*overlap}
 
 * stacked, the leads run one over the other; side by side, the inner winding's lead passes under the
 * outer winding on topmetal1, one trace width by the other across the oxide
 .param clead = {!secondary ? 1e-21 : stacked ? plate*min(lead_p, lead_s) :
 + eps*(1.15*width_p*width_s/gap_tm + 2.80*pwr(thick_tm2/gap_tm, 0.222)*min(width_p, width_s))}
 
-* silicon under the windings, from the kit's stack as gds2palace ships it (bulk 180 um at 2 s/m under the
-* epitaxial layer); the field reaches it over each trace's width and the oxide's height to either side
-.param eps_si = {11.9*8.854e-18} depth_si = 180.12 sigma_si = 2e-6
-.param area_p = {length_p*(width_p + 2*height_tm2)} area_s = {length_s*(width_s + 2*height_s)}
-.param csi_p = {eps_si*area_p/depth_si} csi_s = {secondary ? eps_si*area_s/depth_si : 1e-21}
-.param rsi_p = {depth_si/(sigma_si*area_p)} rsi_s = {depth_si/(sigma_si*area_s)}
+* the silicon under the transformer: the oxide of every lump on one side of the axis reaches the silicon
+* under that side, which reaches the surrounding ground across half the outline's edge; a winding's
+* differential field crosses from one side's silicon to the other's along that path, so the oxide sees it in
+* series; the silicon's capacitance and conductance share the geometry factor, so their ratio is the silicon's
+* relaxation time; a direct path between the two sides under the axis fitted to nothing and is left out
+.param eps_si = {11.9*8.854e-18} sigma_si = 2e-6
+.param outline = {8*tan(3.14159265/8)*max(outer_p, outer_s)}
+.param cbody = {eps_si*spread*outline/2} gbody = {sigma_si*spread*outline/2}
 
 * distributed capacitance as three lumps, weighted 1/6, 2/3, 1/6 along the winding (simpson's rule),
-* which stores the energy of a voltage that runs linearly from end to end
-* the windings are one-turn loops that run in step, end under end and tap under tap, so the same
-* weights hold between them
-cp1 wp1 bp1 {csub_p/6}
-cpct tp bpct {2*csub_p/3}
-cp2 wp2 bp2 {csub_p/6}
-cs1 ws1 bs1 {csub_s/6}
-csct ts bsct {2*csub_s/3}
-cs2 ws2 bs2 {csub_s/6}
-
-* the silicon under each lump, down to the grounded back of the die: above its dielectric relaxation
-* frequency (about 3 ghz) its capacitance, not its conductance, carries the current, so the oxide's
-* capacitance sees this one in series (yue and wong, 2000), which keeps the self-resonance up
-csip1 bp1 0 {csi_p/6}
-csipct bpct 0 {2*csi_p/3}
-csip2 bp2 0 {csi_p/6}
-csis1 bs1 0 {csi_s/6}
-csisct bsct 0 {2*csi_s/3}
-csis2 bs2 0 {csi_s/6}
-rsip1 bp1 0 {6*rsi_p}
-rsipct bpct 0 {1.5*rsi_p}
-rsip2 bp2 0 {6*rsi_p}
-rsis1 bs1 0 {6*rsi_s}
-rsisct bsct 0 {1.5*rsi_s}
-rsis2 bs2 0 {6*rsi_s}
+* which stores the energy of a voltage that runs linearly from end to end; the tap's lump sits on both
+* sides; the terminal paths sit at the ends; the windings are one-turn loops that run in step, end under
+* end and tap under tap, so the same weights hold between them
+cp1 wp1 sia {oxide*csub_p/6}
+cpcta tp sia {oxide*csub_p/3}
+cpctb tp sib {oxide*csub_p/3}
+cp2 wp2 sib {oxide*csub_p/6}
+cs1 ws1 sia {oxide*csub_s/6}
+cscta ts sia {oxide*csub_s/3}
+csctb ts sib {oxide*csub_s/3}
+cs2 ws2 sib {oxide*csub_s/6}
+cstp1 p1 sia {oxide*cstub_p}
+cstp2 p2 sib {oxide*cstub_p}
+csts1 s1 sia {oxide*cstub_s}
+csts2 s2 sib {oxide*cstub_s}
+cbodya sia 0 {cbody}
+rbodya sia 0 {1/gbody}
+cbodyb sib 0 {cbody}
+rbodyb sib 0 {1/gbody}
 cturnp wp1 wp2 {max(cturn_p, 1e-18)}
 cturns ws1 ws2 {max(cturn_s, 1e-18)}
 cw1 wp1 ws1 {cwind/6}
@@ -278,8 +329,8 @@ cwct tp ts {2*cwind/3}
 cw2 wp2 ws2 {cwind/6}
 
 * leads to the substrate, and to each other
-cleadp pct 0 {max(unit_p*lead_p, 1e-21)}
-cleads sct 0 {secondary ? unit_s*lead_s : 1e-21}
+cleadp pct 0 {max(oxide*unit_p*lead_p, 1e-21)}
+cleads sct 0 {secondary ? oxide*unit_s*lead_s : 1e-21}
 clead pct sct {clead}
 
 .ends unavar_xfmr

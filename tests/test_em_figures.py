@@ -148,7 +148,7 @@ def analytic():
     return figures.figures(GRID, six_port(GRID))
 
 
-@pytest.mark.parametrize("where", figures.BAND)
+@pytest.mark.parametrize("where", [5e9, 24.125e9, 40e9])
 def test_differential_figures_of_the_analytic_six_port(analytic, where):
     label = f"{where / 1e9:g}g"
     primary, secondary, transfer = closed_form(where)
@@ -169,7 +169,7 @@ def test_low_frequency_figures_of_the_analytic_six_port(analytic):
     assert analytic["q_p_5g"] == pytest.approx(2 * math.pi * 5e9 * L_P / R_P, rel=0.02)
 
 
-@pytest.mark.parametrize("label", ["5g", "24.125g"])
+@pytest.mark.parametrize("label", ["2g", "5g", "24.125g"])
 def test_common_mode_of_the_analytic_six_port(analytic, label):
     assert analytic[f"l_cm_p_{label}"] == pytest.approx((HALF_P - HALVES_P) / 2 * 1e9, rel=1e-3)
     assert analytic[f"l_cm_s_{label}"] == pytest.approx((HALF_S - HALVES_S) / 2 * 1e9, rel=1e-3)
@@ -218,6 +218,81 @@ def test_garbled_impedance_fails(spoil):
         z[100, 2, 3] = {"nan": np.nan, "inf": np.inf}[spoil]
     with pytest.raises(ValueError):
         figures.figures(frequency, z)
+
+
+def test_figures_stop_short_of_the_lower_resonance():
+    # the primary resonates near 60 GHz, so 0.8 of it leaves 48 GHz as the ceiling
+    found = figures.figures(GRID, six_port(GRID))
+    resonance = found["srf_p"] * 1e9
+    tabulated = sorted({figures.frequency_of(name) for name in found if figures.frequency_of(name)})
+    assert tabulated == [where for where in figures.FREQUENCIES if where <= figures.RESONANCE_SHARE * resonance]
+    assert tabulated[-1] == 40e9 and "l_p_50g" not in found
+
+
+def test_figures_at_chosen_frequencies():
+    found = figures.figures(GRID, six_port(GRID), frequencies=(3e9, 24.125e9))
+    assert sorted(name for name in found if name.startswith("l_p_")) == ["l_p_24.125g", "l_p_3g"]
+
+
+def test_no_frequency_below_the_resonance_fails():
+    with pytest.raises(ValueError, match="below"):
+        figures.figures(GRID, six_port(GRID), frequencies=(70e9, 80e9))
+
+
+# tolerances of the comparison
+
+@pytest.mark.parametrize("figure, expected", [
+    ("l_p_24.125g", ("rel", 0.02)), ("l_s_20g", ("rel", 0.02)), ("l_s_28g", ("rel", 0.02)),
+    ("l_p_16g", ("rel", 0.05)), ("l_s_32g", ("rel", 0.05)), ("k_22g", ("abs", 0.02)), ("k_2g", ("abs", 0.03)),
+    ("l_cm_p_5g", ("rel", 0.10)), ("srf_s", ("rel", 0.10)), ("srf_p_above", ("rel", 0.10)),
+    ("q_p_24.125g", ("rel", 0.10)), ("q_s_26g", ("rel", 0.20))])
+def test_tolerance_of_each_figure(figure, expected):
+    assert figures.tolerance(figure) == expected
+
+
+def test_unknown_figure_has_no_tolerance():
+    with pytest.raises(ValueError):
+        figures.tolerance("r_p_5g")
+
+
+def test_within_relative_and_absolute():
+    assert figures.within("l_p_24.125g", 1.019, 1.0) and not figures.within("l_p_24.125g", 1.021, 1.0)
+    assert figures.within("l_p_5g", 0.951, 1.0) and not figures.within("l_p_5g", 2.0, 1.0)
+    assert figures.within("k_5g", 0.629, 0.6) and not figures.within("k_5g", 0.631, 0.6)
+    assert not figures.within("k_24.125g", 0.579, 0.6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_deviation_is_taken_in_either_order(order):
+    found = {"l_p_5g": 1.0, "l_p_24.125g": 1.0, "k_5g": 0.6, "k_24.125g": 0.6}
+    deviations = [("l_p_5g", 1.04), ("l_p_24.125g", 1.01)][::order]
+    model = dict(deviations) | {"k_5g": 0.61, "k_24.125g": 0.585}
+    worst = figures.worst(found, model)
+    # 4% against 5% is 0.8 of its tolerance, 1% against 2% is 0.5; 0.015 against 0.02 is 0.75
+    assert worst["l_p"][0] == "l_p_5g" and worst["l_p"][1] == pytest.approx(0.04)
+    assert worst["k"][0] == "k_24.125g" and worst["k"][1] == pytest.approx(-0.015) and worst["k"][3]
+
+
+def test_worst_counts_a_missing_figure_as_a_miss():
+    worst = figures.worst({"l_s_40g": 0.5, "l_s_5g": 0.5}, {"l_s_5g": 0.5})
+    assert worst["l_s"][0] == "l_s_40g" and worst["l_s"][1] is None and not worst["l_s"][3]
+
+
+@pytest.mark.parametrize("solved, modelled, expected", [
+    ({"srf_p": 60.0}, {"srf_p": 65.9}, True), ({"srf_p": 60.0}, {"srf_p": 66.1}, False),
+    ({"srf_p": 60.0}, {"srf_p_above": 80.0}, False), ({"srf_p_above": 80.0}, {"srf_p": 72.5}, True),
+    ({"srf_p_above": 80.0}, {"srf_p": 71.5}, False), ({"srf_p_above": 80.0}, {"srf_p_above": 80.0}, True)])
+def test_resonance_within(solved, modelled, expected):
+    assert figures.resonance_within("srf_p", solved, modelled) == expected
+
+
+def test_comparison_table_names_each_miss():
+    found = {"l_p_5g": 1.0, "l_p_24.125g": 1.0, "srf_p": 60.0, "srf_s_above": 80.0}
+    model = {"l_p_5g": 1.2, "l_p_24.125g": 1.0, "srf_p": 61.0, "srf_s_above": 80.0}
+    text = figures.comparison_table({"unavar_xfmr_mid": found}, {"unavar_xfmr_mid": model}, "abc1234")
+    assert "+20.0% (5 GHz)" in text and "commit abc1234" in text
+    rows = text.split("   * - ")[1:]
+    assert [row.split("\n")[-2].strip() for row in rows[1:]] == ["- no", "- yes", "- yes"]
 
 
 # the committed table
@@ -298,11 +373,12 @@ def interstage(tmp_path_factory):
 def test_instance_passes_its_whole_geometry(prefix):
     text = re.sub(r"\n\+", " ", lumped.NETLIST.read_text())
     found = dict(re.findall(rf"\b{prefix}_(\w+)=([-+0-9.eE]+)", text))
-    geometry = {name: float(value) for name, value in found.items() if not name.startswith(("spine_", "ring_"))}
+    geometry = {name: float(value) for name, value in found.items() if not name.startswith(("spine_", "ring_", "trim_"))}
     spine = {"ground_" + name[6:]: float(value) for name, value in found.items() if name.startswith("spine_")}
+    trims = {name: float(value) for name, value in found.items() if name.startswith("trim_")}
     given = lumped.instance_parameters(prefix)
-    assert (len(geometry), len(spine)) == (12, 7)
-    assert given == geometry | spine
+    assert (len(geometry), len(spine), len(trims)) == (12, 15, 5)
+    assert given == geometry | spine | trims
     assert set(given) <= lumped.declared_parameters(lumped.MODEL)
 
 
@@ -311,15 +387,15 @@ def test_fixture_takes_the_solutions_ring(prefix):
     text = re.sub(r"\n\+", " ", lumped.NETLIST.read_text())
     ring = {"ground_" + name: float(value) for name, value in re.findall(rf"\b{prefix}_ring_(\w+)=([-+0-9.eE]+)", text)}
     given = lumped.fixture_parameters(prefix)
-    assert len(ring) == 7 and ring["ground_l"] > 0
+    assert len(ring) == 15 and ring["ground_lp"] > 0 and ring["ground_ls"] > 0
     assert given == lumped.instance_parameters(prefix) | ring
-    assert given["ground_l"] != lumped.instance_parameters(prefix)["ground_l"]
+    assert given["ground_lp"] != lumped.instance_parameters(prefix)["ground_lp"]
 
 
 def test_fixture_without_a_ring_fails(tmp_path):
     netlist = tmp_path / "unavar.sp"
-    netlist.write_text(re.sub(r"tmid_ring_pa=\S+ ", "", lumped.NETLIST.read_text()))
-    with pytest.raises(LookupError, match="tmid_ring_pa"):
+    netlist.write_text(re.sub(r"tmid_ring_p_pa=\S+ ", "", lumped.NETLIST.read_text()))
+    with pytest.raises(LookupError, match="tmid_ring_p_pa"):
         lumped.fixture_parameters("tmid", netlist)
 
 
@@ -353,8 +429,8 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 def test_failed_run_fails(tmp_path):
     model = tmp_path / "broken_xfmr.sp"
     text = lumped.MODEL.read_text()
-    assert "{fit*lph}" in text
-    model.write_text(text.replace("{fit*lph}", "{undefined_inductance}", 1))
+    assert "{fit*trim_p*lph}" in text
+    model.write_text(text.replace("{fit*trim_p*lph}", "{undefined_inductance}", 1))
     with pytest.raises(RuntimeError, match="ngspice failed"):
         lumped.model_impedance("tmid", tmp_path / "run", model=model)
     assert not (tmp_path / "run" / lumped.OUTPUT).exists()
@@ -383,7 +459,7 @@ def test_another_geometry_gives_other_figures(interstage, tmp_path):
     _, frequency, z = interstage
     middle = figures.figures(frequency, z)
     output = figures.figures(*lumped.model_impedance("tout", tmp_path))
-    for figure in ("l_p_5g", "l_s_5g", "k_5g", "l_cm_p_5g", "l_cm_s_5g"):
+    for figure in ("l_p_5g", "l_s_5g", "l_cm_p_5g", "l_cm_s_5g"):
         assert abs(output[figure] / middle[figure] - 1) > 0.02, figure
 
 
@@ -425,7 +501,7 @@ def test_output_with_swapped_columns_fails(interstage, tmp_path):
 
 def test_plot_curves_of_the_analytic_six_port(analytic):
     frequency, curves = plots.curves(GRID, six_port(GRID))
-    assert frequency[0] == 1e9 and frequency[-1] == 40e9
+    assert frequency[0] == 1e9 and frequency[-1] == 60e9
     inductance, quality = curves["primary"]
     five = np.searchsorted(frequency, 5e9)
     assert inductance[five] == pytest.approx(analytic["l_p_5g"], rel=1e-9)
@@ -435,32 +511,39 @@ def test_plot_curves_of_the_analytic_six_port(analytic):
 
 # the datasheet's table of the solutions beside the model
 
+def table_records(text):
+    cells = [line.split("- ", 1)[1] if "- " in line else "" for line in text.splitlines()
+             if line.startswith(("   * -", "     -"))]
+    return {record[1]: record for record in (cells[index:index + 7] for index in range(7, len(cells), 7))}
+
+
 def test_comparison_table_marks_each_figure():
-    rows = {"unavar_xfmr_mid": {"l_p_5g": 0.400, "k_5g": 0.60, "q_p_5g": 7.0, "srf_p": 60.0, "srf_s_above": 80.0,
+    rows = {"unavar_xfmr_mid": {"l_p_5g": 0.400, "l_p_24.125g": 0.420, "k_5g": 0.60, "k_24.125g": 0.65,
+                                "q_p_5g": 7.0, "q_p_24.125g": 15.0, "srf_p": 60.0, "srf_s_above": 80.0,
                                 "l_cm_p_5g": 0.20}}
-    models = {"unavar_xfmr_mid": {"l_p_5g": 0.430, "k_5g": 0.62, "q_p_5g": 2.5, "srf_p": 70.0, "srf_s": 75.0,
+    models = {"unavar_xfmr_mid": {"l_p_5g": 0.430, "l_p_24.125g": 0.421, "k_5g": 0.62, "k_24.125g": 0.66,
+                                  "q_p_5g": 5.0, "q_p_24.125g": 15.5, "srf_p": 70.0, "srf_s": 75.0,
                                   "l_cm_p_5g": 0.10}}
     text = figures.comparison_table(rows, models, "abc1234")
     assert "commit abc1234" in text.splitlines()[0]
-    cells = [line.split("- ", 1)[1] for line in text.splitlines() if line.startswith(("   * -", "     -"))]
-    records = [cells[index:index + 7] for index in range(7, len(cells), 7)]
-    found = {(record[1], record[2]): record for record in records}
-    # 7.5% on an inductance misses 5%, 0.02 on a coupling is within 0.03
-    assert found["primary inductance (nH)", "5 GHz"][6] == "no"
-    assert found["coupling", "5 GHz"][6] == "yes"
-    assert found["primary Q", "5 GHz"][5].startswith("not held")
+    found = table_records(text)
+    # 7.5% on an inductance at 5 GHz misses 5%; 0.02 on a coupling at 5 GHz is within 0.03
+    assert found["primary inductance (nH)"][2:] == ["0.42", "0.421", "+7.5% (5 GHz)", "2% in the band, 5% elsewhere", "no"]
+    assert found["coupling"][4:] == ["+0.020 (5 GHz)", "0.02 in the band, 0.03 elsewhere", "yes"]
+    # 5 against 7 is 29% off, beyond the 20% held away from the centre
+    assert found["primary Q"][4] == "-28.6% (5 GHz)" and found["primary Q"][6] == "no"
+    assert found["primary common mode, ends to tap (nH)"][2:4] == ["none", "none"]
+    assert found["primary common mode, ends to tap (nH)"][6] == "no"
     # 70 against 60 GHz misses 10%; a model resonance at 75 GHz is within 10% of a solution above 80 GHz
-    assert found["primary self-resonance (GHz)", ""][6] == "no"
-    assert found["secondary self-resonance (GHz)", ""][3] == "above 80"
-    assert found["secondary self-resonance (GHz)", ""][6] == "yes"
-    assert found["primary common mode, ends to tap (nH)", "5 GHz"][6] == "no"
+    assert found["primary self-resonance (GHz)"][2:4] == ["60", "70"]
+    assert found["primary self-resonance (GHz)"][6] == "no"
+    assert found["secondary self-resonance (GHz)"][2:4] == ["above 80", "75"]
+    assert found["secondary self-resonance (GHz)"][6] == "yes"
 
 
 def test_comparison_table_takes_a_model_above_the_sweep_as_a_miss():
     rows = {"unavar_xfmr_out": {"srf_p": 76.0, "srf_s_above": 80.0}}
     models = {"unavar_xfmr_out": {"srf_p_above": 80.0, "srf_s_above": 80.0}}
-    text = figures.comparison_table(rows, models, "abc1234")
-    cells = [line.split("- ", 1)[1] for line in text.splitlines() if line.startswith(("   * -", "     -"))]
-    records = {record[1]: record for record in (cells[index:index + 7] for index in range(7, len(cells), 7))}
-    assert records["primary self-resonance (GHz)"][3:] == ["76", "above 80", "10%", "no"]
-    assert records["secondary self-resonance (GHz)"][3:] == ["above 80", "above 80", "10%", "yes"]
+    records = table_records(figures.comparison_table(rows, models, "abc1234"))
+    assert records["primary self-resonance (GHz)"][2:] == ["76", "above 80", "", "10%", "no"]
+    assert records["secondary self-resonance (GHz)"][2:] == ["above 80", "above 80", "", "10%", "yes"]

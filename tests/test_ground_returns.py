@@ -28,33 +28,50 @@ def test_netlist_block_is_what_the_drawing_gives():
 
 def test_straight_spine_against_a_bar():
     windings, paths = ground.return_paths("tmid")
-    path, width = paths["spine"]
-    length = abs(path[0, 1] - path[-1, 1])
-    found = ground.return_figures(windings, path, width)["l"]
-    assert found == pytest.approx(bar(length, width, ground.METAL1[1]), rel=0.03)
+    for tap in ("p", "s"):
+        path, width = paths["spine"][tap]
+        length = abs(path[0, 1] - path[-1, 1])
+        found = ground.return_figures(windings, paths["spine"])["l" + tap]
+        assert found == pytest.approx(bar(length, width, ground.METAL1[1]), rel=0.03)
+
+
+@pytest.mark.parametrize("prefix", ["tin", "tmid", "tout"])
+def test_each_tap_returns_from_its_own_pin(prefix):
+    # the taps' pins lie at different heights, so the two returns share most but not all of the spine
+    windings, paths = ground.return_paths(prefix)
+    primary, secondary = (paths["spine"][tap][0] for tap in ("p", "s"))
+    assert primary[-1, 1] == secondary[-1, 1]
+    assert abs(primary[0, 1] - secondary[0, 1]) > 3
+    for kind in ("spine", "ring"):
+        values = ground.return_figures(windings, paths[kind])
+        coupling = values["m"] / math.sqrt(values["lp"] * values["ls"])
+        assert 0.95 < coupling < 0.9999, kind
 
 
 @pytest.mark.parametrize("prefix", ["tin", "tmid", "tout"])
 def test_spine_is_symmetric_and_the_ring_is_not(prefix):
     windings, paths = ground.return_paths(prefix)
-    spine = ground.return_figures(windings, *paths["spine"])
-    ring = ground.return_figures(windings, *paths["ring"])
+    spine = ground.return_figures(windings, paths["spine"])
+    ring = ground.return_figures(windings, paths["ring"])
     # the halves run up the right (a) and down the left (b), against the return's downward current
-    for side in ("p", "s"):
-        assert spine[side + "a"] < 0 < spine[side + "b"]
-        assert spine[side + "a"] == pytest.approx(-spine[side + "b"], rel=1e-6)
-        assert ring[side + "a"] < -3 * ring[side + "b"] < 0
-    assert ring["l"] > 1.5 * spine["l"]
+    for tap in ("p", "s"):
+        for side in ("p", "s"):
+            assert spine[f"{tap}_{side}a"] < 0 < spine[f"{tap}_{side}b"]
+            assert spine[f"{tap}_{side}a"] == pytest.approx(-spine[f"{tap}_{side}b"], rel=1e-6)
+            assert ring[f"{tap}_{side}a"] < -3 * ring[f"{tap}_{side}b"] < 0
+        assert ring["l" + tap] > 1.5 * spine["l" + tap]
 
 
 def test_reversed_spine_flips_its_mutuals():
     windings, paths = ground.return_paths("tin")
-    path, width = paths["spine"]
-    forward = ground.return_figures(windings, path, width)
-    backward = ground.return_figures(windings, path[::-1].copy(), width)
-    assert backward["l"] == pytest.approx(forward["l"], rel=1e-9)
-    for name in ("pa", "pb", "plead", "sa", "sb", "slead"):
-        assert backward[name] == pytest.approx(-forward[name], rel=1e-9)
+    forward = ground.return_figures(windings, paths["spine"])
+    backward = ground.return_figures(windings, {tap: (path[::-1].copy(), width)
+                                                for tap, (path, width) in paths["spine"].items()})
+    for name in ("lp", "ls", "m"):
+        assert backward[name] == pytest.approx(forward[name], rel=1e-9)
+    for tap in ("p", "s"):
+        for name in ("pa", "pb", "plead", "sa", "sb", "slead"):
+            assert backward[f"{tap}_{name}"] == pytest.approx(-forward[f"{tap}_{name}"], rel=1e-9)
 
 
 def test_block_carries_every_figure_for_both_returns():
@@ -82,7 +99,7 @@ def test_geometry_missing_from_the_netlist_fails(tmp_path):
 
 def test_check_fails_on_a_stale_block(tmp_path, monkeypatch, capsys):
     netlist = tmp_path / "unavar.sp"
-    netlist.write_text(re.sub(r"tin_spine_l=\S+", "tin_spine_l=1e-9", ground.NETLIST.read_text()))
+    netlist.write_text(re.sub(r"tin_spine_lp=\S+", "tin_spine_lp=1e-9", ground.NETLIST.read_text()))
     monkeypatch.setattr(sys, "argv", ["ground.py", "--netlist", str(netlist), "--check"])
     with pytest.raises(SystemExit) as stop:
         ground.main()

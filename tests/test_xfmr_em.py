@@ -13,9 +13,9 @@ FIXTURE = HERE / "fixtures" / "kit_em_octagon_2nh"
 XFMR = HERE.parent / "spice" / "unavar_xfmr.sp"
 
 # the comparison asked of the model: inductance at 2 to 3 GHz and the self-resonance
-INDUCTANCE_TOLERANCE = 0.10
-RESONANCE_TOLERANCE = 0.15
-# a resonance 15% off at the right inductance is a capacitance about 30% off
+INDUCTANCE_TOLERANCE = 0.05
+RESONANCE_TOLERANCE = 0.10
+# a resonance 10% off at the right inductance is a capacitance about 21% off
 CAPACITANCE_TOLERANCE = (1 + RESONANCE_TOLERANCE) ** 2 - 1
 LOW_BAND = np.array([2e9, 2.5e9, 3e9])
 SWEEP = np.arange(1e9, 30.05e9, 0.05e9)
@@ -138,12 +138,6 @@ def test_field_solution_matches_its_readme():
 
 # the model against the field solution
 
-MISS = pytest.mark.xfail(strict=True, raises=ValueError, reason=(
-    "the model's octagon resonates at 38.1 GHz (same deck swept to 80 GHz), above the deck's 30 GHz, against "
-    "22.75 GHz in the kit's field solution: with the silicon in series under the oxide it has too little "
-    "capacitance for this two-turn winding"))
-
-
 def test_model_inductance_against_field_solution(tmp_path):
     time, voltage, current = field_solution()
     field = em_port.inductance(LOW_BAND, em_port.port_impedance(time, voltage, current, LOW_BAND))
@@ -152,7 +146,6 @@ def test_model_inductance_against_field_solution(tmp_path):
     assert model == pytest.approx(field, rel=INDUCTANCE_TOLERANCE)
 
 
-@MISS
 def test_model_resonance_against_field_solution(tmp_path):
     time, voltage, current = field_solution()
     field = em_port.first_resonance(SWEEP, em_port.port_impedance(time, voltage, current, SWEEP))
@@ -161,7 +154,6 @@ def test_model_resonance_against_field_solution(tmp_path):
     assert model == pytest.approx(field, rel=RESONANCE_TOLERANCE)
 
 
-@MISS
 def test_model_capacitance_against_field_solution(tmp_path):
     time, voltage, current = field_solution()
     field_low = em_port.inductance(LOW_BAND, em_port.port_impedance(time, voltage, current, LOW_BAND)).mean()

@@ -389,9 +389,11 @@ def model(tmp_path_factory):
 
     def run(prefix):
         if prefix not in runs:
-            # the filament sum holds the windings and leads alone, so the model's terminal paths, ground return
-            # and fitted scale are left out here
-            given = dict(xf.instance_parameters(AMPLIFIER, prefix), terminals=0, ground_l=0, fit=1)
+            # the filament sum holds the windings and leads alone in the inductive limit, so the model's terminal
+            # paths, ground return, scales calibrated on the field solutions, and crowding and skin sections are
+            # left out here
+            given = dict(xf.instance_parameters(AMPLIFIER, prefix), terminals=0, ground_lp=0, ground_ls=0, fit=1,
+                         trim_p=1, trim_s=1, trim_k=1, crowd_l=0, skin_l=0)
             runs[prefix] = xf.model_port_matrix(HALVES, XFMR, given, tmp_path_factory.mktemp(prefix))
         return runs[prefix]
     return run

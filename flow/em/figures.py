@@ -6,7 +6,12 @@ from pathlib import Path
 import numpy as np
 
 TERMINALS = ("p1", "p2", "pct", "s1", "s2", "sct")
-BAND = (5e9, 24.125e9)
+
+# the frequencies of the comparison; a transformer's figures are tabulated up to a share of the lowest
+# resonance of its windings, differential or common-mode, because nearer to it a winding's apparent
+# inductance and q are the resonance's own, which the self-resonance figures hold
+FREQUENCIES = (2e9, 3e9, 5e9, 8e9, 12e9, 16e9, 20e9, 22e9, 24.125e9, 26e9, 28e9, 32e9, 40e9, 50e9, 60e9, 70e9, 80e9)
+RESONANCE_SHARE = 0.8
 TRANSFORMERS = ("unavar_xfmr_in", "unavar_xfmr_mid", "unavar_xfmr_out")
 
 # the octagon's comparison with the kit's openEMS solution
@@ -107,7 +112,11 @@ def at(frequency, values, where):
     return np.interp(where, frequency, values.real) + 1j * np.interp(where, frequency, values.imag)
 
 
-def figures(frequency, z):
+def label(where):
+    return f"{where / 1e9:g}g"
+
+
+def figures(frequency, z, frequencies=FREQUENCIES):
     """Inductances in nH, Q, couplings and self-resonances in GHz of a six-port impedance matrix."""
     z = np.asarray(z)
     if z.ndim != 3 or z.shape[1:] != (6, 6) or len(frequency) != len(z):
@@ -119,27 +128,42 @@ def figures(frequency, z):
     mutual = between(z, PRIMARY, SECONDARY)
     common_p = between(z, COMMON_P, COMMON_P)
     common_s = between(z, COMMON_S, COMMON_S)
+
+    # a winding that does not resonate within the sweep gets the sweep's top as a bound; the common modes'
+    # own resonances set the ceiling too, though they are not compared
     found = {}
-    for where in BAND:
-        label = f"{where / 1e9:g}g"
+    ceiling = frequency[-1]
+    for winding, values in (("p", primary), ("s", secondary), ("cm_p", common_p), ("cm_s", common_s)):
+        try:
+            resonance = first_resonance(frequency, values)
+        except ValueError:
+            if not winding.startswith("cm_"):
+                found[f"srf_{winding}_above"] = frequency[-1] / 1e9
+            continue
+        if not winding.startswith("cm_"):
+            found[f"srf_{winding}"] = resonance / 1e9
+        ceiling = min(ceiling, RESONANCE_SHARE * resonance)
+
+    table = {}
+    for where in frequencies:
+        if where > ceiling:
+            continue
+        tag = label(where)
         zp, zs, zm = (at(frequency, values, where) for values in (primary, secondary, mutual))
         w = 2 * math.pi * where
         if zp.imag <= 0 or zs.imag <= 0:
-            raise ValueError(f"a winding is not inductive at {label}")
-        found[f"l_p_{label}"] = zp.imag / w * 1e9
-        found[f"l_s_{label}"] = zs.imag / w * 1e9
-        found[f"q_p_{label}"] = zp.imag / zp.real
-        found[f"q_s_{label}"] = zs.imag / zs.real
-        found[f"k_{label}"] = zm.imag / math.sqrt(zp.imag * zs.imag)
-        found[f"l_cm_p_{label}"] = at(frequency, common_p, where).imag / w * 1e9
-        found[f"l_cm_s_{label}"] = at(frequency, common_s, where).imag / w * 1e9
-    # a winding that does not resonate within the sweep gets the sweep's top as a bound
-    for winding, values in (("p", primary), ("s", secondary)):
-        try:
-            found[f"srf_{winding}"] = first_resonance(frequency, values) / 1e9
-        except ValueError:
-            found[f"srf_{winding}_above"] = frequency[-1] / 1e9
-    return found
+            raise ValueError(f"a winding is not inductive at {tag}")
+        table[f"l_p_{tag}"] = zp.imag / w * 1e9
+        table[f"l_s_{tag}"] = zs.imag / w * 1e9
+        table[f"q_p_{tag}"] = zp.imag / zp.real
+        table[f"q_s_{tag}"] = zs.imag / zs.real
+        table[f"k_{tag}"] = zm.imag / math.sqrt(zp.imag * zs.imag)
+        table[f"l_cm_p_{tag}"] = at(frequency, common_p, where).imag / w * 1e9
+        table[f"l_cm_s_{tag}"] = at(frequency, common_s, where).imag / w * 1e9
+    if not table:
+        raise ValueError("no frequency of the comparison lies below the windings' resonance")
+    table.update(found)
+    return table
 
 
 # the committed table
@@ -221,54 +245,126 @@ def compare_octagon(solution, fixture):
     return "\n".join(lines) + "\n"
 
 
-# the lumped model is held to each solution within these, in tests/test_xfmr_em_solutions.py
-TOLERANCES = {"l_p": ("rel", 0.05), "l_s": ("rel", 0.05), "k": ("abs", 0.03), "l_cm_p": ("rel", 0.15),
-              "l_cm_s": ("rel", 0.15), "srf_p": ("rel", 0.10), "srf_s": ("rel", 0.10)}
+# the lumped model is held to each solution within these, in tests/test_xfmr_em_solutions.py: inductance and
+# coupling closer in the band, where a 1% error moves the tuned tanks by half a percent, and q, which the
+# model has with its own loss set (loss=1), closest at the centre
+BAND_EDGES = (20e9, 28e9)
+CENTRE = 24.125e9
 NAMES = {"l_p": "primary inductance (nH)", "l_s": "secondary inductance (nH)", "q_p": "primary Q",
          "q_s": "secondary Q", "k": "coupling", "l_cm_p": "primary common mode, ends to tap (nH)",
          "l_cm_s": "secondary common mode, ends to tap (nH)", "srf_p": "primary self-resonance (GHz)",
          "srf_s": "secondary self-resonance (GHz)"}
 
 
+def tolerance(figure):
+    """('rel' or 'abs', limit) to which the model's figure is held against the solution's."""
+    base = kind(figure)
+    where = frequency_of(figure)
+    inside = where is not None and BAND_EDGES[0] <= where <= BAND_EDGES[1]
+    if base in ("l_p", "l_s"):
+        return "rel", 0.02 if inside else 0.05
+    if base == "k":
+        return "abs", 0.02 if inside else 0.03
+    if base in ("l_cm_p", "l_cm_s"):
+        return "rel", 0.10
+    if base in ("srf_p", "srf_s"):
+        return "rel", 0.10
+    if base in ("q_p", "q_s"):
+        return "rel", 0.10 if where == CENTRE else 0.20
+    raise ValueError(f"{figure} is no figure of the comparison")
+
+
+def within(figure, modelled, solved):
+    """Whether the model's figure lies within its tolerance of the solution's (plain figures, no bounds)."""
+    mode, limit = tolerance(figure)
+    if mode == "abs":
+        return abs(modelled - solved) <= limit
+    return abs(modelled / solved - 1) <= limit
+
+
 def kind(figure):
+    """The figure's name without its frequency, as l_p for l_p_24.125g."""
     base = figure.removesuffix("_above")
-    for band in ("_5g", "_24.125g"):
-        base = base.removesuffix(band)
-    return base
+    return re.sub(r"_[0-9.]+g$", "", base)
+
+
+def frequency_of(figure):
+    """The frequency in Hz of a tabulated figure, or None for a self-resonance."""
+    found = re.search(r"_([0-9.]+)g$", figure)
+    return float(found.group(1)) * 1e9 if found else None
+
+
+def deviation(figure, modelled, solved):
+    """The model's difference from the solution in the figure's own measure: relative or absolute."""
+    mode, _ = tolerance(figure)
+    return modelled - solved if mode == "abs" else modelled / solved - 1
+
+
+def worst(found, model):
+    """By figure kind: the largest deviation relative to its tolerance over the tabulated frequencies, as
+    (figure, deviation, tolerance, within); a figure that the model does not have counts as a miss."""
+    result = {}
+    for figure, solved in found.items():
+        base = kind(figure)
+        if base.startswith("srf_"):
+            continue
+        modelled = model.get(figure)
+        mode, limit = tolerance(figure)
+        if modelled is None:
+            entry = (figure, None, limit, False)
+            share = float("inf")
+        else:
+            difference = deviation(figure, modelled, solved)
+            share = abs(difference) / limit
+            entry = (figure, difference, limit, share <= 1)
+        if base not in result or share > result[base][0]:
+            result[base] = (share, entry)
+    return {base: entry for base, (_, entry) in result.items()}
+
+
+def resonance_within(figure, found, model):
+    """A self-resonance in the sweep is held to its tolerance; one above the sweep bounds the model's from below."""
+    _, limit = tolerance(figure)
+    if figure in found:
+        return figure in model and abs(model[figure] / found[figure] - 1) <= limit
+    bound = found[figure + "_above"]
+    modelled = model.get(figure, model.get(figure + "_above"))
+    return modelled is not None and modelled >= bound * (1 - limit)
 
 
 def comparison_table(rows, models, commit):
-    """The solutions beside the lumped model, as a reStructuredText list-table."""
+    """The solutions beside the lumped model with the windings' own loss, as a reStructuredText list-table:
+    each figure at 24.125 GHz and its largest deviation over the tabulated frequencies."""
     lines = [f".. generated by make em (flow/em/figures.py) from field solutions of the layout on commit {commit}",
              "", ".. list-table::", "   :header-rows: 1", "",
-             "   * - Transformer", "     - Figure", "     - At", "     - Field solution", "     - Lumped model",
-             "     - Held to", "     - Within"]
+             "   * - Transformer", "     - Figure", "     - Field solution at 24.125 GHz",
+             "     - Lumped model at 24.125 GHz", "     - Largest deviation (at)", "     - Held to", "     - Within"]
+    centre = label(CENTRE)
     for name, found in rows.items():
         model = models[name]
-        for figure, solved in found.items():
-            base = kind(figure)
-            at_text = "5 GHz" if figure.endswith("_5g") else "24.125 GHz" if "24.125" in figure else ""
-            modelled = model.get(figure, model.get(figure.removesuffix("_above"), model.get(figure + "_above")))
-            above = figure.endswith("_above")
-            shown = f"above {solved:.4g}" if above else f"{solved:.4g}"
-            model_above = (figure + "_above") in model or (above and figure in model)
-            model_shown = "none" if modelled is None else (f"above {modelled:.4g}" if model_above else f"{modelled:.4g}")
-            if base not in TOLERANCES:
-                held, within = "not held (the model's Q is the specification's 12 at 24.125 GHz)", ""
-            else:
-                mode, limit = TOLERANCES[base]
-                held = f"{limit:g}" if mode == "abs" else f"{100 * limit:g}%"
-                if model_above and not above:
-                    # a resonance above the sweep cannot be shown within the tolerance of one inside it
-                    within = "no"
-                elif above or model_above:
-                    within = "yes" if (modelled is not None and modelled >= solved * (1 - limit)) else "no"
-                elif mode == "abs":
-                    within = "yes" if abs(modelled - solved) <= limit else "no"
-                else:
-                    within = "yes" if abs(modelled / solved - 1) <= limit else "no"
-            lines.extend([f"   * - {name}", f"     - {NAMES[base]}", f"     - {at_text}", f"     - {shown}",
-                          f"     - {model_shown}", f"     - {held}", f"     - {within}"])
+        for base, (figure, difference, limit, inside) in worst(found, model).items():
+            mode, _ = tolerance(figure)
+            shown = "none" if difference is None else (
+                f"{difference:+.3f}" if mode == "abs" else f"{100 * difference:+.1f}%")
+            at_text = f"{frequency_of(figure) / 1e9:g} GHz"
+            solved = found.get(f"{base}_{centre}")
+            modelled = model.get(f"{base}_{centre}")
+            held = "0.02 in the band, 0.03 elsewhere" if base == "k" else (
+                "2% in the band, 5% elsewhere" if base in ("l_p", "l_s") else (
+                    "10% at 24.125 GHz, 20% elsewhere" if base in ("q_p", "q_s") else f"{100 * limit:g}%"))
+            lines.extend([f"   * - {name}", f"     - {NAMES[base]}",
+                          f"     - {solved:.4g}" if solved is not None else "     - none",
+                          f"     - {modelled:.4g}" if modelled is not None else "     - none",
+                          f"     - {shown} ({at_text})", f"     - {held}", f"     - {'yes' if inside else 'no'}"])
+        for figure in ("srf_p", "srf_s"):
+            above = figure not in found
+            solved = found.get(figure, found.get(figure + "_above"))
+            modelled = model.get(figure, model.get(figure + "_above"))
+            model_above = figure not in model
+            lines.extend([f"   * - {name}", f"     - {NAMES[figure]}",
+                          f"     - {'above ' if above else ''}{solved:.4g}",
+                          "     - none" if modelled is None else f"     - {'above ' if model_above else ''}{modelled:.4g}",
+                          "     - ", "     - 10%", f"     - {'yes' if resonance_within(figure, found, model) else 'no'}"])
     return "\n".join(lines) + "\n"
 
 

@@ -12,6 +12,13 @@ NETLIST = ROOT / "spice" / "unavar.sp"
 MODEL = ROOT / "spice" / "unavar_xfmr.sp"
 PREFIXES = {"unavar_xfmr_in": "tin", "unavar_xfmr_mid": "tmid", "unavar_xfmr_out": "tout"}
 
+ENDS = ("p1", "p2", "s1", "s2")
+
+# each end terminal of the field solutions reaches the ground ring through a port sheet, a metal1 strip and the
+# ring itself, which adds this resistance in series: half the excess of every solution's differential resistance
+# at 1 GHz over the drawn winding's dc resistance (make em on the layout of commit 8012f28: 0.33 ohm a terminal)
+STRIP_OHMS = 0.32
+
 # the field solutions' grid
 START, STOP, POINTS = 1e9, 80e9, 317
 OUTPUT = "impedance.dat"
@@ -109,13 +116,22 @@ def vectors():
     return [f"v({node(row, column)})" for row in TERMINALS for column in TERMINALS]
 
 
-def deck(model, given):
-    """One copy of the model for each driven terminal, 1 A into it and the other five open."""
+def deck(model, given, strip=0.0):
+    """One copy of the model for each driven terminal, 1 A into it and the other five open.
+
+    strip puts that resistance in series with each end terminal, as the field solutions' port strips have it.
+    """
     values = " ".join(f"{name}={value:.12g}" for name, value in given.items())
     lines = ["lumped transformer model as a six-port against node 0", f".include {model}", ""]
     for driven in TERMINALS:
-        pins = " ".join(node(terminal, driven) for terminal in TERMINALS)
-        lines.append(f"x{driven} {pins} unavar_xfmr {values}")
+        pins = []
+        for terminal in TERMINALS:
+            if strip and terminal in ENDS:
+                pins.append(f"{node(terminal, driven)}_model")
+                lines.append(f"rstrip{terminal}_{driven} {node(terminal, driven)} {node(terminal, driven)}_model {strip:.6g}")
+            else:
+                pins.append(node(terminal, driven))
+        lines.append(f"x{driven} {' '.join(pins)} unavar_xfmr {values}")
         lines.append(f"i{driven} 0 {node(driven, driven)} dc 0 ac 1")
         lines.extend(f"r{node(terminal, driven)} {node(terminal, driven)} 0 1g" for terminal in TERMINALS)
         lines.append("")
@@ -152,8 +168,12 @@ def read_impedance(path):
     return frequency, z
 
 
-def model_impedance(prefix, folder, netlist=NETLIST, model=MODEL):
-    """Frequency in Hz and the model's Z (points, 6, 6) for the geometry of prefix (tin, tmid, tout)."""
+def model_impedance(prefix, folder, netlist=NETLIST, model=MODEL, loss=1, strip=STRIP_OHMS):
+    """Frequency in Hz and the model's Z (points, 6, 6) for the geometry of prefix (tin, tmid, tout), with the
+    field solutions' ground ring and, by default, their port strips' resistance.
+
+    loss=1 takes the windings' own loss, as the field solutions have it; loss=0 the specification's q.
+    """
     if not shutil.which("ngspice"):
         raise OSError("ngspice is not installed")
     # ngspice drops an instance parameter that the subcircuit does not declare without a word
@@ -161,11 +181,14 @@ def model_impedance(prefix, folder, netlist=NETLIST, model=MODEL):
     if unknown:
         raise ValueError(f"{Path(model).name} declares no {', '.join(unknown)}")
     given = fixture_parameters(prefix, netlist)
+    if loss not in (0, 1):
+        raise ValueError(f"loss={loss} is neither the specification's (0) nor the windings' own (1)")
+    given["loss"] = loss
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / OUTPUT).unlink(missing_ok=True)
-    (folder / "lumped.sp").write_text(deck(Path(model).resolve(), given))
+    (folder / "lumped.sp").write_text(deck(Path(model).resolve(), given, strip))
     done = subprocess.run(["ngspice", "-b", "lumped.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "lumped.log").write_text(log)

@@ -9,7 +9,7 @@ import lumped
 
 ROOT = Path(__file__).resolve().parents[2]
 SHORT = {"unavar_xfmr_in": "in", "unavar_xfmr_mid": "mid", "unavar_xfmr_out": "out"}
-SPAN = (1e9, 40e9)
+SPAN = (1e9, 60e9)
 WINDINGS = {"primary": figures.PRIMARY, "secondary": figures.SECONDARY}
 COLOURS = {"primary": "tab:blue", "secondary": "tab:orange"}
 
@@ -27,14 +27,16 @@ def curves(frequency, z):
     return frequency[inside], found
 
 
-def draw(name, solution, model, path):
+def draw(name, solution, models, path):
     # matplotlib is loaded here, so that the curves can be tested where it is not installed
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 5), dpi=100)
-    for (frequency, found), style, source in ((solution, "-", "solution"), (model, "--", "model")):
+    drawn = [(solution, "-", "solution")] + [(curve, style, source) for curve, style, source in zip(
+        models, ("--", ":"), ("model, own loss", "model, Q of 12"))]
+    for (frequency, found), style, source in drawn:
         for winding, (inductance, quality) in found.items():
             label = f"{winding}, {source}"
             left.plot(frequency / 1e9, inductance, style, color=COLOURS[winding], label=label)
@@ -45,8 +47,9 @@ def draw(name, solution, model, path):
         axes.set_xlabel("frequency (GHz)")
         axes.set_xlim(SPAN[0] / 1e9, SPAN[1] / 1e9)
         axes.grid(True, alpha=0.3)
+    right.set_ylim(bottom=0)
     right.legend(fontsize="small")
-    figure.suptitle(f"{name}: field solution (make em) and lumped model")
+    figure.suptitle(f"{name}: field solution (make em) and lumped model with both loss sets")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -66,9 +69,10 @@ def main():
     for name, short in SHORT.items():
         frequency, scattering, reference = figures.read_touchstone(folder / f"{name}.s6p")
         solution = curves(frequency, figures.impedance(scattering, reference))
-        model = curves(*lumped.model_impedance(lumped.PREFIXES[name], work / short))
+        models = [curves(*lumped.model_impedance(lumped.PREFIXES[name], work / f"{short}_loss{loss}", loss=loss))
+                  for loss in (1, 0)]
         path = out / f"xfmr_em_{short}.png"
-        draw(name, solution, model, path)
+        draw(name, solution, models, path)
         print(path)
 
 

@@ -1,8 +1,10 @@
 octagon of the kit's em example as the transformer model's primary alone
 .include @XFMR@
 
-* two turns of 12 um topmetal2 at a 3 um space, 254 um across
-x1 a b ct s1 s2 sct unavar_xfmr turns_p=2 outer_p=254 width_p=12 space_p=3 secondary=0
+* two turns of 12 um topmetal2 at a 3 um space, 254 um across, with the winding's own loss
+* the 57 um feed lines beyond the outer edge are the terminal paths, which the model runs from the
+* centre line to 1 um short of their ends
+x1 a b ct s1 s2 sct unavar_xfmr turns_p=2 outer_p=254 width_p=12 space_p=3 secondary=0 stub=58 loss=1
 
 * dc paths only
 rga a 0 1g
