@@ -17,7 +17,9 @@ STABILITY_HZ = (1.0e9, 60.0e9)
 KICK_SPAN_S = 0.5e-9
 
 S_NAMES = tuple(f"S_{row}_{col}" for row in range(1, 5) for col in range(1, 5))
-DRIVE_NAMES = ("z_mid_dd", "z_mid_cc", "z_out_dd", "z_out_cc", "z_vdd", "z_vg1", "z_vg2")
+POINT_NAMES = ("z_mid_dd", "z_mid_cc", "z_out_dd", "z_out_cc", "z_vdd", "z_vg1", "z_vg2")
+TAP_MATRIX_NAMES = ("z_tap11", "z_tap12", "z_tap21", "z_tap22")
+DRIVE_NAMES = POINT_NAMES + TAP_MATRIX_NAMES
 
 # a grid point matches within 0.1 ppm, far below any sweep step and far above wrdata's rounding
 FREQUENCY_TOLERANCE = 1e-7
@@ -118,10 +120,28 @@ def load_sparam(path):
     return frequency, s
 
 
+def tap_driving_points(z11, z12, z21, z22):
+    """Driving points of the gate centre taps from their impedance matrix: each alone, in phase and in anti-phase.
+
+    As in the deck's own pairs, the in-phase pair takes half the current at each tap and reads the
+    mean voltage, and the anti-phase pair takes the current into tap 1 and out of tap 2 and reads
+    the difference.
+    """
+    return {
+        "z_tap1": z11,
+        "z_tap2": z22,
+        "z_tap_cc": (z11 + z12 + z21 + z22) / 4.0,
+        "z_tap_dd": z11 - z12 - z21 + z22,
+    }
+
+
 def load_drive(path):
+    """Frequency and {name: impedance} of every driving point of a drive table."""
     arrays = load_table(path, real=("frequency",), complex_=DRIVE_NAMES)
     check_frequency(path, arrays["frequency"])
-    return arrays["frequency"], {name: arrays[name] for name in DRIVE_NAMES}
+    points = {name: arrays[name] for name in POINT_NAMES}
+    points.update(tap_driving_points(*(arrays[name] for name in TAP_MATRIX_NAMES)))
+    return arrays["frequency"], points
 
 
 def load_wave(path, names):

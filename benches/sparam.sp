@@ -30,6 +30,8 @@ izoutn 0 xamp.d2n dc 0 ac 0
 izvdd 0 vdd_chip dc 0 ac 0
 izvg1 0 xamp.vg1 dc 0 ac 0
 izvg2 0 xamp.vg2 dc 0 ac 0
+iztap1 0 xamp.tap1 dc 0 ac 0
+iztap2 0 xamp.tap2 dc 0 ac 0
 
 .control
 set num_threads=1
@@ -48,10 +50,12 @@ sp lin 151 0.5G 2G
 wrdata sparam_fine.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 
 * driving points: differential pairs read vp - vn, common pairs the mean
+* the gate centre taps are driven one at a time for the columns of their impedance matrix,
+* from which the post script forms each tap alone and both taps in phase and in anti-phase
 * only the probed nodes are kept, because a plot of every node of the extracted core takes about 90 MB
-save xamp.d1p xamp.d1n xamp.d2p xamp.d2n vdd_chip xamp.vg1 xamp.vg2
+save xamp.d1p xamp.d1n xamp.d2p xamp.d2n vdd_chip xamp.vg1 xamp.vg2 xamp.tap1 xamp.tap2
 foreach sweep 1 2
-  foreach k 1 2 3 4 5 6 7
+  foreach k 1 2 3 4 5 6 7 8 9
     alter @izmidp[acmag] = 0
     alter @izmidn[acmag] = 0
     alter @izoutp[acmag] = 0
@@ -59,6 +63,8 @@ foreach sweep 1 2
     alter @izvdd[acmag] = 0
     alter @izvg1[acmag] = 0
     alter @izvg2[acmag] = 0
+    alter @iztap1[acmag] = 0
+    alter @iztap2[acmag] = 0
     alter @izmidn[acphase] = 0
     alter @izoutn[acphase] = 0
     if $k eq 1
@@ -87,6 +93,12 @@ foreach sweep 1 2
     end
     if $k eq 7
       alter @izvg2[acmag] = 1
+    end
+    if $k eq 8
+      alter @iztap1[acmag] = 1
+    end
+    if $k eq 9
+      alter @iztap2[acmag] = 1
     end
     if $sweep eq 1
       ac lin 473 1G 60G
@@ -119,6 +131,16 @@ foreach sweep 1 2
     end
     if $k eq 7
       let z_vg2 = v(xamp.vg2)
+      set plot7 = $curplot
+    end
+    if $k eq 8
+      let z_tap11 = v(xamp.tap1)
+      let z_tap21 = v(xamp.tap2)
+      set plot8 = $curplot
+    end
+    if $k eq 9
+      let z_tap12 = v(xamp.tap1)
+      let z_tap22 = v(xamp.tap2)
     end
   end
   let z_mid_dd = {$plot1}.z_mid_dd
@@ -127,10 +149,13 @@ foreach sweep 1 2
   let z_out_cc = {$plot4}.z_out_cc
   let z_vdd = {$plot5}.z_vdd
   let z_vg1 = {$plot6}.z_vg1
+  let z_vg2 = {$plot7}.z_vg2
+  let z_tap11 = {$plot8}.z_tap11
+  let z_tap21 = {$plot8}.z_tap21
   if $sweep eq 1
-    wrdata drive_main.dat z_mid_dd z_mid_cc z_out_dd z_out_cc z_vdd z_vg1 z_vg2
+    wrdata drive_main.dat z_mid_dd z_mid_cc z_out_dd z_out_cc z_vdd z_vg1 z_vg2 z_tap11 z_tap12 z_tap21 z_tap22
   else
-    wrdata drive_fine.dat z_mid_dd z_mid_cc z_out_dd z_out_cc z_vdd z_vg1 z_vg2
+    wrdata drive_fine.dat z_mid_dd z_mid_cc z_out_dd z_out_cc z_vdd z_vg1 z_vg2 z_tap11 z_tap12 z_tap21 z_tap22
   end
 end
 .endc

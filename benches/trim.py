@@ -189,6 +189,11 @@ def bracket_ratios(path):
     return ratios
 
 
+def sparam_figures(folder):
+    """Figures of one sparam run of the search, with the flags of every driving point that its tables hold."""
+    return dict(post_sparam.main(["", str(folder)]))
+
+
 def search(folder, header_text, netlist, limits):
     points = [(vdd, temperature) for vdd in SUPPLIES for temperature in TEMPERATURES]
     jobs = []
@@ -208,7 +213,7 @@ def search(folder, header_text, netlist, limits):
         point = point_name(vdd, temperature)
         ratios = bracket_ratios(str(folder / "bracket" / point / "bracket.dat"))
         for code in CODES:
-            values = dict(post_sparam.main(["", str(folder / f"code_{code}" / point)]))
+            values = sparam_figures(folder / f"code_{code}" / point)
             if code not in ratios:
                 raise TrimError(f"the bracket at {point} has no code {code}")
             values["bracket_table_min"] = min(ratios[code])

@@ -55,11 +55,14 @@ def write_sparam(path, frequency, s):
 
 
 def write_drive(path, frequency, impedances=None):
-    # benign default: a resistor with a series inductance, no reactance zero
+    # benign default: a resistor with a series inductance, no reactance zero, and uncoupled taps
     impedances = dict(impedances or {})
     columns = []
     for name in rf.DRIVE_NAMES:
-        default = 50 + 2j * math.pi * frequency * 1e-10
+        if name in ("z_tap12", "z_tap21"):
+            default = np.zeros(frequency.size)
+        else:
+            default = 50 + 2j * math.pi * frequency * 1e-10
         columns.append((name, np.asarray(impedances.get(name, default), dtype=complex)))
     write_wrdata(path, "frequency", frequency, columns)
 
@@ -390,6 +393,80 @@ def test_driving_point_flags(tmp_path, series, parallel, flags, least):
     assert figures["drive_crossings"] == 2
     assert figures["drive_flags"] == flags
     assert figures["drive_min_real_ohm"] == pytest.approx(least, rel=0.01)
+
+
+def tap_network(r1, r2, r3, gm=0.0):
+    """Impedance matrix of taps with r1 and r2 to ground and r3 between them, gm v(tap1) drawn out of tap 2."""
+    y = np.array([[1 / r1 + 1 / r3, -1 / r3], [-1 / r3 + gm, 1 / r2 + 1 / r3]])
+    return np.linalg.inv(y)
+
+
+def test_tap_driving_points_of_a_resistor_network():
+    # the in-phase pair leaves r3 idle, the anti-phase pair sees both arms in series across r3
+    z = tap_network(100.0, 100.0, 50.0)
+    points = rf.tap_driving_points(z[0, 0], z[0, 1], z[1, 0], z[1, 1])
+    assert points["z_tap1"] == pytest.approx(60.0)
+    assert points["z_tap2"] == pytest.approx(60.0)
+    assert points["z_tap_cc"] == pytest.approx(50.0)
+    assert points["z_tap_dd"] == pytest.approx(40.0)
+
+
+def test_tap_driving_points_follow_the_probe_currents():
+    # non-reciprocal, so z12 and z21 differ, and complex
+    z = tap_network(100.0, 300.0, 50.0, gm=0.05) * (1 - 0.3j)
+    assert abs(z[0, 1] - z[1, 0]) > 10
+    points = rf.tap_driving_points(z[0, 0], z[0, 1], z[1, 0], z[1, 1])
+    alone_1 = z @ [1, 0]
+    alone_2 = z @ [0, 1]
+    in_phase = z @ [0.5, 0.5]
+    anti_phase = z @ [1, -1]
+    assert points["z_tap1"] == pytest.approx(alone_1[0])
+    assert points["z_tap2"] == pytest.approx(alone_2[1])
+    assert points["z_tap_cc"] == pytest.approx(in_phase.mean())
+    assert points["z_tap_dd"] == pytest.approx(anti_phase[0] - anti_phase[1])
+
+
+def tap_resonance(frequency, resistance):
+    return series_resonance(frequency, resistance, centre=15.5e9, inductance=0.3e-9)
+
+
+def test_flag_at_tap_alone(tmp_path):
+    sparam_case(tmp_path, drive_main={"z_tap11": tap_resonance(MAIN_HZ, -2.5)})
+    figures = expect_pass("post_sparam.py", tmp_path)
+
+    # tap 1 flags, while tap 2's inductance moves both pairs' crossings lower with a positive real part
+    assert figures["drive_crossings"] == 3
+    assert figures["drive_flags"] == 1
+    assert figures["drive_min_real_ohm"] == pytest.approx(-2.5, abs=0.01)
+
+
+@pytest.mark.parametrize("coupling, flags, least", [
+    (4.0, 1, -2.0),
+    (-4.0, 1, -0.5),
+    (1.0, 0, 2.0),
+])
+def test_flag_at_tap_pair(tmp_path, coupling, flags, least):
+    # each tap keeps 3 ohm at its resonance, so the anti-phase pair reads 6 - 2 coupling there
+    # and the in-phase pair (6 + 2 coupling) / 4
+    resonance = tap_resonance(MAIN_HZ, 3.0)
+    coupled = np.full(MAIN_HZ.size, coupling, dtype=complex)
+    sparam_case(tmp_path, drive_main={"z_tap11": resonance, "z_tap22": resonance,
+                                      "z_tap12": coupled, "z_tap21": coupled})
+    figures = expect_pass("post_sparam.py", tmp_path)
+    assert figures["drive_crossings"] == 4
+    assert figures["drive_flags"] == flags
+    assert figures["drive_min_real_ohm"] == pytest.approx(least, abs=0.01)
+
+
+def test_drive_table_without_the_tap_matrix_fails(tmp_path):
+    # the table that the deck wrote before the taps were probed
+    sparam_case(tmp_path)
+    default = 50 + 2j * math.pi * MAIN_HZ * 1e-10
+    write_wrdata(tmp_path / "drive_main.dat", "frequency", MAIN_HZ, [(name, default) for name in rf.POINT_NAMES])
+    done, _ = run_post("post_sparam.py", tmp_path)
+    assert done.returncode != 0
+    assert "z_tap11" in done.stderr
+    assert " = " not in done.stdout
 
 
 def test_crossing_interpolation():
@@ -948,6 +1025,8 @@ TABLES = [
     ("post_sparam.py", sparam_case, "sparam_fine.dat", "S_4_2"),
     ("post_sparam.py", sparam_case, "drive_main.dat", "z_vdd"),
     ("post_sparam.py", sparam_case, "drive_fine.dat", "z_out_cc"),
+    ("post_sparam.py", sparam_case, "drive_main.dat", "z_tap21"),
+    ("post_sparam.py", sparam_case, "drive_fine.dat", "z_tap12"),
     ("post_noise.py", lambda folder: noise_case(folder, MAIN_HZ, np.full(MAIN_HZ.size, math.sqrt(KT0))),
      "noise.dat", "inoise_circuit"),
     ("post_tran.py", tran_case, "tran.dat", "vmid_cc"),

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import post_sparam  # noqa: E402
 import sparam_bound as bound  # noqa: E402
 from postrun import corrupt_table  # noqa: E402
-from test_rfmeasure import MAIN_HZ, flat, from_mixed, sparam_case  # noqa: E402
+from test_rfmeasure import MAIN_HZ, flat, from_mixed, sparam_case, tap_resonance, write_drive  # noqa: E402
 
 HEADER = ("* tt temp=-40 vdd=1.08\n.lib models.lib mos_tt\n.option seed=1\n.temp -40\n.param vdd=1.08\n"
           ".param process_index=0\n.include \"/x/spice/code_table.sp\"\n")
@@ -41,6 +41,10 @@ def test_prepared_run_is_the_whole_sparam_deck_on_the_rewritten_netlist(tmp_path
     assert ["wrdata", "sparam_fine.dat"] in [line[:2] for line in words]
     assert ["wrdata", "drive_main.dat"] in [line[:2] for line in words]
     assert ["wrdata", "drive_fine.dat"] in [line[:2] for line in words]
+    assert ["iztap1", "0", "xamp.tap1"] in [line[:3] for line in words]
+    assert ["iztap2", "0", "xamp.tap2"] in [line[:3] for line in words]
+    drive_columns = [line[2:] for line in words if line[:1] == ["wrdata"] and line[1].startswith("drive_")]
+    assert drive_columns == [list(bound.rf.DRIVE_NAMES)] * 2
     assert any(line[:2] == ["echo", '"iref_ua'] for line in words)
     assert run[-2:] == [".endc", ".end"]
     assert ".subckt unavar_core g1p g1n d1p d1n g2p g2n d2p d2n vg1 vg2 ib1 ib2 vctrl vss" not in run
@@ -127,6 +131,14 @@ def test_every_figure_of_the_sparam_bench(tmp_path):
         assert name in names
 
 
+def test_flag_at_a_tap(tmp_path):
+    folder = run_folder(tmp_path, response(20e9))
+    write_drive(folder / "drive_main.dat", MAIN_HZ, {"z_tap22": tap_resonance(MAIN_HZ, -2.5)})
+    values = dict(bound.figures(folder))
+    assert values["drive_flags"] == 1
+    assert values["drive_min_real_ohm"] == pytest.approx(-2.5, abs=0.01)
+
+
 def test_worst_s11_in_both_orders(tmp_path):
     values = dict(bound.figures(run_folder(tmp_path, response(20e9, s11_low=0.4, s11_high=0.1))))
     assert values["s11_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-6)
@@ -142,7 +154,8 @@ def test_peak_at_the_end_of_the_sweep_fails():
 
 @pytest.mark.parametrize("how", ["missing file", "missing column", "garbled number", "nan"])
 @pytest.mark.parametrize("table, column", [("sparam_main.dat", "S_2_1"), ("sparam_fine.dat", "S_1_1"),
-                                           ("drive_main.dat", "z_vg1")])
+                                           ("drive_main.dat", "z_vg1"), ("drive_fine.dat", "z_tap22"),
+                                           ("drive_main.dat", "z_tap12")])
 def test_broken_table_fails(tmp_path, how, table, column):
     folder = run_folder(tmp_path, response(20e9))
     corrupt_table(str(folder / table), how, column)

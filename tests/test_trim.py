@@ -8,6 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import trim  # noqa: E402
+from postrun import corrupt_table  # noqa: E402
+from test_rfmeasure import MAIN_HZ, sparam_case, tap_resonance  # noqa: E402
 
 LIMITS = {
     "s21": ("s21_db", "min", 7.0),
@@ -123,6 +125,28 @@ def test_summary_reports_choice_and_worst_stability():
 
     _, result = trim.summary(figures, LIMITS, 1, {0: 5, 1: 2, 2: 5})
     assert dict(result)["table_differs"] == 0
+
+
+# driving points of the sparam runs
+
+def test_tap_flag_reaches_the_summary(tmp_path):
+    sparam_case(tmp_path, drive_main={"z_tap11": tap_resonance(MAIN_HZ, -2.5)})
+    flagged = trim.sparam_figures(tmp_path)
+    assert flagged["drive_flags"] == 1
+    figures = figures_with({(4, "b"): {"drive_flags": flagged["drive_flags"]}})
+    for values in figures.values():
+        values.setdefault("drive_flags", 0)
+        values.update({"delta_cc": 0.4, "k_cc": 50.0})
+    _, result = trim.summary(figures, LIMITS, 0, {0: 4, 1: 4, 2: 4})
+    assert dict(result)["drive_flags_all"] == 1
+
+
+@pytest.mark.parametrize("table, column", [("drive_main.dat", "z_tap11"), ("drive_fine.dat", "z_tap21")])
+def test_sparam_run_without_a_tap_column_fails(tmp_path, table, column):
+    sparam_case(tmp_path)
+    corrupt_table(str(tmp_path / table), "missing column", column)
+    with pytest.raises(trim.rf.DataError):
+        trim.sparam_figures(tmp_path)
 
 
 # code table
