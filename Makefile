@@ -14,7 +14,7 @@ REGISTER_PORTS := clk rst_n load code_in0 code_in1 code_in2 code0 code1 code2
 # the kit's PCells load from here, in KLayout's sg13g2 technology
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: wires test typical layout xfmr-layout ground em layout-png register signoff trim crossings midscale swing rows model-params compression clean
+.PHONY: wires test typical layout xfmr-layout xfmr-netlist ground em layout-png register signoff trim crossings midscale swing rows model-params compression clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -34,6 +34,10 @@ xfmr-layout: $(XFMR_GDS)
 
 $(XFMR_GDS): layout/unavar_xfmr.py spice/unavar.sp
 	$(PYTHON) layout/unavar_xfmr.py $@ --em $(EM_DIR)/gds
+
+# the transformers' extracted netlist for signoff, each cell's lumped model in plain numbers
+xfmr-netlist:
+	$(PYTHON) flow/em/solved_netlist.py spice/unavar_xfmr_solved.sp
 
 # the ground returns' block of the amplifier's netlist, from the drawn spine and the field solutions' ring
 ground:
