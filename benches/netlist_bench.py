@@ -111,6 +111,40 @@ def pre_layout_netlist(text):
     return "\n".join(lines) + "\n", changed
 
 
+# the transformers' own loss
+
+LOSS = re.compile(r"\bloss\s*=", re.IGNORECASE)
+
+
+def own_loss_deck(lines):
+    """The deck's lines with every instance of unavar_xfmr given the windings' own loss (loss=1).
+
+    A deck with no such instance is refused, and so is an instance that already sets its loss set.
+    """
+    result = []
+    changed = 0
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        words = line.split()
+        statement = [line]
+        index += 1
+        while index < len(lines) and lines[index].lstrip().startswith("+"):
+            statement.append(lines[index])
+            index += 1
+        head = words[0].lower() if words else ""
+        nodes = [word.lower() for word in words if "=" not in word]
+        if head.startswith("x") and "unavar_xfmr" in nodes[1:]:
+            if any(LOSS.search(part) for part in statement):
+                raise BenchError(f"{words[0]} sets its loss set already")
+            statement.append("+ loss=1")
+            changed += 1
+        result += statement
+    if changed == 0:
+        raise BenchError("the deck holds no instance of unavar_xfmr to give its own loss")
+    return result, changed
+
+
 # decks
 
 def flatten(path):
@@ -149,22 +183,27 @@ def drop_subckts(lines, names):
     return kept
 
 
-def write_deck(folder, deck, header, netlist):
-    """Title, header, netlist and the deck's body, less the deck's own copies of the netlist's cells."""
+def write_deck(folder, deck, header, netlist, rewrite=None):
+    """Title, header, netlist and the deck's body, less the deck's own copies of the netlist's cells.
+
+    rewrite, where given, takes the body's lines and returns them changed.
+    """
     lines = flatten(deck)
     cells = subckt_names(read(netlist).splitlines())
     body = drop_subckts(lines[1:], cells)
+    if rewrite is not None:
+        body = rewrite(body)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / RUN_DECK).write_text("\n".join([lines[0], *header, f'.include "{netlist}"', *body]) + "\n")
 
 
-def write_run(folder, deck, header, netlist_text, name):
+def write_run(folder, deck, header, netlist_text, name, rewrite=None):
     """The bench's own netlist as folder/name, and the run deck around it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(netlist_text)
-    write_deck(folder, deck, header.splitlines(), str(folder / name))
+    write_deck(folder, deck, header.splitlines(), str(folder / name), rewrite)
 
 
 # runs
