@@ -49,10 +49,14 @@ def main(argv):
     # driving-point resonances
     crossings = 0
     flags = 0
+    apart = 0
     least_real = None
     for drive_frequency, impedances in drives:
-        for impedance in impedances.values():
+        for name, impedance in impedances.items():
             _, real = rf.reactance_crossings(drive_frequency, impedance)
+            if name in rf.APART:
+                apart += int(np.count_nonzero(real < 0))
+                continue
             crossings += real.size
             flags += int(np.count_nonzero(real < 0))
             if real.size:
@@ -65,6 +69,7 @@ def main(argv):
     result.append(("s21_dc_db", rf.db20(sdc[centre, 1, 0])))
     result.append(("drive_crossings", crossings))
     result.append(("drive_flags", flags))
+    result.append(("tap_pair_flags", apart))
 
     # with no reactance zero anywhere there is no resistance to report, so the figure is left out
     if least_real is not None:

@@ -21,6 +21,10 @@ POINT_NAMES = ("z_mid_dd", "z_mid_cc", "z_out_dd", "z_out_cc", "z_vdd", "z_vg1",
 TAP_MATRIX_NAMES = ("z_tap11", "z_tap12", "z_tap21", "z_tap22")
 DRIVE_NAMES = POINT_NAMES + TAP_MATRIX_NAMES
 
+# the anti-phase pair of taps is a port between the taps of two stages, which no element joins; it reads the
+# first stage's forward common-mode transfer from tap1 to tap2, so its flags are printed apart and not counted
+APART = ("z_tap_dd",)
+
 # a grid point matches within 0.1 ppm, far below any sweep step and far above wrdata's rounding
 FREQUENCY_TOLERANCE = 1e-7
 

@@ -434,27 +434,30 @@ def test_flag_at_tap_alone(tmp_path):
     sparam_case(tmp_path, drive_main={"z_tap11": tap_resonance(MAIN_HZ, -2.5)})
     figures = expect_pass("post_sparam.py", tmp_path)
 
-    # tap 1 flags, while tap 2's inductance moves both pairs' crossings lower with a positive real part
-    assert figures["drive_crossings"] == 3
+    # tap 1 flags, while tap 2's inductance moves both pairs' crossings lower with a positive real part; the
+    # anti-phase pair is counted apart
+    assert figures["drive_crossings"] == 2
     assert figures["drive_flags"] == 1
+    assert figures["tap_pair_flags"] == 0
     assert figures["drive_min_real_ohm"] == pytest.approx(-2.5, abs=0.01)
 
 
-@pytest.mark.parametrize("coupling, flags, least", [
-    (4.0, 1, -2.0),
-    (-4.0, 1, -0.5),
-    (1.0, 0, 2.0),
+@pytest.mark.parametrize("coupling, flags, apart, least", [
+    (4.0, 0, 1, 3.0),
+    (-4.0, 1, 0, -0.5),
+    (1.0, 0, 0, 2.0),
 ])
-def test_flag_at_tap_pair(tmp_path, coupling, flags, least):
-    # each tap keeps 3 ohm at its resonance, so the anti-phase pair reads 6 - 2 coupling there
+def test_flag_at_tap_pair(tmp_path, coupling, flags, apart, least):
+    # each tap keeps 3 ohm at its resonance, so the anti-phase pair reads 6 - 2 coupling there, counted apart,
     # and the in-phase pair (6 + 2 coupling) / 4
     resonance = tap_resonance(MAIN_HZ, 3.0)
     coupled = np.full(MAIN_HZ.size, coupling, dtype=complex)
     sparam_case(tmp_path, drive_main={"z_tap11": resonance, "z_tap22": resonance,
                                       "z_tap12": coupled, "z_tap21": coupled})
     figures = expect_pass("post_sparam.py", tmp_path)
-    assert figures["drive_crossings"] == 4
+    assert figures["drive_crossings"] == 3
     assert figures["drive_flags"] == flags
+    assert figures["tap_pair_flags"] == apart
     assert figures["drive_min_real_ohm"] == pytest.approx(least, abs=0.01)
 
 
