@@ -23,6 +23,10 @@ unavar tran: power-up with the code register, code load, kicks, then a -30 dBm t
 * the charge tolerance is raised from 1e-14 to 1e-12 c, because the rf-mode devices' non-quasi-static
 * charges ring near 1e-15 c while cold and off, and held the step below 1 ps through the ss, -40 c ramp
 .option chgtol=1e-12
+* a tighter truncation error holds the time step to the tone: at ss, -40 c, 1.08 v the default once let the
+* step grow to the 20 ps print step inside the tone's window, and the gain read -90 db; with trtol=1 it
+* reads 15.20 db there, against 15.27 db with a 4 ps maximum step
+.option trtol=1
 
 * supply ramp through the bond wire
 vsupply vbond 0 pwl(0 0 {tramp} {vdd})
