@@ -1,6 +1,9 @@
 unavar model ac: differential s21 and s12 at 24.125 GHz at each of the eight codes
 .include $ROOT/spice/unavar.sp
 
+* klu, to save time: on the sparam, tran and p1db decks it gave the default solver's figures a quarter faster
+.options klu
+
 vsupply vbond 0 {vdd}
 rbond vbond vwire 0.5
 lbond vwire vdd_chip 1n

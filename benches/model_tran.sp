@@ -1,6 +1,9 @@
 unavar model tran: gain and phase at 24.125 GHz over seven stepped input levels at the table code
 .include $ROOT/spice/unavar.sp
 
+* klu, to save time: on the sparam, tran and p1db decks it gave the default solver's figures a quarter faster
+.options klu
+
 * level_0 to level_6, the available input power of each step in dBm, are set by benches/model.py
 .param ftone = 24.125g
 .func amplitude(dbm) {sqrt(8*100*1e-3*pwr(10, dbm/10))}

@@ -1,6 +1,9 @@
 unavar sparam: differential and common-mode s-parameters, internal driving points
 .include $ROOT/spice/unavar.sp
 
+* klu, to save time: on the sparam, tran and p1db decks it gave the default solver's figures a quarter faster
+.options klu
+
 * supply through the bond wire
 vsupply vbond 0 {vdd}
 rbond vbond vwire 0.5

@@ -1,6 +1,9 @@
 Unavar start-up from zero with a 100 ns and a 10 us supply ramp, from the reference's zero-current state, and supply power
 .include $ROOT/spice/unavar.sp
 
+* klu, to save time: on the sparam, tran and p1db decks it gave the default solver's figures a quarter faster
+.options klu
+
 .param tramp = 100n
 .param held = 0
 

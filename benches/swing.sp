@@ -6,6 +6,9 @@ benvelope envelope 0 v = pwl(time, 0, 0, {2/24.125g}, {alevel}, 1, {alevel})
 
 .include $ROOT/benches/rf_drive.sp
 
+* klu, to save time: on the sparam, tran and p1db decks it gave the default solver's figures a quarter faster
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

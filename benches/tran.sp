@@ -1,6 +1,9 @@
 unavar tran: power-up with the code register, code load, kicks, then a -30 dBm tone at 24.125 GHz
 .include $ROOT/spice/unavar_top.sp
 
+* klu, to save time: on the sparam, tran and p1db decks it gave the default solver's figures a quarter faster
+.options klu
+
 * rst_n is held through the supply ramp, the table code is loaded at the clock edge of 120 ns,
 * and two more edges with the inverted code on code_in show that the register holds
 * the load waits until the control node has settled at mid-scale, which takes until about 110 ns at ss, -40 c
