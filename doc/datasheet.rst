@@ -124,7 +124,7 @@ Three transformers match the 100 ohm source to the first gates, the first drains
 
 .. image:: img/unavar_rf_layout.png
 
-Each transformer was solved in Palace through gds2palace on the kit's stackup, with a port from each of its six terminals to a Metal1 ground ring slit at the middle of its left side, from 1 to 80 GHz (``make em``). The same set-up gives the kit's 2 nH octagon within 0.8% of the kit's openEMS inductance at 2 and 3 GHz, 1.5% of its self-resonance and 2.3% and 5.3% of its Q at 9 and 17 GHz. The solutions were made on commits 2675a5e (input) and b0926a5 (interstage and output), and ``make em`` on commit 70649a9, whose field solver's drawings are the same files byte for byte, wrote the committed table from them (doc/xfmr_em.txt). The table below gives the figures at 24.125 GHz, with the lumped model's in the ring's place beside them. Self-resonance is that of one winding with the other open.
+Each transformer was solved in Palace through gds2palace on the kit's stackup, with a port from each of its six terminals to a Metal1 ground ring slit at the middle of its left side, from 1 to 80 GHz (``make em``). The same set-up gives the kit's 2 nH octagon within 0.8% of the kit's openEMS inductance at 2 and 3 GHz, 1.5% of its self-resonance and 2.3% and 5.3% of its Q at 9 and 17 GHz. The solutions of the present drawings were made by ``make em`` on the layout of commit 8012f28, and ``make em`` on commit 2d299e1, whose drawings are the same, wrote the committed table from them (doc/xfmr_em.txt) at 17 frequencies from 2 to 80 GHz. A transformer's figures are tabulated up to 0.8 of the lowest resonance of its windings, differential or common-mode: 50 GHz for the input, 40 GHz for the interstage and 32 GHz for the output. The table below gives the figures at 24.125 GHz, with the lumped model's beside them, the comparison's ring in place of the spine. Self-resonance is that of one winding with the other open.
 
 .. list-table::
    :header-rows: 1
@@ -132,31 +132,35 @@ Each transformer was solved in Palace through gds2palace on the kit's stackup, w
    * - Transformer
      - Inductance, primary and secondary (solution / model)
      - Coupling (solution / model)
-     - Q, primary and secondary (solution / model)
+     - Q, primary and secondary (solution / model with its own loss / model with the Q of 12)
      - Common mode through the ring, ends to centre tap (solution / model)
      - Self-resonance (solution / model)
    * - input
-     - 261 / 254 pH, 355 / 362 pH
-     - 0.696 / 0.687
-     - 22.8 / 11.8, 10.3 / 11.5
-     - 353 / 380 pH, 376 / 401 pH
+     - 261 / 261 pH, 355 / 355 pH
+     - 0.696 / 0.696
+     - 22.8 / 22.8 / 11.7, 10.3 / 10.3 / 11.3
+     - 353 / 359 pH, 376 / 380 pH
      - above 80 GHz / above 80 GHz
    * - interstage
-     - 432 / 448 pH, 381 / 375 pH
-     - 0.649 / 0.622
-     - 15.4 / 11.6, 21.7 / 11.7
-     - 472 / 522 pH, 495 / 534 pH
+     - 432 / 432 pH, 381 / 381 pH
+     - 0.649 / 0.649
+     - 15.4 / 15.5 / 11.2, 21.7 / 21.7 / 11.4
+     - 472 / 488 pH, 495 / 512 pH
      - above 80 GHz / above 80 GHz
    * - output
-     - 602 / 619 pH, 523 / 514 pH
+     - 602 / 602 pH, 523 / 523 pH
      - 0.662 / 0.662
-     - 12.6 / 11.4, 18.3 / 11.5
-     - 567 / 619 pH, 580 / 620 pH
-     - 75.8 and 75.3 GHz / above 80 GHz
+     - 12.6 / 12.6 / 10.8, 18.3 / 18.3 / 11.0
+     - 567 / 576 pH, 580 / 588 pH
+     - 75.8 / 74.9 GHz, 75.3 / 75.0 GHz
 
-The lumped model (spice/unavar_xfmr.sp) is what every bench simulates. At the band each trace's current keeps to its edges, so each half of a trace is a loop at its half's current centroid with the half-strip's geometric mean distance, and the circulation between the halves is eliminated. The halves of a winding, and of different windings, couple by Neumann's integral between half circles. Each centre tap has a 30 um lead and each end a terminal path as drawn, with its own inductance (Grover's bar formula) and couplings. The ground return in series with both centre taps, the spine in the amplifier and the ring in the comparison, comes from a filament sum over its drawn path (flow/em/ground.py). Each lump of the capacitance to the silicon, from the kit's typical interconnect stack, sees the silicon's capacitance and conductance in series down to the back of the die (Yue and Wong, "Physical modeling of spiral inductors on silicon", 2000). Every inductance is scaled by 0.938, the mean ratio of the solutions' differential inductance at 5 GHz to the model's over the six windings, for which no expression was found. The series loss gives each winding the specification's Q of 12 at 24.125 GHz, terminal paths included, and the model's Q is not compared with the solutions'.
+The lumped model (spice/unavar_xfmr.sp) is what every bench simulates. At the band each trace's current keeps to its edges, so each half of a trace is a loop at its half's current centroid with the half-strip's geometric mean distance, and the circulation between the halves is eliminated. The halves of a winding, and of different windings, couple by Neumann's integral between half circles. Each centre tap has a 30 um lead and each end a terminal path as drawn, with its own inductance (Grover's bar formula) and couplings. Each tap's ground return, on the spine in the amplifier and on the ring in the comparison, runs from the tap's own pin to the ends, and its inductances come from a filament sum over its drawn path (flow/em/ground.py).
 
-tests/test_xfmr_em_solutions.py holds the model against the committed table at 5 and 24.125 GHz: inductance within 5%, coupling within 0.03, common mode within 15% and self-resonance within 10%. Of its 36 comparisons 33 pass. Three miss and are listed in the test: the output's coupling at 5 GHz (0.662 against 0.622), and the output's self-resonances, which the model puts above the 80 GHz sweep against 75.8 and 75.3 GHz, because it leaves out the capacitance of the solutions' ring and port strips. doc/xfmr_em_table.rst gives every comparison, and the plots below give each winding's inductance and Q against frequency.
+Each winding's series branch follows frequency as a ladder, in the manner of the frequency-independent equivalent circuits of spiral inductors (Cao et al., IEEE Journal of Solid-State Circuits, 2003). The band's inductance carries the trace's dc resistance from the kit's sheet resistance. A crowding section adds the inductance of the filled trace over that of the edge currents across a resistance in proportion to the dc one, and a skin section adds a share of the inductance across another. Below about 12 GHz the inductance therefore falls by 6 to 8% as the current leaves the middle of the trace, as the solutions show. The capacitance of each lump to the silicon comes from the kit's typical interconnect stack (Sakurai and Tamaru), and reaches the silicon under its own side of the winding's axis, which reaches the surrounding ground with the silicon's capacitance and conductance in parallel (Yue and Wong, "Physical modeling of spiral inductors on silicon", 2000). A winding's differential field therefore crosses from one side's silicon to the other's, and the oxide sees that path in series. Neighbouring traces, the turns of a two-turn winding and the two windings of a side-by-side transformer, couple by the capacitance edge to edge across their space.
+
+The model's constants were calibrated on the four solutions together. The inductance scale (0.918) comes from the kit's octagon at 2 to 3 GHz. The ground returns' scale (0.852), the oxide's and edge-to-edge capacitance (0.806 and 2.54 times their expressions), the silicon's reach and the two sections' constants are shared by every winding. Each transformer also has scales of its own, given in spice/unavar.sp: each winding's inductance (0.87 to 1.00) and loss, and the windings' coupling (1.03 to 1.07), where the shared constants left it outside the comparison's tolerance. Two loss sets are chosen by the model's parameter loss. The specification's (loss=0), which every specification row uses, adds series resistance so that each winding's series branch has a Q of 12 at 24.125 GHz. Its ends show 10.8 to 11.7, because the winding's capacitance and the silicon lower it. The windings' own loss as solved (loss=1) is what the project rows on the solved loss use.
+
+tests/test_xfmr_em_solutions.py holds the model with its own loss against the committed table at every tabulated frequency: inductance within 2% from 20 to 28 GHz and 5% elsewhere, coupling within 0.02 in the band and 0.03 elsewhere, common-mode inductance within 10%, self-resonance within 10%, and Q within 10% at 24.125 GHz and 20% elsewhere. The comparison puts 0.32 ohm in series with each end terminal for the solutions' port strips and ring. Of its 285 comparisons 281 pass. Four miss and are listed in the test, all common-mode inductances near the common mode's own resonance: the input's at 50 GHz (12.6% and 12.8% below the solution) and the interstage's at 40 GHz (10.6% and 10.0%). tests/test_xfmr_em.py holds the model of the kit's octagon strictly, its inductance within 5% at 2 to 3 GHz (within 2.6%) and its self-resonance within 10% (22.81 against 22.75 GHz). doc/xfmr_em_table.rst gives each figure's largest deviation, and the plots below give each winding's inductance and Q against frequency for the solution and both loss sets.
 
 .. image:: img/xfmr_em_in.png
 
@@ -164,7 +168,7 @@ tests/test_xfmr_em_solutions.py holds the model against the committed table at 5
 
 .. image:: img/xfmr_em_out.png
 
-With the spine, the model's common-mode inductance from the ends to the centre tap at 24.125 GHz is 180 and 205 pH for the input, 271 and 251 pH for the interstage and 344 and 315 pH for the output windings. About 22 fF of cap_cmim across the input, about 66 fF and 2.6 kohm of rppd across the first gates, and about 18 fF of cap_cmim across each of the first drains, the second gates, the second drains and the output tune the tanks into the band and keep S11 at both bounds of the device's own wiring capacitance. About 470 ohm of rppd across the second gates lowers the interstage Q for the same reason, and about 56 ohm of rppd in each gate centre-tap feed damps the gates' common mode and carries no signal current.
+About 17 fF of cap_cmim across the input, about 69 fF and 1.8 kohm of rppd across the first gates, about 17 fF across the first drains, about 7 fF across the second gates, about 8 fF across the second drains and about 24 fF across the output tune the tanks into the band and keep S11 below -8 dB at both bounds of the device's own wiring capacitance. About 730 ohm of rppd across the second gates lowers the interstage Q for the same reason and keeps code 0 stable at the fast corner, and about 56 ohm of rppd in each gate centre-tap feed damps the gates' common mode and carries no signal current.
 
 Neutralization code
 -------------------

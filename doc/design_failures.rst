@@ -305,4 +305,34 @@ On the agreeing model the typical S21 peak moved to 27.4 GHz, with 12.6 dB of S2
 Kit octagon's self-resonance on the silicon in series
 -----------------------------------------------------
 
-With the silicon's capacitance in series under the oxide, the model of the kit's two-turn 2 nH octagon resonates at 38.1 GHz against 22.75 GHz in the kit's openEMS solution, where the surface ground had given 8.3% high (tests/test_xfmr_em.py, the octagon deck swept to 80 GHz by hand). The one-turn transformers' solutions point the same way, with the output windings resonating at 75.8 and 75.3 GHz and the model above the 80 GHz sweep. So the model now has too little capacitance to the silicon for these windings, while the surface ground had too much for the transformers (59.6 GHz at the output). The two octagon comparisons stay in the tests as listed misses. The amplifier's windings resonate far above the band either way (row winding_srf), and the model's inductance at the band is held to the solutions within 4%.
+With the silicon's capacitance in series under the oxide, the model of the kit's two-turn 2 nH octagon resonated at 38.1 GHz against 22.75 GHz in the kit's openEMS solution. The one-turn transformers' solutions pointed the same way. The model then had too little capacitance to the silicon, while a surface ground had given too much. The section Two errors that cancelled at the band gives the fix.
+
+Two errors that cancelled at the band
+-------------------------------------
+
+The model held to the field solutions at 5 and 24.125 GHz agreed there only because two errors cancelled. Its silicon plate in series under every oxide lump cut each winding's capacitance about six-fold, and its one series resistance left out the current crowding below 12 GHz, which lowers the inductance by 6 to 8% and raises the resistance. The solutions of the drawn windings were made again by ``make em`` (Palace through gds2palace, two solutions side by side on four processes each, 50 to 60 minutes a transformer), now tabulated at 17 frequencies from 2 to 80 GHz, and they show both errors over the whole sweep.
+
+Each winding's series branch is now a ladder: the band's inductance with the trace's dc resistance, then a section for the crowding (the inductance that the filled trace adds over the edge currents, across a resistance in proportion to the dc one) and a section for the skin depth. The oxide of every lump reaches the silicon under its own side of the axis, which reaches the surrounding ground. A direct path through the silicon between the two sides was tried and calibrated to 0.007 of its geometric value, so it was left out. The ground returns are one for each tap (the section below on the returns).
+
+The constants were calibrated on the four solutions together (the kit's octagon and the three transformers, 283 comparisons), in three attempts:
+
+1. Shared constants only (the inductance scale, the oxide's capacitance, the silicon's reach, the two sections, a shield of the stacked secondary by the primary above it, and the capacitance edge to edge between neighbouring traces): 56 comparisons missed. The input primary's inductance in the band stayed 5% high and the output primary's 5% low, which no shared constant moved together.
+2. Two more shared constants for the edge currents (their centroid's offset from the trace's centre line and the share of the thickness in their geometric mean distance): 59 and then 70 comparisons missed. The model's dependence on trace width did not follow the solutions.
+3. A scale of each winding's inductance, of the windings' coupling and of each winding's loss for each transformer alone, set at 24.125 GHz, a separate scale for the ground returns, and the inductance scale set by the kit's octagon at 2 to 3 GHz (0.918): four comparisons missed.
+
+The four that miss stay in tests/test_xfmr_em_solutions.py as listed misses. All are common-mode inductances near the common mode's own resonance, 25% below it: the input transformer's at 50 GHz (model 12.6% and 12.8% below the solution, held to 10%) and the interstage's at 40 GHz (10.6% and 10.0%). The kit's octagon now resonates at 22.81 GHz in the model against 22.75 GHz, and its test is strict again.
+
+The solutions' port strips and ring add about 0.64 ohm in series with each winding, the excess of every solution's differential resistance at 1 GHz over the drawn winding's dc resistance (0.56 to 0.68 ohm over the six windings). The comparison puts 0.32 ohm in series with each end terminal. An estimate of the strips' resistance and inductance from their drawn geometry was tried first, and gave 1.19 ohm for the input primary where the solution shows 0.66 ohm, so it was not used.
+
+Ground return coupled by one
+----------------------------
+
+Both taps' returns were one conductor, written as two inductors coupled by 1, so every run printed that the inductive system was not positive definite, which would hide a real warning. Each tap's current now returns from its own pin, whose height differs between the taps by 5 to 16 um, so the two returns share most of the spine or ring and couple at 0.994 to 0.996. No run log of the amplifier's benches or of the comparison holds the warning.
+
+
+Band on the field-solved model
+------------------------------
+
+On the calibrated model the band stayed near 24 GHz on the extracted core and near 21.9 GHz at the pessimistic bound, but the old tuning left the worst S11 at -7.42 dB (ff, 1.32 V, -40 C, extracted core), S21 at the bound at 8.43 dB (ss, 1.08 V, -40 C) and the NF at the bound at 6.99 dB (ss, 1.08 V, 125 C). These figures come from scratch copies of the sparam and noise decks at six corner points and both bounds, without the driving-point probes. A search over the six tuning capacitors and the two gate resistors on the same copies, which held S21 above 8 dB, S11 below -8 dB and the NF below 7.0 dB at both bounds, set the capacitors to about 17, 69, 17, 7, 8 and 24 fF and the second gates' resistor to 1.75 kohm. The trim search (``make trim``) then found Rollett K of 0.43 at code 0, the over-neutralized end, at ff, 1.32 V, -40 C, and 0.85 at typical, because the second gates were damped less. With 730 ohm across the second gates and 1.8 kohm across the first gates, K over every code and point of the trim search is at least 1.47 (ff), code 3 stays the table code at every corner, and the NF at the bound rises from 6.83 to 6.93 dB at its worst point on the scratch copies.
+
+On the transformers' own loss the interstage's common mode crossed zero reactance near 2.5 GHz with -0.01 to -0.1 ohm at every fast-corner point and at typical, 1.32 V (sparam_solved bench, drive_flags_solved row), because the windings' own low-frequency loss is lower than the specification's. One of the four supply decoupling plates now returns to ground through about 16 ohm of rppd. On a copy of the sign-off run at ff, 27 C, 1.32 V the least resistance at a crossing rose from -0.10 to +0.57 ohm, with 8 ohm giving +0.43 ohm and 3 ohm +0.14 ohm.

@@ -179,3 +179,43 @@ The design signed off on the geometry-based transformers at both bounds of the d
      - tests/test_xfmr_em_solutions.py, which holds the model against the committed solutions at 5 and 24.125 GHz (33 of 36 comparisons met, three listed misses), and every row of the models configuration.
 
 The new rows were run once on slips planted in a scratch copy, with ``signoff sim`` at one point each. The previous input network fails nf (8.31 dB on the schematic) and nf_bound (8.04 dB) at ss, 125 C, 1.08 V. The corrected transformer model without the centre-tap feed resistors fails drive_flags and drive_flags_bound. The rppd across the second gates written 0.7u long for 7u fails nf_extracted (9.09 dB), nf_bound (9.98 dB) and s21_bound (2.75 dB) at ss, 125 C, 1.08 V. The beta multiplier's rppd written 136u long for 13.6u sets the reference at 8.7 uA and fails every new reference-current row, nf_extracted and nf_bound at tt. The core's DC block joined to its own drain (the layout fault) fails s12_bound (-17.2 dB), k_dd_bound (-0.42) and delta_dd_bound (39.8) at tt. No slip was found that fails k_cc_bound, delta_cc_bound or kick_gate_cc: without the feed resistors the gate kick still decays by 17.6 dB in 2 ns.
+
+Review of the field-solved transformers
+---------------------------------------
+
+The design signed off on drawn, field-solved transformers was read again by a reviewer who had no part in it, with copies of its sign-off decks rerun (Design review of the architecture, section Review of the field-solved transformers). The transformer model agreed with the solutions at the two frequencies where it was held only because two of its errors cancelled there, and four smaller faults were shown. The figures of the fixes come from the run named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - The silicon under each oxide lump was a 180 um plate in series, which cut each winding's capacitance to the silicon about six-fold: the kit's octagon resonated at 38.1 GHz in the model against 22.75 GHz. Below 12 GHz every solution's inductance falls by 6 to 8% as the current crowds to the traces' edges, which the model left out, and its one series resistance gave a Q of 2.5 at 5 GHz against 3.8 to 8.2. Near 24 GHz the two errors cancelled within 3.5%. With the silicon shorted, S21 at the pessimistic bound read 6.38 dB, S11 there -6.73 dB and NF there 7.505 dB.
+     - Blocks S21, S11 and NF at the pessimistic bound
+     - Each winding's series branch is a ladder with sections for the crowding and the skin depth, and the oxide of each lump reaches the silicon under its own side of the axis, which reaches the surrounding ground. The constants were calibrated on the kit's octagon and the three solutions together, with scales of each transformer's own where the shared ones left a figure outside its tolerance (Design failures, section Two errors that cancelled at the band). Two loss sets: the specification's Q of 12 for every specification row, and the windings' own loss as solved. The band was retuned on the new model at both bounds (Design failures, section Band on the field-solved model).
+     - tests/test_xfmr_em_solutions.py at 17 frequencies from 2 GHz up (281 of 285 comparisons met, four listed misses of the common mode near its own resonance), tests/test_xfmr_em.py on the kit's octagon, strict again, and rows s21_bound, s11_bound, nf_bound and winding_srf in ``.ci/run`` (README, section Results).
+   * - R26
+     - The noise row put the core's schematic in place of its extraction with no wire loads, so it read about 0.5 dB below the same core with its extracted wiring at the same device capacitance (6.58 against 7.06 dB at ss, 125 C, 1.08 V).
+     - Costs the NF row's meaning
+     - The noise bench adds the drawn core's extracted wiring capacitance to the schematic core, to ground and between nets, each value with the extraction's figure beside it, from spice/unavar_core_wires.sp, which ``make wires`` writes from the extraction. Only this bench includes it. At typical the NF rose from 4.82 to 5.01 dB.
+     - Row nf at all 27 points, and tests/test_noise_benches.py, which holds the loads' placement and fails on a missing or garbled file or a net that the schematic lacks.
+   * - R27
+     - Two of the transformers' three 'tool:' rows were never tried: signoff's own help gives a route for inductors, a netlist of the project's own named by the cell's extracted key.
+     - Costs the drawn transformers their electrical check
+     - Each transformer cell names spice/unavar_xfmr_solved.sp, the lumped model at the drawn geometry with its own loss in plain numbers (``make xfmr-netlist``), and a bench on it gives row winding_inductance, each winding's inductance at 24.125 GHz against its solution within 2%. pex refuses the netlist's inductors ("lstp1 is no kit device, resistor or capacitor"), so pex and the row stay open as 'tool:' rows, and lvs still refuses the ideal elements. On the lumped model itself (signoff sim with --schematic) the row reads 0.35%.
+     - signoff/pending with the messages seen, and tests/test_xfmr_solved_netlist.py, which holds the plain-number netlist to the model's impedance.
+   * - R28
+     - The driving-point probes at vg1 and vg2 sat behind the 56 ohm feeds, so no probe saw the gate centre taps, where tap1's series resonance kept 2.6 ohm at the pessimistic bound.
+     - Costs stability margin
+     - The sparam bench drives tap1 and tap2 in turn and forms each tap alone and the two in phase, which the flag rows count. The two in anti-phase, a port between taps of two stages that no element joins, flagged in every run of the trim search with about -41 ohm near 13.3 to 13.8 GHz. It reads the first stage's forward common-mode transfer from tap1 to tap2, 47 ohm against 6 ohm backwards at typical on the tuning before the field-solved model, which no element closes into a loop. It is printed as tap_pair_flags and not counted.
+     - Rows drive_flags, drive_flags_bound, drive_flags_solved and trim_drive_flags, and tests/test_rfmeasure.py.
+   * - R29
+     - The ground return was two inductors coupled by 1, so every run printed that the inductive system was not positive definite.
+     - Cosmetic
+     - Each tap's current returns from its own pin, so the two returns couple at 0.994 to 0.996 (Design failures, section Ground return coupled by one).
+     - tests/test_ground_returns.py, and the run logs of ``.ci/run``, none of which holds the warning.

@@ -1,6 +1,6 @@
 # Unavar
 
-Unavar is a 24.125 GHz differential receive amplifier for an automotive radar receiver on IHP SG13G2. Two common-source differential stages in sg13_lv MOS are coupled by transformers whose lumped models are computed from their octagonal windings on the top metals. Each stage is neutralized by a cross-coupled pair of MOS varactors with the gain transistors' finger geometry, tuned by a 3-bit code, so that the neutralization can follow Cgd from one process corner to the next. A constant-gm reference biases the gain transistors through replica mirrors, and a control ladder whose taps follow a threshold replica of the varactor sets the varactors' control voltage. The code is held in a code register (synthesisable SystemVerilog, routed by the stock OpenROAD flow), which resets to mid-scale. The core (both gain cells and the bias mirror) is drawn by a klayout.db script, and every transistor row is judged on its extracted netlist between the lumped transformers, except the noise figure, which the specification takes from .noise on the schematic. The RF rows, noise included, are also held on the extracted netlist with the kit's pre-layout estimate of the device wiring, the other bound of the device capacitance. A real-number SystemVerilog model, fitted to the extracted core by the model bench, gives the gain, isolation and compression against code, supply and temperature. The datasheet is doc/datasheet.rst.
+Unavar is a 24.125 GHz differential receive amplifier for an automotive radar receiver on IHP SG13G2. Two common-source differential stages in sg13_lv MOS are coupled by transformers whose lumped models are computed from their octagonal windings on the top metals. Each stage is neutralized by a cross-coupled pair of MOS varactors with the gain transistors' finger geometry, tuned by a 3-bit code, so that the neutralization can follow Cgd from one process corner to the next. A constant-gm reference biases the gain transistors through replica mirrors, and a control ladder whose taps follow a threshold replica of the varactor sets the varactors' control voltage. The code is held in a code register (synthesisable SystemVerilog, routed by the stock OpenROAD flow), which resets to mid-scale. The core (both gain cells and the bias mirror) is drawn by a klayout.db script, and every transistor row is judged on its extracted netlist between the lumped transformers, except the noise figure, which the specification takes from .noise on the schematic, with the drawn core's own wiring capacitance as estimated wire loads. The RF rows, noise included, are also held on the extracted netlist with the kit's pre-layout estimate of the device wiring, the other bound of the device capacitance, and on the transformers' own loss as field-solved in place of the specification's Q of 12. A real-number SystemVerilog model, fitted to the extracted core by the model bench, gives the gain, isolation and compression against code, supply and temperature. The datasheet is doc/datasheet.rst.
 
 ```
    clk, rst_n, load, code_in[2:0]
@@ -96,8 +96,10 @@ The input P1dB, the model parameters in model/params and the mid-scale and cross
 | `make register` | the code register's transistor netlist in build/register from its synthesised gates (about 5 s) |
 | `make layout` | the core's and the transformers' GDS in build/layout from layout/unavar_core.py and layout/unavar_xfmr.py |
 | `make xfmr-layout` | the transformers' GDS, and the field solver's copies with their ground ring and port sheets in build/em/gds |
-| `make ground` | the ground returns' block of spice/unavar.sp (the drawn spine and the field solutions' ring) from a filament sum |
-| `make em` | field solutions of the three transformers and the kit's octagon (Palace, four processes, about 25 to 35 minutes each, not part of CI), then doc/xfmr_em.txt, doc/xfmr_em_table.rst and the plots against the model |
+| `make ground` | the ground returns' block of spice/unavar.sp (each tap's return on the drawn spine and on the field solutions' ring) from a filament sum |
+| `make wires` | spice/unavar_core_wires.sp, the noise bench's wire loads on the core's schematic, from the drawn core's extraction |
+| `make xfmr-netlist` | spice/unavar_xfmr_solved.sp, the transformers' lumped model at the drawn geometry with their own loss in plain numbers, which the transformers' configuration names as their extracted netlist |
+| `make em` | field solutions of the three transformers and the kit's octagon (Palace, four processes each, two side by side, 50 to 60 minutes a transformer, not part of CI), then doc/xfmr_em.txt at every compared frequency from 2 GHz up, doc/xfmr_em_table.rst and the plots against both loss sets of the model |
 | `make signoff` | `signoff run` on every configuration in signoff/, after `make layout` and `make register` |
 | `make trim` | the trim search at the three process corners, which writes spice/code_table.sp |
 | `make crossings` | each block's shortest bench at the corners beyond sign-off's (benches/crossings.toml) |
@@ -108,7 +110,7 @@ The input P1dB, the model parameters in model/params and the mid-scale and cross
 | `make rows` | the datasheet's table of every row at every corner (doc/rows_table.rst) from the last `make signoff` |
 | `make layout-png` | the layout's image in doc/img |
 
-The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason. The project also needs ngspice, Icarus Verilog 13 (iverilog and vvp), KLayout, the IHP SG13G2 PDK under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` with its yosys and OpenROAD, and Python 3 with NumPy and pytest. `.ci/run` installs those that are missing from the package registries, stops with a message where signoff, Icarus Verilog 13, KLayout, the PDK or the flow is missing, and runs `make test` and `make signoff`. The datasheet's plots are drawn with matplotlib by doc/plots.py.
+The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason. The project also needs ngspice, Icarus Verilog 13 (iverilog and vvp), KLayout, the IHP SG13G2 PDK under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` with its yosys and OpenROAD, and Python 3 with NumPy and pytest (matplotlib for the datasheet's plots, and gds2palace, palace-solver, scikit-rf and gmsh in a virtual environment of its own for `make em`). `.ci/run` installs those that are missing from the package registries, stops with a message where signoff, Icarus Verilog 13, KLayout, the PDK or the flow is missing, and runs `make test` and `make signoff`. The datasheet's plots are drawn with matplotlib by doc/plots.py and flow/em/plots.py.
 
 ## Layout of the project
 
