@@ -19,6 +19,7 @@ AC_DECK = ROOT / "benches" / "model_ac.sp"
 TRAN_DECK = ROOT / "benches" / "model_tran.sp"
 QUERY_BENCH = ROOT / "benches" / "model_query.sv"
 MODEL = ROOT / "model" / "unavar_model.sv"
+PARAMS_DIR = ROOT / "model" / "params"
 PARAMS_FILE = "unavar_params.txt"
 
 SUPPLIES = trim.SUPPLIES
@@ -287,6 +288,47 @@ def run_model(folder, params, queries):
 
 # comparison
 
+def db_of(values, points):
+    return {key: float(rf.db20(value)) for key, value in values.items() if key[1] in points}
+
+
+def small_queries(keys):
+    """Small-signal queries of the model at each (code, (vdd, temp)) of keys, a1 real and a2 imaginary."""
+    return [(code, vdd, temperature, complex(SMALL_WAVE, 0.0), complex(0.0, SMALL_WAVE))
+            for code, (vdd, temperature) in keys]
+
+
+def small_answers(queries, answers):
+    """The model's S21 and S12 as {(code, (vdd, temp)): complex} from the answers to small_queries."""
+    s21, s12 = {}, {}
+    for (code, vdd, temperature, a1, a2), (b2, b1) in zip(queries, answers):
+        s21[(code, (vdd, temperature))] = b2 / a1
+        s12[(code, (vdd, temperature))] = b1 / a2
+    return s21, s12
+
+
+def shipped_params(corner):
+    """The committed parameter file of a corner in model/params, which must exist."""
+    path = PARAMS_DIR / f"unavar_params_{corner}.txt"
+    if not path.is_file():
+        raise ModelError(f"{path}: no committed parameter file for corner {corner}")
+    return path
+
+
+def shipped_agreement(folder, params, s21, s12):
+    """Largest S21 and S12 distance in dB, with its key, of the model on params from the transistors.
+
+    s21 and s12 map (code, (vdd, temp)) to the transistors' complex values, and every key is compared.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    queries = small_queries(s21)
+    model_s21, model_s12 = small_answers(queries, run_model(folder, params, queries))
+    points = {point for _, point in s21}
+    return (largest_error(db_of(model_s21, points), db_of(s21, points)),
+            largest_error(db_of(model_s12, points), db_of(s12, points)))
+
+
 def largest_error(model, reference, wrap=False):
     """Largest |model - reference| over the keys of reference and its key; wrap folds degrees into +-180."""
     missing = [key for key in reference if key not in model]
@@ -396,20 +438,12 @@ def figures(folder, corner, table_code, ac, compression):
                                   "from the extracted core between the schematic transformers, reference and ladder"))
 
     # the model at every code and point in small signal, then over a power sweep at the table code
-    queries = [(code, vdd, temperature, complex(SMALL_WAVE, 0.0), complex(0.0, SMALL_WAVE))
-               for code in CODES for vdd, temperature in GRID_POINTS + CHECK_POINTS]
+    queries = small_queries(s21)
     swept = sorted({code for code, _ in compression})
     sweep = [(code, vdd, temperature, complex(wave(level), 0.0), 0j)
              for code in swept for vdd, temperature in GRID_POINTS for level in SWEEP_DBM]
     answers = run_model(folder, params, queries + sweep)
-    model_s21 = {}
-    model_s12 = {}
-    for (code, vdd, temperature, a1, a2), (b2, b1) in zip(queries, answers):
-        model_s21[(code, (vdd, temperature))] = b2 / a1
-        model_s12[(code, (vdd, temperature))] = b1 / a2
-
-    def db_of(values, points):
-        return {key: float(rf.db20(value)) for key, value in values.items() if key[1] in points}
+    model_s21, model_s12 = small_answers(queries, answers)
 
     def degrees_of(values, points):
         return {key: math.degrees(np.angle(value)) for key, value in values.items() if key[1] in points}
@@ -432,6 +466,17 @@ def figures(folder, corner, table_code, ac, compression):
         ("s21_min_db", min(table_s21)),
         ("s21_typ_db", db_of(model_s21, ((1.2, 27),))[(table_code, (1.2, 27))]),
         ("table_code", table_code),
+    ]
+
+    # the parameter file that the IP ships for this corner, against the same transistor runs
+    (shipped_s21, shipped_worst), (shipped_s12, _) = shipped_agreement(
+        folder / "shipped", shipped_params(corner), s21, s12)
+    result += [
+        ("shipped_s21_error_db", shipped_s21),
+        ("shipped_s21_error_code", shipped_worst[0]),
+        ("shipped_s21_error_vdd", shipped_worst[1][0]),
+        ("shipped_s21_error_temp", shipped_worst[1][1]),
+        ("shipped_s12_error_db", shipped_s12),
     ]
 
     # compression: the model's own P1dB from its answers, against the transistors'

@@ -278,3 +278,53 @@ def test_parameter_file_reads_in_the_model(tmp_path):
     path.write_text(path.read_text().replace("s12 7 1.32 125", "s12 7 1.32 12"))
     with pytest.raises(model.ModelError):
         model.run_model(tmp_path, path, [(2, 1.2, 27.0, 1e-6 + 0j, 1e-6 + 0j)])
+
+
+# the committed parameter file against the transistors
+
+def transistors(offsets):
+    """Transistor S21 and S12 at two points, the known file's values moved by offsets {key: (dB S21, dB S12)}."""
+    s21, s12 = {}, {}
+    for code, (vdd, temperature) in ((3, (1.14, 0.0)), (6, (1.2, 27.0))):
+        extra21, extra12 = offsets.get((code, (vdd, temperature)), (0.0, 0.0))
+        angle21 = math.radians(write_model_params.s21_deg(code, vdd, temperature))
+        angle12 = math.radians(write_model_params.s12_deg(code, vdd, temperature))
+        s21[(code, (vdd, temperature))] = 10 ** ((write_model_params.s21_db(code, vdd, temperature) + extra21) / 20) \
+            * np.exp(1j * angle21)
+        s12[(code, (vdd, temperature))] = 10 ** ((write_model_params.s12_db(code, vdd, temperature) + extra12) / 20) \
+            * np.exp(1j * angle12)
+    return s21, s12
+
+
+def test_shipped_agreement_of_a_known_file(tmp_path):
+    s21, s12 = transistors({(3, (1.14, 0.0)): (-2.0, 0.5), (6, (1.2, 27.0)): (0.7, -1.5)})
+    (s21_error, s21_key), (s12_error, s12_key) = model.shipped_agreement(tmp_path, CASES / "model_params.txt",
+                                                                         s21, s12)
+    assert s21_error == pytest.approx(2.0, abs=1e-6)
+    assert s21_key == (3, (1.14, 0.0))
+    assert s12_error == pytest.approx(1.5, abs=1e-6)
+    assert s12_key == (6, (1.2, 27.0))
+
+
+def test_shipped_agreement_picks_the_worst_in_both_orders(tmp_path):
+    s21, s12 = transistors({(3, (1.14, 0.0)): (0.4, 0.0), (6, (1.2, 27.0)): (-1.1, 0.0)})
+    (error, key), _ = model.shipped_agreement(tmp_path, CASES / "model_params.txt", s21, s12)
+    assert (error, key) == (pytest.approx(1.1, abs=1e-6), (6, (1.2, 27.0)))
+    s21, s12 = transistors({(3, (1.14, 0.0)): (1.1, 0.0), (6, (1.2, 27.0)): (-0.4, 0.0)})
+    (error, key), _ = model.shipped_agreement(tmp_path, CASES / "model_params.txt", s21, s12)
+    assert (error, key) == (pytest.approx(1.1, abs=1e-6), (3, (1.14, 0.0)))
+
+
+def test_shipped_file_of_every_corner_is_committed():
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        assert model.shipped_params(corner).name == f"unavar_params_{corner}.txt"
+    with pytest.raises(model.ModelError):
+        model.shipped_params("unknown")
+
+
+def test_shipped_agreement_on_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text((CASES / "model_params.txt").read_text().replace("s21 4 1.2 27", "s21 4 1.2 2x7"))
+    s21, s12 = transistors({})
+    with pytest.raises(model.ModelError):
+        model.shipped_agreement(tmp_path / "run", path, s21, s12)
