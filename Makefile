@@ -123,10 +123,15 @@ midscale: layout
 	mv build/midscale/table.rst doc/midscale_table.rst
 
 # the model's parameters at each process corner, from the model bench, into model/params
+# signoff sim fails while the committed files differ from the fit (row model_shipped_agreement), so the copy
+# goes on where the bench printed its last figure and stops where the bench itself failed
 model-params:
-	signoff sim signoff/unavar.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/model-params
+	rm -rf build/model-params
+	-signoff sim signoff/unavar.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/model-params
 	mkdir -p model/params
 	@set -e; for corner in tt ss_cold ff_hot; do \
+	  log=build/model-params/spec/model/$$corner/command.log; \
+	  grep -q '^wall_s = ' $$log || { echo "the model bench did not finish at $$corner, see $$log" >&2; exit 1; }; \
 	  source=build/model-params/spec/model/$$corner/unavar_params.txt; \
 	  test -s $$source || { echo "no $$source" >&2; exit 1; }; \
 	  { echo "# copied by make model-params from $$source, do not edit"; cat $$source; } \
