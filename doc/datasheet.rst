@@ -3,7 +3,7 @@ Unavar datasheet
 
 Unavar is a 24.125 GHz differential receive amplifier for the receive path of an automotive radar on IHP SG13G2. It amplifies a signal from a 100 ohm differential source into a 100 ohm differential load through two common-source stages in sg13_lv MOS between three lumped transformers. Each stage is neutralized by a cross-coupled pair of MOS varactors with the gain transistors' finger geometry. A 3-bit code, held in an on-chip code register, selects the varactors' control voltage from a control ladder, so that one code for each process corner keeps the amplifier matched, isolated and stable over supply and temperature. A constant-gm reference with start-up biases the gain transistors through replica mirrors.
 
-The IP is delivered as ngspice subcircuits (``unavar_top`` with the register, ``unavar`` without it), the core's klayout.db layout script, the register's synthesisable SystemVerilog with its flow script, and a real-number SystemVerilog model with its parameters at each process corner. Every figure below says whether it comes from the extracted layout, the schematic, the model or the RTL. The electrical characteristics, the main curves and the matching network's figures come from the transformers' present model and ``.ci/run`` on a clean clone of commit 926be55, in which the models configuration met all 59 of its rows and caught its four planted faults, unless the section names another run. The large-signal table, the real-number model's parameters and the mid-scale and crossing tables come from ``make signoff`` and the named make targets on the circuits of commit b7ccc71, before the transformers were drawn and field-solved, and were not rerun on the present model.
+The IP is delivered as ngspice subcircuits (``unavar_top`` with the register, ``unavar`` without it), the core's klayout.db layout script, the register's synthesisable SystemVerilog with its flow script, and a real-number SystemVerilog model with its parameters at each process corner. Every figure below says whether it comes from the extracted layout, the schematic, the model or the RTL. The electrical characteristics, the main curves and the matching network's figures come from the transformers' present model and ``.ci/run`` on a clean clone of commit 926be55, in which the models configuration met all 59 of its rows and caught its four planted faults, unless the section names another run. The large-signal table and the mid-scale and crossing tables come from ``make signoff`` and the named make targets on the circuits of commit b7ccc71, before the transformers were drawn and field-solved, and were not rerun on the present model. The real-number model's parameters come from ``make model-params`` on commit dc003e0, on the present circuit.
 
 Ports
 -----
@@ -248,7 +248,7 @@ The real-number model gives compression at every code and supply and temperature
 Real-number model
 -----------------
 
-model/unavar_model.sv gives the output wave from the input wave through S21 and a Rapp compression curve, and the wave leaving the input from the wave entering the output through S12, against code, supply and temperature. Its parameters at each process corner are in model/params. At typical its S21 lies within 0.092 dB and 0.086 degree of the extracted core's at points between the fitted supply and temperature points, over all eight codes (model bench, ``make signoff`` on the circuits of commit b7ccc71). The document Real-number model gives its equations, ports, parameter format and limits.
+model/unavar_model.sv gives the output wave from the input wave through S21 and a Rapp compression curve, and the wave leaving the input from the wave entering the output through S12, against code, supply and temperature. Its parameters at each process corner are in model/params. At typical its S21 lies within 0.080 dB and 0.13 degree of the extracted core's at points between the fitted supply and temperature points, over all eight codes, and its input P1dB at the table code within 0.14 dB (model bench, tt run of ``make model-params`` on commit dc003e0, which wrote the committed files). The document Real-number model gives its equations, ports, parameter format and limits.
 
 Main curves
 -----------

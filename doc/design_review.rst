@@ -219,3 +219,8 @@ The design signed off on drawn, field-solved transformers was read again by a re
      - Cosmetic
      - Each tap's current returns from its own pin, so the two returns couple at 0.994 to 0.996 (Design failures, section Ground return coupled by one).
      - tests/test_ground_returns.py, and the run logs of ``.ci/run``, none of which holds the warning.
+   * - R30
+     - The committed model parameters came from commit b7ccc71, up to 3.7 dB below the transistors' S21 at typical, and no row read them.
+     - Misses the model row
+     - ``make model-params`` rerun on the present circuit.
+     - Row model_shipped_agreement.
