@@ -248,7 +248,7 @@ The real-number model gives compression at every code and supply and temperature
 Real-number model
 -----------------
 
-model/unavar_model.sv gives the output wave from the input wave through S21 and a Rapp compression curve, and the wave leaving the input from the wave entering the output through S12, against code, supply and temperature. Its parameters at each process corner are in model/params. At typical its S21 lies within 0.080 dB and 0.13 degree of the extracted core's at points between the fitted supply and temperature points, over all eight codes, and its input P1dB at the table code within 0.14 dB (model bench, tt run of ``make model-params`` on commit dc003e0, which wrote the committed files). The document Real-number model gives its equations, ports, parameter format and limits.
+model/unavar_model.sv gives the output wave from the input wave through S21 and a Rapp compression curve, and the wave leaving the input from the wave entering the output through S12, against code, supply and temperature. Its parameters at each process corner are in model/params. At typical its S21 lies within 0.080 dB and 0.13 degree of the extracted core's at points between the fitted supply and temperature points, over all eight codes, and its input P1dB at the table code within 0.14 dB (model bench, tt run of ``make model-params`` on commit dc003e0, which wrote the committed files). With the committed typical file its S21 lies within 0.080 dB of the extracted core's at every code, at the grid points and between them (row model_shipped_agreement, ``.ci/run`` on a clean clone of commit 119a5b4). The document Real-number model gives its equations, ports, parameter format and limits.
 
 Main curves
 -----------

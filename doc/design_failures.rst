@@ -342,4 +342,4 @@ Model parameters of an earlier circuit
 
 The model's parameter files in model/params were written by ``make model-params`` on commit b7ccc71 and were not made again when the transformer model was field-solved and the band retuned, which raised the typical S21 by about 2.8 dB. The model bench fits a new file in its own run folder and compares the model on that file, so row model_agreement kept passing (0.072 dB in ``.ci/run`` on commit 926be55) while the files that the IP ships gave the model's S21 up to 3.7 dB below the transistors' at typical.
 
-The model bench now also queries the model with the committed file of its corner at every code and at all thirteen points of its ac runs, and row model_shipped_agreement holds the largest S21 distance at typical to 1 dB. ``make model-params`` on commit dc003e0 showed the fault before it replaced the files: 3.73 dB at tt, 4.32 dB at ss_cold and 3.11 dB at ff_hot, each at code 0, 1.32 V, -40 C, and 4.30 to 4.39 dB of S12. Because signoff sim then exits non-zero, the target now copies each corner's fit when the bench printed its last figure, and stops only where the bench itself failed.
+The model bench now also queries the model with the committed file of its corner at every code and at all thirteen points of its ac runs, and row model_shipped_agreement holds the largest S21 distance at typical to 1 dB. ``make model-params`` on commit dc003e0 showed the fault before it replaced the files: 3.73 dB at tt, 4.32 dB at ss_cold and 3.11 dB at ff_hot, each at code 0, 1.32 V, -40 C, and 4.30 to 4.39 dB of S12. Because signoff sim then exits non-zero, the target now copies each corner's fit when the bench printed its last figure, and stops only where the bench itself failed. On the files it wrote, the row read 0.080 dB in ``.ci/run`` on a clean clone of commit 119a5b4.

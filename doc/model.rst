@@ -203,7 +203,7 @@ A failed or unfinished ngspice run, an error in its log, a missing or garbled ta
    * - compression_fit_error_db, ampm_fit_error_deg
      - largest residual of the Rapp and AM-PM fits over the steps and grid points
 
-Three rows hold the bench at typical. model_agreement holds s21_error_db and model_shipped_agreement holds shipped_s21_error_db at most 1 dB, the specification's own limit, and model_s21 holds s21_min_db at least 7 dB, the specification's S21 limit, applied to the model's own gain. The planted fault of the rppd across the second gates written 0.7u long for 7u (tests/faults/second_gate_load_slip.patch) is caught by model_s21.
+Three rows hold the bench at typical. model_agreement holds s21_error_db and model_shipped_agreement holds shipped_s21_error_db at most 1 dB, the specification's own limit, and model_s21 holds s21_min_db at least 7 dB, the specification's S21 limit, applied to the model's own gain. The planted fault of the rppd across the second gates written 1.1u long for 11u (tests/faults/second_gate_load_slip.patch) is caught by model_s21.
 
 Limits
 ------
@@ -219,7 +219,7 @@ Limits
 Recorded figures
 ----------------
 
-The figures below come from the tt run of ``make model-params`` on commit dc003e0 (above). The transistor figures are from the extracted core between the geometry-based transformer models, with the schematic reference and ladder, and the model figures are from the model in Icarus with the parameters that the same run fitted, which are the committed model/params/unavar_params_tt.txt. The bench took 1 min 59 s of wall time. It prints where the S21 error is largest but not where the least S21 lies. The place given is the grid point at which the fitted parameter file holds the same S21.
+The figures below come from the tt run of ``make model-params`` on commit dc003e0 (above). The transistor figures are from the extracted core between the geometry-based transformer models, with the schematic reference and ladder, and the model figures are from the model in Icarus with the parameters that the same run fitted, which are the committed model/params/unavar_params_tt.txt. The bench took 1 min 59 s of wall time. The model bench of ``.ci/run`` on a clean clone of commit 119a5b4 printed the same figures to the last digit, except the wall time (2 min 53 s) and the shipped figures, which had read the files that the run above replaced. There shipped_s21_error_db was 0.080 dB. It prints where the S21 error is largest but not where the least S21 lies. The place given is the grid point at which the fitted parameter file holds the same S21.
 
 .. list-table::
    :header-rows: 1
@@ -319,9 +319,9 @@ The figures below come from the tt run of ``make model-params`` on commit dc003e
      - 1.23
      - 7.1 degrees
 
-The p1db bench gave -12.09 dBm of input P1dB at typical on the extracted core in ``make signoff`` on the circuits of commit b7ccc71, with its ten levels stepped within one transient at a step of at most 0.5 ps. Its reference is its own gain at -40 dBm, while the model bench's is the small-signal gain of the fit.
+The p1db bench gave -14.31 dBm of input P1dB at typical on the extracted core in ``.ci/run`` on a clean clone of commit 119a5b4, with its ten levels stepped within one transient at a step of at most 0.5 ps. Its reference is its own gain at -40 dBm, while the model bench's is the small-signal gain of the fit.
 
-With the planted fault of the rppd across the second gates written 0.7u long for 7u, about 47 ohm for 470 ohm (tests/faults/second_gate_load_slip.patch), applied to a copy of the circuits and benches of commit b7ccc71, ``signoff sim signoff/unavar.toml model --corner tt`` gave 5.06 dB for s21_min_db and 7.01 dB for s21_typ_db, so model_s21 (at least 7 dB) missed and the fault was caught.
+With the planted fault of the rppd across the second gates written 1.1u long for 11u, about 90 ohm for 730 ohm (tests/faults/second_gate_load_slip.patch), applied by sign-off to a copy of the circuits and benches in ``.ci/run`` on a clean clone of commit 119a5b4, the model bench gave 6.41 dB for s21_min_db and 8.47 dB for s21_typ_db, so model_s21 (at least 7 dB) missed and the fault was caught.
 
 Compression at every code
 -------------------------

@@ -85,7 +85,7 @@ The project's own rows in the same run:
 | gate-bias settling after a 20 ns supply ramp | at most 100 ns | 34 ns | 53 ns |
 | reference current at every bench's operating point | at least 10 uA | 51.7 uA | 30.4 uA |
 
-The input P1dB and the mid-scale and crossing tables of the datasheet were not rerun on the present transformer model; they come from earlier circuits, which the datasheet names. The model's parameters in model/params come from `make model-params` on commit dc003e0, on the present circuit. The planted faults of the models configuration are a start-up circuit removed (startup), two code bits crossed between the register and the amplifier (tran_code), the rppd across the second gates written 0.7u long for 7u (model_s21) and a register that resets to code 3 (logic_failures). The drawn core's own configuration, `signoff/unavar_core.toml`, gives zero DRC errors, an LVS match, the bracket rows on the extracted core alone, and catches its layout fault. The transformers' configuration, `signoff/unavar_xfmr.toml`, passes DRC on the three drawn cells, and its LVS, extraction and bench rows stay open in signoff/pending with their 'tool:' reasons. Nothing is signed off until `signoff run` ends in `SIGNOFF PASS`.
+The input P1dB and the mid-scale and crossing tables of the datasheet were not rerun on the present transformer model; they come from earlier circuits, which the datasheet names. The model's parameters in model/params come from `make model-params` on commit dc003e0, on the present circuit. Row model_shipped_agreement holds the model with the committed typical file against the transistors' S21 at every code: 0.080 dB in `.ci/run` on a clean clone of commit 119a5b4, which passed with an empty HOME in 27.9 minutes (1351 tests passed and 4 listed misses failed as listed, the models configuration in `SIGNOFF PASS` with 4 of 4 planted faults caught). The planted faults of the models configuration are a start-up circuit removed (startup), two code bits crossed between the register and the amplifier (tran_code), the rppd across the second gates written 1.1u long for 11u (model_s21) and a register that resets to code 3 (logic_failures). The drawn core's own configuration, `signoff/unavar_core.toml`, gives zero DRC errors, an LVS match, the bracket rows on the extracted core alone, and catches its layout fault. The transformers' configuration, `signoff/unavar_xfmr.toml`, passes DRC on the three drawn cells, and its LVS, extraction and bench rows stay open in signoff/pending with their 'tool:' reasons. Nothing is signed off until `signoff run` ends in `SIGNOFF PASS`.
 
 ## Using it
 
