@@ -168,7 +168,7 @@ tests/test_xfmr_em_solutions.py holds the model with its own loss against the co
 
 .. image:: img/xfmr_em_out.png
 
-About 17 fF of cap_cmim across the input, about 69 fF and 1.8 kohm of rppd across the first gates, about 17 fF across the first drains, about 7 fF across the second gates, about 8 fF across the second drains and about 24 fF across the output tune the tanks into the band and keep S11 below -8 dB at both bounds of the device's own wiring capacitance. About 730 ohm of rppd across the second gates lowers the interstage Q for the same reason and keeps code 0 stable at the fast corner, and about 56 ohm of rppd in each gate centre-tap feed damps the gates' common mode and carries no signal current.
+About 17 fF of cap_cmim across the input, about 69 fF and 1.8 kohm of rppd across the first gates, about 17 fF across the first drains, about 7 fF across the second gates, about 8 fF across the second drains and about 24 fF across the output tune the tanks into the band and keep S11 below -8 dB at both bounds of the device's own wiring capacitance (at most -8.34 dB on the extracted core and -8.71 dB at the pre-layout bound over the 27 points, ``.ci/run`` on a clean clone of commit 119a5b4). About 730 ohm of rppd across the second gates lowers the interstage Q for the same reason and keeps code 0 stable at the fast corner, and about 56 ohm of rppd in each gate centre-tap feed damps the gates' common mode and carries no signal current.
 
 Neutralization code
 -------------------

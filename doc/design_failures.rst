@@ -333,7 +333,7 @@ Both taps' returns were one conductor, written as two inductors coupled by 1, so
 Band on the field-solved model
 ------------------------------
 
-On the calibrated model the band stayed near 24 GHz on the extracted core and near 21.9 GHz at the pessimistic bound, but the old tuning left the worst S11 at -7.42 dB (ff, 1.32 V, -40 C, extracted core), S21 at the bound at 8.43 dB (ss, 1.08 V, -40 C) and the NF at the bound at 6.99 dB (ss, 1.08 V, 125 C). These figures come from scratch copies of the sparam and noise decks at six corner points and both bounds, without the driving-point probes. A search over the six tuning capacitors and the two gate resistors on the same copies, which held S21 above 8 dB, S11 below -8 dB and the NF below 7.0 dB at both bounds, set the capacitors to about 17, 69, 17, 7, 8 and 24 fF and the second gates' resistor to 1.75 kohm. The trim search (``make trim``) then found Rollett K of 0.43 at code 0, the over-neutralized end, at ff, 1.32 V, -40 C, and 0.85 at typical, because the second gates were damped less. With 730 ohm across the second gates and 1.8 kohm across the first gates, K over every code and point of the trim search is at least 1.47 (ff), code 3 stays the table code at every corner, and the NF at the bound rises from 6.83 to 6.93 dB at its worst point on the scratch copies.
+On the calibrated model the band stayed near 24 GHz on the extracted core and near 21.9 GHz at the pessimistic bound, but the old tuning left the worst S11 at -7.42 dB (ff, 1.32 V, -40 C, extracted core), S21 at the bound at 8.43 dB (ss, 1.08 V, -40 C) and the NF at the bound at 6.99 dB (ss, 1.08 V, 125 C). These figures come from scratch copies of the sparam and noise decks at six corner points and both bounds, without the driving-point probes. A search over the six tuning capacitors and the two gate resistors on the same copies, which held S21 above 8 dB, S11 below -8 dB and the NF below 7.0 dB at both bounds, set the capacitors to about 17, 69, 17, 7, 8 and 24 fF and the second gates' resistor to 1.75 kohm. The trim search (``make trim``) then found Rollett K of 0.43 at code 0, the over-neutralized end, at ff, 1.32 V, -40 C, and 0.85 at typical, because the second gates were damped less. With 730 ohm across the second gates and 1.8 kohm across the first gates, K over every code and point of the trim search is at least 1.47 (ff, trim rows in ``.ci/run`` on a clean clone of commit 119a5b4), code 3 stays the table code at every corner, and the NF at the bound rises from 6.83 to 6.93 dB at its worst point on the scratch copies.
 
 On the transformers' own loss the interstage's common mode crossed zero reactance near 2.5 GHz with -0.01 to -0.1 ohm at every fast-corner point and at typical, 1.32 V (sparam_solved bench, drive_flags_solved row), because the windings' own low-frequency loss is lower than the specification's. One of the four supply decoupling plates now returns to ground through about 16 ohm of rppd. On a copy of the sign-off run at ff, 27 C, 1.32 V the least resistance at a crossing rose from -0.10 to +0.57 ohm, with 8 ohm giving +0.43 ohm and 3 ohm +0.14 ohm.
 

@@ -202,7 +202,7 @@ The design signed off on drawn, field-solved transformers was read again by a re
    * - R26
      - The noise row put the core's schematic in place of its extraction with no wire loads, so it read about 0.5 dB below the same core with its extracted wiring at the same device capacitance (6.58 against 7.06 dB at ss, 125 C, 1.08 V).
      - Costs the NF row's meaning
-     - The noise bench adds the drawn core's extracted wiring capacitance to the schematic core, to ground and between nets, each value with the extraction's figure beside it, from spice/unavar_core_wires.sp, which ``make wires`` writes from the extraction. Only this bench includes it. At typical the NF rose from 4.82 to 5.01 dB.
+     - The noise bench adds the drawn core's extracted wiring capacitance to the schematic core, to ground and between nets, each value with the extraction's figure beside it, from spice/unavar_core_wires.sp, which ``make wires`` writes from the extraction. Only this bench includes it. At typical the NF reads 5.02 dB in ``.ci/run`` on a clean clone of commit 119a5b4.
      - Row nf at all 27 points, and tests/test_noise_benches.py, which holds the loads' placement and fails on a missing or garbled file or a net that the schematic lacks.
    * - R27
      - Two of the transformers' three 'tool:' rows were never tried: signoff's own help gives a route for inductors, a netlist of the project's own named by the cell's extracted key.
@@ -212,7 +212,7 @@ The design signed off on drawn, field-solved transformers was read again by a re
    * - R28
      - The driving-point probes at vg1 and vg2 sat behind the 56 ohm feeds, so no probe saw the gate centre taps, where tap1's series resonance kept 2.6 ohm at the pessimistic bound.
      - Costs stability margin
-     - The sparam bench drives tap1 and tap2 in turn and forms each tap alone and the two in phase, which the flag rows count. The two in anti-phase, a port between taps of two stages that no element joins, flagged in every run of the trim search with about -41 ohm near 13.3 to 13.8 GHz. It reads the first stage's forward common-mode transfer from tap1 to tap2, 47 ohm against 6 ohm backwards at typical on the tuning before the field-solved model, which no element closes into a loop. It is printed as tap_pair_flags and not counted.
+     - The sparam bench drives tap1 and tap2 in turn and forms each tap alone and the two in phase, which the flag rows count. The two in anti-phase, a port between taps of two stages that no element joins, flagged in all 58 runs of the sparam bench in ``.ci/run`` on a clean clone of commit 119a5b4. It reads the first stage's forward common-mode transfer from tap1 to tap2, which no element closes into a loop, so it is printed as tap_pair_flags and not counted.
      - Rows drive_flags, drive_flags_bound, drive_flags_solved and trim_drive_flags, and tests/test_rfmeasure.py.
    * - R29
      - The ground return was two inductors coupled by 1, so every run printed that the inductive system was not positive definite.
