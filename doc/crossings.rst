@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once outside the sign-off corners, at the crossings that the specification's ranges allow, with ``make crossings`` (``signoff sim benches/crossings.toml bias startup control bracket sparam --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0``, here with ``-j 4``). The configuration benches/crossings.toml includes the sign-off configuration and adds three corners. Every figure is from the extracted core, with the reference, the ladder and the transformers as schematics, and the code table's code 3. Benches whose rows sweep supply and temperature (sparam, bracket, control) ran at each point of their rows, the others at the corner's own point.
+Each block's shortest bench was run once outside the sign-off corners, at the crossings that the specification's ranges allow, with ``make crossings`` (``signoff sim benches/crossings.toml bias startup control bracket sparam --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0``). The configuration benches/crossings.toml includes the sign-off configuration and adds three corners. Every figure is from the extracted core, with the reference, the ladder and the transformers as schematics, and the code table's code 3. Benches whose rows sweep supply and temperature (sparam, bracket, control) ran at each point of their rows, the others at the corner's own point.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ Each block's shortest bench was run once outside the sign-off corners, at the cr
      - 125 C
      - fast transistors with slow passives
 
-Every block worked at all four corners, and every row held except S11 at ss_bcs, -40 C, 1.08 V, which missed the specification's -7 dB by 0.01 dB. The worst figure of each row over the four corners is below. The figures come from ``make crossings`` on commit b7ccc71, on the extracted core between the geometry-based transformer models.
+Every block worked at all four corners, and every row held. The worst figure of each row over the four corners is below. The figures come from ``make crossings`` on commit 5540ac5, on the extracted core between the geometry-based transformer models.
 
 .. list-table::
    :header-rows: 1
@@ -48,19 +48,19 @@ Every block worked at all four corners, and every row held except S11 at ss_bcs,
      - Where
    * - whole amplifier, sparam
      - S21 at 24.125 GHz
-     - 11.9 dB
-     - ss_cold, -40 C, 1.08 V
+     - 15.09 dB
+     - ss_bcs, 125 C, 1.08 V, and ss_cold, -40 C, 1.08 V (within 0.001 dB)
    * - whole amplifier, sparam
      - worst S11 from 24.0 to 24.25 GHz
-     - -6.99 dB (missed)
-     - ss_bcs, -40 C, 1.08 V
+     - -7.86 dB
+     - ss_bcs, -40 C, 1.32 V
    * - whole amplifier, sparam
      - S12 at 24.125 GHz
-     - -70.7 dB
-     - ff_wcs, 125 C, 1.08 V
+     - -68.5 dB
+     - ff_wcs, 27 C, 1.08 V
    * - whole amplifier, sparam
      - least Rollett K, differential and common mode
-     - 121 and 72.3
+     - 97.6 and 20.9
      - ff_wcs, 27 C, 1.08 V and ss_cold, -40 C, 1.32 V
    * - whole amplifier, sparam
      - driving-point flags
@@ -68,11 +68,11 @@ Every block worked at all four corners, and every row held except S11 at ss_bcs,
      -
    * - gain cells, bracket
      - varactor over Cgd at code 0 and code 7
-     - 1.201 and 0.669
+     - 1.205 and 0.670
      - ss_bcs, 125 C, 1.08 V and ff_wcs, -40 C, 1.32 V
    * - gain cells, bracket
      - varactor over Cgd at code 3, drains at the amplifier's operating point
-     - 0.929 to 1.004
+     - 0.933 to 1.006
      - ff_wcs, 125 C, 1.08 V and ss_bcs, -40 C, 1.32 V
    * - ladder, control
      - control node against its tap, eight codes, 125 C
@@ -88,9 +88,9 @@ Every block worked at all four corners, and every row held except S11 at ss_bcs,
      - ss_cold
    * - whole amplifier, startup
      - supply power with no input
-     - 34.8 mW
+     - 34.9 mW
      - ff_hot_low
 
-The miss at ss_bcs is listed here and not mended. There the slow transistors meet the best-case capacitors, so the capacitors across the input and the first gates are about 10% small, as at the fast corner, and the input match sits at the upper end of its band. The same end sets the sign-off's worst S11 (-7.48 dB at ff, -40 C, 1.32 V), while the other bound of the device capacitance sets the other end (-7.65 dB at ss, 27 C, 1.32 V at pre_layout=1). A retune tried on scratch copies of the sign-off decks (about 60 fF on a 6.4 um side across the first gates, 2.1 kOhm across them and about 13 fF across the input) gave -7.54 dB at ss_bcs and at least -7.6 dB at the two sign-off ends, but raised the NF at pre_layout=1 at ss, 125 C, 1.08 V from 6.77 to 6.95 dB, which would leave about 0.2 dB of the specification's NF margin on the schematic. The design keeps the NF margin, and the crossing is listed.
+At ss_bcs, where the slow transistors meet the best-case capacitors, S11 lies between -8.49 and -7.86 dB over the nine supply and temperature points, and reads -8.00 dB at 1.08 V and -40 C.
 
 The power row is specified at typical only and is shown here for the spread. The reference and the mirror are unchanged since the crossings run on commit 3288b19, which read the reference's PMOS outputs 72 mV above their saturation voltage at ff_hot_low (183 mV at ss_cold); that margin was not read again.

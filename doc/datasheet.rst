@@ -3,7 +3,7 @@ Unavar datasheet
 
 Unavar is a 24.125 GHz differential receive amplifier for the receive path of an automotive radar on IHP SG13G2. It amplifies a signal from a 100 ohm differential source into a 100 ohm differential load through two common-source stages in sg13_lv MOS between three lumped transformers. Each stage is neutralized by a cross-coupled pair of MOS varactors with the gain transistors' finger geometry. A 3-bit code, held in an on-chip code register, selects the varactors' control voltage from a control ladder, so that one code for each process corner keeps the amplifier matched, isolated and stable over supply and temperature. A constant-gm reference with start-up biases the gain transistors through replica mirrors.
 
-The IP is delivered as ngspice subcircuits (``unavar_top`` with the register, ``unavar`` without it), the core's klayout.db layout script, the register's synthesisable SystemVerilog with its flow script, and a real-number SystemVerilog model with its parameters at each process corner. Every figure below says whether it comes from the extracted layout, the schematic, the model or the RTL. The electrical characteristics, the main curves and the matching network's figures come from the transformers' present model and ``.ci/run`` on a clean clone of commit 926be55, in which the models configuration met all 59 of its rows and caught its four planted faults, unless the section names another run. The large-signal table and the mid-scale and crossing tables come from ``make signoff`` and the named make targets on the circuits of commit b7ccc71, before the transformers were drawn and field-solved, and were not rerun on the present model. The real-number model's parameters come from ``make model-params`` on commit dc003e0, on the present circuit.
+The IP is delivered as ngspice subcircuits (``unavar_top`` with the register, ``unavar`` without it), the core's klayout.db layout script, the register's synthesisable SystemVerilog with its flow script, and a real-number SystemVerilog model with its parameters at each process corner. Every figure below says whether it comes from the extracted layout, the schematic, the model or the RTL. The electrical characteristics, the main curves and the figures of the operating conditions and the neutralization code come from ``.ci/run`` on a clean clone of commit 5540ac5, in which the models configuration met all 71 of its rows and caught its four planted faults, unless the section names another run. The large-signal, mid-scale and crossing tables come from ``make swing``, ``make midscale`` and ``make crossings`` on commit 5540ac5. The real-number model's parameters come from ``make model-params`` on commit dc003e0; no circuit, bench or configuration changed between dc003e0 and 5540ac5.
 
 Ports
 -----
@@ -74,7 +74,7 @@ The register leaves reset at mid-scale (code 4) and takes code_in at a rising ed
      - 0
      - routed register, flow bench (chip-wide density rules are left to the chip's fill)
 
-The register is routed by the stock OpenROAD-flow-scripts flow on ihp-sg13g2 (flow/run_flow.sh) and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The control node comes within 1 mV of a new code's tap about 20 ns after the load at typical. The tran bench releases rst_n after the supply ramp, loads the table code at the clock edge at 120 ns and holds it over the edges at 160 and 180 ns, and it reads the control node against the expected code's tap at 118, 158 and 205 ns. The control node lay at most 1.0 mV from its tap at those reads at every corner (0.056, 0.139 and 0.0012 mV at typical, 0.99 mV after reset at ss, -40 C), on the code register as transistors (tran bench, ``make signoff`` on the circuits of commit b7ccc71), well inside the 10 mV that the tran_code row allows.
+The register is routed by the stock OpenROAD-flow-scripts flow on ihp-sg13g2 (flow/run_flow.sh) and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The control node comes within 1 mV of a new code's tap about 20 ns after the load at typical. The tran bench releases rst_n after the supply ramp, loads the table code at the clock edge at 120 ns and holds it over the edges at 160 and 180 ns, and it reads the control node against the expected code's tap at 118, 158 and 205 ns. The control node lay at most 1.0 mV from its tap at those reads at every corner (0.069, 0.139 and 0.0013 mV at typical, 0.96 mV after reset at ss, -40 C), on the code register as transistors (tran bench, ``.ci/run`` on a clean clone of commit 5540ac5), well inside the 10 mV that the tran_code row allows.
 
 Operating conditions
 --------------------
@@ -95,7 +95,7 @@ Operating conditions
    * - supply ramp
      - 20 ns to 10 us, with rst_n held low until the supply is up
 
-The amplifier draws 26.0 mW at typical, 1.2 V and 27 C (startup bench, extracted core). The reference current is 51.7 uA at typical and at least 30.4 uA at every corner and grid point, also 2 us after a release from its zero-current state, and the gate bias settles within 53 ns of the end of a 20 ns supply ramp at every corner (bias bench).
+The amplifier draws 26.1 mW at typical, 1.2 V and 27 C (startup bench, extracted core). The reference current is 51.7 uA at typical and at least 30.4 uA at every corner and grid point, also 2 us after a release from its zero-current state, and the gate bias settles within 53 ns of the end of a 20 ns supply ramp at every corner (bias bench).
 
 Matching network
 ----------------
@@ -173,7 +173,7 @@ About 17 fF of cap_cmim across the input, about 69 fF and 1.8 kohm of rppd acros
 Neutralization code
 -------------------
 
-Code 0 puts the varactor control at ground, where the varactors are inverted and their capacitance through the DC block is largest (1.20 to 1.31 times Cgd over all 27 points). Code 7 puts it at a replica of the gate bias, where the varactors are depleted (0.61 to 0.65 times Cgd). Codes 1 to 6 lie across the varactor's C-V transition, around a tap set at the gate bias less the threshold of a replica of the varactor's finger, so a code keeps its place on the C-V curve over supply and temperature. A code step is about 0.1 of Cgd. These ratios come from the bracket bench on the extracted core, with the drains held at the amplifier's own operating point at each corner and grid point.
+Code 0 puts the varactor control at ground, where the varactors are inverted and their capacitance through the DC block is largest (1.21 to 1.31 times Cgd over all 27 points). Code 7 puts it at a replica of the gate bias, where the varactors are depleted (0.61 to 0.65 times Cgd). Codes 1 to 6 lie across the varactor's C-V transition, around a tap set at the gate bias less the threshold of a replica of the varactor's finger, so a code keeps its place on the C-V curve over supply and temperature. A code step is about 0.1 of Cgd. These ratios come from the bracket bench on the extracted core, with the drains held at the amplifier's own operating point at each corner and grid point.
 
 The code of each process corner comes from the trim search (``make trim``), which runs all eight codes at the nine supply and temperature points of the corner and keeps the code with the largest least margin over S21, S12, S11, Rollett K and delta in both modes and the neutralization ratio.
 
@@ -186,36 +186,36 @@ The code of each process corner comes from the trim search (``make trim``), whic
      - Greatest ratio to Cgd at the table code
    * - typical
      - 3
-     - 0.933
-     - 0.978
+     - 0.934
+     - 0.980
    * - slow
      - 3
-     - 0.939
-     - 0.985
+     - 0.940
+     - 0.986
    * - fast
      - 3
-     - 0.942
-     - 0.996
+     - 0.945
+     - 0.998
 
-Rollett K stays above 2.4 and delta below 0.83 in both modes at every code and every grid point of the three corners (trim bench), so a load that passes through any code leaves the amplifier stable.
+At every code and every supply and temperature point of the three corners, Rollett K from 1 to 60 GHz is at least 1.47 in the differential mode (least 2.06 at typical, 2.77 at the slow corner and 1.47 at the fast corner) and at least 16.8 in the common mode, and delta stays below 0.882 in the differential mode and 0.862 in the common mode (trim bench, rows trim_k_dd, trim_delta_dd, trim_k_cc and trim_delta_cc), so a load that passes through any code leaves the amplifier stable.
 
-The table below compares the table code with the fixed mid-scale code 4 that the register holds after reset, at every corner and grid point (sparam bench on the extracted core, noise bench on the core's schematic, ``make midscale`` on commit b7ccc71). Mid-scale still meets every row, with S11 no worse than -7.2 dB, and it gives 0.3 to 0.8 dB more S21 and 0.02 to 0.04 dB less NF, because it neutralizes slightly less. The table code buys isolation and stability: 15 to 41 dB less S12, a least Rollett K 5 to 62 times higher and 0.2 to 1.3 dB more return loss in S11.
+The table below compares the table code with the fixed mid-scale code 4 that the register holds after reset, at every corner and grid point (sparam bench on the extracted core, noise bench on the core's schematic, ``make midscale`` on commit 5540ac5). Mid-scale still meets every row, with S11 no worse than -9.09 dB, and it neutralizes slightly less: it gives 0.10 to 0.21 dB more S21 at typical, 0.23 to 0.45 dB more at the fast corner and within 0.03 dB of the table code's at the slow corner, and 0.02 to 0.06 dB less NF. Its S11 is 0.44 to 0.81 dB lower at the typical and fast corners, and 0.21 to 0.46 dB higher at the slow corner. What the table code buys is isolation and stability: 15 to 41 dB less S12 and a differential Rollett K 5.4 to 82 times higher at the same point, its least over each corner 5.8 to 7.0 times mid-scale's.
 
 .. include:: midscale_table.rst
 
 Electrical characteristics
 --------------------------
 
-The table gives every row of sign-off at every process corner: the range over the nine supply and temperature points where the row is held there, or the one figure of a row held at one point. The figures come from ``.ci/run`` on a clean clone of commit 926be55, which met every row. The source column says what was simulated: the extracted core means the drawn core's extracted netlist (capacitance, every gain and varactor finger in the kit's RF mode, pre_layout=0) between the transformers' lumped models, reference and ladder. The core's schematic means the core's own netlist with the kit's default device wiring (pre_layout=1), which the nf row simulates because the specification takes the noise figure from .noise on the schematic. The rows of the sparam_bound and noise_bound benches simulate the extracted netlist with the kit's pre-layout estimate of the device wiring (pre_layout=1). "not held" marks a corner at which the specification does not hold the row. signoff's own report marks the transistor rows "met on the schematic", because the reference, the ladder, the transformers and the register have no layout. The core in those runs is the extracted one, which its entry in signoff/unavar.toml gives with its layout and parasitics.
+The table gives every row of sign-off at every process corner: the range over the nine supply and temperature points where the row is held there, or the one figure of a row held at one point. The figures come from ``.ci/run`` on a clean clone of commit 5540ac5, which met every row. The source column says what was simulated: the extracted core means the drawn core's extracted netlist (capacitance, every gain and varactor finger in the kit's RF mode, pre_layout=0) between the transformers' lumped models, reference and ladder. The core's schematic means the core's own netlist with the kit's default device wiring (pre_layout=1), which the nf row simulates because the specification takes the noise figure from .noise on the schematic. The rows of the sparam_bound and noise_bound benches simulate the extracted netlist with the kit's pre-layout estimate of the device wiring (pre_layout=1). "not held" marks a corner at which the specification does not hold the row. signoff's own report marks the transistor rows "met on the schematic", because the reference, the ladder, the transformers and the register have no layout. The core in those runs is the extracted one, which its entry in signoff/unavar.toml gives with its layout and parasitics.
 
 .. include:: rows_table.rst
 
-Beyond the sign-off corners, S11 reads -6.99 dB at the crossing of slow transistors with best-case capacitors (ss, bcs, 1.08 V, -40 C), 0.01 dB outside the specification's limit (``make crossings`` on commit b7ccc71, document Crossings). Every other row held at the four crossings.
+Beyond the sign-off corners every row held at the four crossings (``make crossings`` on commit 5540ac5, document Crossings). The worst S11 among them is -7.86 dB, at the crossing of slow transistors with best-case capacitors (ss, bcs, 1.32 V, -40 C); at 1.08 V and -40 C there it is -8.00 dB.
 
 Large signal
 ------------
 
-The input P1dB comes from the p1db bench, which steps ten input levels from -40 to -10 dBm within one transient at 24.125 GHz, with a time step of at most 0.5 ps, and reads the gain over the last 12 cycles of each. The same bench reads the largest drain-source and drain-gate voltage of any gain transistor at each level and interpolates them to the input P1dB. The figures come from ``make swing`` on commit b7ccc71 (p1db bench at the three process corners, extracted core), and the input at which the drain-source peak reaches 1.65 V is interpolated in dBm between the bench's per-level drain peaks.
+The input P1dB comes from the p1db bench, which steps ten input levels from -40 to -10 dBm within one transient at 24.125 GHz, with a time step of at most 0.5 ps, and reads the gain over the last 12 cycles of each. The same bench reads the largest drain-source and drain-gate voltage of any gain transistor at each level and interpolates them to the input P1dB. The figures come from ``make swing`` on commit 5540ac5 (p1db bench at the three process corners, each at its own supply and temperature point, extracted core), and the input at which the drain-source peak reaches 1.65 V is interpolated in dBm between the bench's per-level drain peaks.
 
 .. list-table::
    :header-rows: 1
@@ -226,22 +226,24 @@ The input P1dB comes from the p1db bench, which steps ten input levels from -40 
      - Drain-gate peak at the P1dB
      - Input at which the drain-source peak reaches 1.65 V
    * - tt, 1.2 V, 27 C
-     - -12.1 dBm
-     - 1.97 V
-     - 1.41 V
+     - -14.3 dBm
+     - 1.80 V
+     - 1.28 V
      - -17.0 dBm
    * - ss, 1.08 V, -40 C
-     - above -10 dBm (0.9 dB of compression at -10 dBm)
-     - 
-     - 
+     - -12.3 dBm
+     - 1.57 V
+     - 1.06 V
      - -10.8 dBm
    * - ff, 1.32 V, 125 C
-     - -12.7 dBm
-     - 2.16 V
-     - 1.56 V
-     - -20.5 dBm
+     - -14.0 dBm
+     - 2.04 V
+     - 1.49 V
+     - -20.8 dBm
 
-The kit's thin-oxide devices are 1.2 V devices. The kit characterizes its 1.2 V standard cells up to 1.65 V, and the SG13G2 process specification (section on the 1.2 V NMOS) gives a drain-source breakdown of at least 2.0 V for a 0.13 um channel. The output transformer presents a low drain load, so that at -22 dBm of input, the level of the specification's stretch P1dB row, the drains peak at 1.44 V at typical, 1.23 V at the slow corner and 1.59 V at the fast corner (swing bench, ``make signoff`` on the circuits of commit b7ccc71), and the drain_swing row holds that peak at 1.65 V or less at every corner. The absolute maximum input for continuous operation is -20.5 dBm, set by the fast corner. Above it the output drains pass 1.65 V, and near the input P1dB at the fast corner they reach the 2.0 V breakdown minimum, so the amplifier must not be driven into compression for long. No reliability limit of the kit was found for short peaks.
+The kit's thin-oxide devices are 1.2 V devices. The kit characterizes its 1.2 V standard cells up to 1.65 V, and the SG13G2 process specification (section on the 1.2 V NMOS) gives a drain-source breakdown of at least 2.0 V for a 0.13 um channel. The output transformer presents a low drain load, so that at -22 dBm of input, the level of the specification's stretch P1dB row, the drains peak at 1.45 V at typical, 1.24 V at the slow corner and 1.60 V at the fast corner (swing bench, ``.ci/run`` on a clean clone of commit 5540ac5), and the drain_swing row holds that peak at 1.65 V or less at those three corners.
+
+No absolute maximum input for continuous operation is given. ``make swing`` runs the fast corner only at 1.32 V and 125 C, where its gain is the lowest of the three temperatures, and there the drains reach 1.65 V at -20.8 dBm. At the fast corner, 1.32 V and 27 C, the drains pass 1.65 V below -20.5 dBm (design review, row R31), and no make target runs the p1db bench at that point or at -40 C, so the input at which the fast corner's drains reach 1.65 V at its worst temperature is not given. Near the input P1dB at the fast corner the drains pass the 2.0 V breakdown minimum, so the amplifier must not be driven into compression for long. No reliability limit of the kit was found for short peaks.
 
 The real-number model gives compression at every code and supply and temperature point. Its curve is fitted at the table code and applied to every code (document Real-number model, section Compression at every code).
 
@@ -255,11 +257,11 @@ Main curves
 
 .. image:: img/sparam_corners.png
 
-Differential S21 and S11 at the table code at typical and at ss, 1.08 V, 125 C, where S21 is worst over both bounds, each at both bounds of the device wiring capacitance: the extracted core as signoff simulates it (solid, sparam bench) and the same netlist with the kit's pre-layout estimate (dashed, sparam_bound bench). The pre-layout bound's S21 peak lies about 2 GHz below the extracted core's, which peaks near 24 GHz.
+Differential S21 and S11 at the table code at typical and at ss, 1.08 V, -40 C, where S21 is worst at both bounds, each at both bounds of the device wiring capacitance: the extracted core as signoff simulates it (solid, sparam bench) and the same netlist with the kit's pre-layout estimate (dashed, sparam_bound bench). The pre-layout bound's S21 peak lies about 2.3 GHz below the extracted core's, which peaks at 24.5 GHz (ss) and 24.75 GHz (typical) on the bench's frequency grid.
 
 .. image:: img/nf_corners.png
 
-Noise figure at the table code at typical and at the worst point, from .noise on the core's schematic (solid, noise bench, as the specification takes it), on the extracted core as drawn (dotted, noise_extracted bench) and on the extracted core with the kit's pre-layout estimate (dashed, noise_bound bench).
+Noise figure at the table code at typical and at ss, 1.08 V, 125 C, where it is worst on all three netlists, from .noise on the core's schematic (solid, noise bench, as the specification takes it), on the extracted core as drawn (dotted, noise_extracted bench) and on the extracted core with the kit's pre-layout estimate (dashed, noise_bound bench).
 
 .. image:: img/code_sweep.png
 
@@ -269,7 +271,7 @@ S21 at 24.125 GHz against code at the three process corners at 1.2 V and 27 C (t
 
 Transient gain against available input power at the three corners (p1db bench on the extracted core, ``make swing``).
 
-The first three plots come from the run folders of ``.ci/run`` on a clean clone of commit 926be55 and the last from ``make swing`` on commit ba62d05, before the present transformer model, drawn by ``python3 doc/plots.py build/signoff/unavar/spec doc/img build/swing/spec``.
+The first three plots come from the run folders of ``.ci/run`` on a clean clone of commit 5540ac5, copied into build/signoff/unavar, and the last from ``make swing`` on commit 5540ac5, drawn by ``python3 doc/plots.py build/signoff/unavar/spec doc/img build/swing/spec``.
 
 Layout
 ------

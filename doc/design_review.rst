@@ -224,3 +224,8 @@ The design signed off on drawn, field-solved transformers was read again by a re
      - Misses the model row
      - ``make model-params`` rerun on the present circuit.
      - Row model_shipped_agreement.
+   * - R31
+     - Documents quoted earlier circuits; the absolute maximum input used the fast corner at 125 C only, yet at 27 C drains pass 1.65 V below -20.5 dBm.
+     - Misleads users
+     - Restated on 5540ac5; maximum withdrawn.
+     - Figures name their runs.

@@ -30,7 +30,7 @@ def sparam_figure(spec, out):
     # simulates it (sparam bench) and the same netlist with the kit's pre-layout estimate (sparam_bound bench)
     points = (
         ("tt_temp_27_vdd_1.2", "tt, 1.2 V, 27 C"),
-        ("ss_cold_temp_125_vdd_1.08", "ss, 1.08 V, 125 C"),
+        ("ss_cold_temp_-40_vdd_1.08", "ss, 1.08 V, -40 C"),
     )
     bounds = (("sparam", "extracted", "-"), ("sparam_bound", "pre-layout", "--"))
     figure, (gain, match) = plt.subplots(1, 2, figsize=(9, 3.4))
