@@ -74,7 +74,7 @@ The register leaves reset at mid-scale (code 4) and takes code_in at a rising ed
      - 0
      - routed register, flow bench (chip-wide density rules are left to the chip's fill)
 
-The register is routed by the stock OpenROAD-flow-scripts flow on ihp-sg13g2 (flow/run_flow.sh) and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The control node comes within 1 mV of a new code's tap about 20 ns after the load at typical. The tran bench releases rst_n after the supply ramp, loads the table code at the clock edge at 120 ns and holds it over the edges at 160 and 180 ns, and it reads the control node against the expected code's tap at 118, 158 and 205 ns. The control node lay at most 1.0 mV from its tap at those reads at every corner (0.069, 0.139 and 0.0013 mV at typical, 0.96 mV after reset at ss, -40 C), on the code register as transistors (tran bench, ``.ci/run`` on a clean clone of commit 5540ac5), well inside the 10 mV that the tran_code row allows.
+The register is routed by the stock OpenROAD-flow-scripts flow on ihp-sg13g2 (flow/run_flow.sh) and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The tran bench releases rst_n after the supply ramp, loads the table code at the clock edge at 120 ns and holds it over the edges at 160 and 180 ns, and it reads the control node against the expected code's tap at 118, 158 and 205 ns. The control node lay at most 1.0 mV from its tap at those reads at every corner (0.069, 0.139 and 0.0013 mV at typical, 0.96 mV after reset at ss, -40 C), on the code register as transistors (tran bench, ``.ci/run`` on a clean clone of commit 5540ac5), well inside the 10 mV that the tran_code row allows.
 
 Operating conditions
 --------------------
