@@ -14,7 +14,7 @@ REGISTER_PORTS := clk rst_n load code_in0 code_in1 code_in2 code0 code1 code2
 # the kit's PCells load from here, in KLayout's sg13g2 technology
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: wires test typical layout xfmr-layout xfmr-netlist ground em layout-png register signoff trim crossings midscale swing rows model-params compression clean
+.PHONY: wires test typical layout xfmr-layout xfmr-netlist xfmr-trims ground em layout-png register signoff trim crossings midscale swing rows model-params compression clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -39,6 +39,11 @@ $(XFMR_GDS): layout/unavar_xfmr.py spice/unavar.sp
 xfmr-netlist:
 	$(PYTHON) flow/em/solved_netlist.py spice/unavar_xfmr_solved.sp
 
+# each transformer's trims, so that its lumped model meets its own field solution at 24.125 GHz
+# (the committed table of make em)
+xfmr-trims:
+	$(PYTHON) flow/em/trims.py
+
 # the ground returns' block of the amplifier's netlist, from the drawn spine and the field solutions' ring
 ground:
 	$(PYTHON) flow/em/ground.py
@@ -48,6 +53,9 @@ ground:
 em:
 	$(MAKE) xfmr-layout
 	$(MAKE) $(EM_SOLUTIONS)
+	$(PYTHON) flow/em/figures.py $(EM_DIR) doc/xfmr_em.txt --commit "$$(git describe --always --dirty)" \
+	  --fixture tests/fixtures/kit_em_octagon_2nh --rst doc/xfmr_em_table.rst
+	$(MAKE) xfmr-trims
 	$(PYTHON) flow/em/figures.py $(EM_DIR) doc/xfmr_em.txt --commit "$$(git describe --always --dirty)" \
 	  --fixture tests/fixtures/kit_em_octagon_2nh --rst doc/xfmr_em_table.rst
 	$(PYTHON) flow/em/plots.py $(EM_DIR) doc/img

@@ -23,11 +23,16 @@ GEOMETRY = ("turns_p", "outer_p", "width_p", "space_p", "turns_s", "outer_s", "w
 # terminal stubs beyond the outer edge, the product's return spine, and the field solver's ground ring
 STUB = 10.0
 JOG = 3.0
-SPACE = 2.0
 RING_GAP = 15.0
 RING_WIDTH = 6.0
 SLIT = 10.0
 SPINE = 6.0
+
+# the kit's recommended space of topmetal2 beside a line wider than 5 um over a run of more than 50 um (TM2.bR)
+# the grid takes up to 0.01 um from that space on the 45-degree sides
+WIDE = 5.0
+WIDE_SPACE = 5.0
+SNAP_LOSS = 0.01
 
 # the kit's 2 nH octagon, as its em example draws it
 OCTAGON = {"turns_p": 2, "outer_p": 254.0, "width_p": 12.0, "space_p": 3.0, "gap": 10.0}
@@ -192,12 +197,13 @@ def transformer(layout, name, geometry):
         ports["pct"] = ("TopMetal2", sorted((ws / 2 + 2.0, wp / 2)), top_p - 1.0, "x")
         ports["sct"] = ("TopMetal1", [-ws / 2, ws / 2], top_s - 1.0, "x")
     else:
-        # the inner winding's ends and lead pass under the outer winding on topmetal1
-        edge_p = ap - wp / 2
-        via_top = edge_p - SPACE
-        drawing.path("TopMetal2", [lead_s[0], (0, via_top)], ws)
-        drawing.pad(-ws / 2, via_top - ws, ws / 2, via_top)
-        drawing.box("TopMetal1", -ws / 2, via_top - ws, ws / 2, top_s)
+        # the inner winding's ends and lead pass under the outer winding on topmetal1, each from a via pad
+        # within the inner winding's own trace, so no topmetal2 comes nearer the outer winding than the trace
+        if max(wp, ws) > WIDE and (ap - wp / 2) - (as_ + ws / 2) < WIDE_SPACE + SNAP_LOSS:
+            raise ValueError(f"{name}: side-by-side windings wider than {WIDE} um must be more than "
+                             f"{WIDE_SPACE + SNAP_LOSS} um apart as given")
+        drawing.pad(-ws / 2, as_ - ws / 2, ws / 2, as_ + ws / 2)
+        drawing.box("TopMetal1", -ws / 2, as_ - ws / 2, ws / 2, top_s)
         # each inner end drops under the outer winding to just past its outline; the outer end's stub
         # runs on over it to its own pin, clear of the topmetal1 below
         end_s = -g["outer_p"] / 2 - JOG

@@ -70,6 +70,36 @@ def test_windings_are_whole_and_apart(drawing, name):
 
 
 @pytest.mark.parametrize("name", PREFIXES)
+def test_no_topmetal2_gap_under_the_wide_line_space(drawing, name):
+    # stricter than the kit's TM2.bR (5 um beside a line wider than 5 um over a run of more than 50 um):
+    # no two topmetal2 edges of a transformer come nearer than 5 um over any run
+    layout, made = drawing
+    cell, _ = made[name]
+    top2 = region(layout, cell, "TopMetal2")
+    near = top2.space_check(round(drawn.WIDE_SPACE / layout.dbu), False, db.Metrics.Projection, None, None, None)
+    assert near.count() == 0, [str(pair.bbox().to_dtype(layout.dbu)) for pair in near.each()]
+
+
+def test_side_by_side_windings_closer_than_the_wide_line_space_fail():
+    # the interstage with its secondary 1 um larger across: 4.75 um between the windings
+    layout = db.Layout()
+    layout.dbu = 0.001
+    geometry = drawn.read_geometry(NETLIST, "tmid")
+    assert (geometry["outer_p"] - 2 * geometry["width_p"] - geometry["outer_s"]) / 2 > drawn.WIDE_SPACE
+    with pytest.raises(ValueError, match="apart"):
+        drawn.transformer(layout, "x", geometry | {"outer_s": geometry["outer_s"] + 1})
+
+
+def test_the_space_check_finds_a_gap_of_three_um():
+    # the check of the test above on a known answer: two 10 um lines 3 um apart over 80 um
+    layout = db.Layout()
+    layout.dbu = 0.001
+    lines = db.Region([db.Box(0, 0, 80000, 10000), db.Box(0, 13000, 80000, 23000)])
+    near = lines.space_check(round(drawn.WIDE_SPACE / layout.dbu), False, db.Metrics.Projection, None, None, None)
+    assert near.count() == 1 and next(near.each()).distance() == 3000
+
+
+@pytest.mark.parametrize("name", PREFIXES)
 def test_port_sheets_lie_on_their_terminal_metal(drawing, name):
     layout, made = drawing
     cell, ports = made[name]
