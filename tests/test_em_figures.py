@@ -322,6 +322,51 @@ def test_garbled_table_fails(tmp_path, line):
         figures.read_table(path)
 
 
+def keep(tmp_path, names, monkeypatch):
+    """figures.py's main on a copy of the committed table, keeping names, with no solutions in its folder."""
+    table = tmp_path / "xfmr_em.txt"
+    table.write_text((ROOT / "doc" / "xfmr_em.txt").read_text())
+    monkeypatch.setattr(sys, "argv", ["figures.py", str(tmp_path / "none"), str(table), "--commit", "fedcba9",
+                                      "--fixture", str(FIXTURE), "--keep", *names])
+    figures.main()
+    return table
+
+
+def test_keeping_every_figure_gives_the_same_figures_and_names_their_commit(tmp_path, monkeypatch):
+    committed = ROOT / "doc" / "xfmr_em.txt"
+    source, octagon = figures.table_source(committed)
+    table = keep(tmp_path, [*figures.TRANSFORMERS, figures.OCTAGON], monkeypatch)
+    assert figures.read_table(table) == figures.read_table(committed)
+    assert figures.table_source(table) == ("fedcba9", octagon)
+    text = table.read_text()
+    assert f"# {', '.join([*figures.TRANSFORMERS, figures.OCTAGON])}: kept from the table of commit {source}," in text
+
+
+def test_keeping_leaves_the_others_to_their_solutions(tmp_path, monkeypatch):
+    # with the output's solution missing from the folder, keeping the rest is not enough
+    with pytest.raises(FileNotFoundError, match="unavar_xfmr_out.s6p"):
+        keep(tmp_path, ["unavar_xfmr_in", "unavar_xfmr_mid", figures.OCTAGON], monkeypatch)
+
+
+def test_keeping_from_a_table_without_a_commit_or_an_octagon_fails(tmp_path):
+    path = tmp_path / "xfmr_em.txt"
+    figures.write_table(path, ROWS, "0123abc", notes="octagon line one")
+    with pytest.raises(ValueError, match="octagon"):
+        figures.table_source(path)
+    path.write_text("# transformer figure value\nunavar_xfmr_mid k_5g 0.6\n")
+    with pytest.raises(ValueError, match="commit"):
+        figures.table_source(path)
+
+
+def test_keeping_a_transformer_that_the_table_lacks_fails(tmp_path, monkeypatch):
+    table = tmp_path / "xfmr_em.txt"
+    figures.write_table(table, ROWS, "0123abc", notes=figures.OCTAGON_HEADING + "\nl_2g 1.674 1.683 -0.005 yes")
+    monkeypatch.setattr(sys, "argv", ["figures.py", str(tmp_path), str(table), "--commit", "fedcba9",
+                                      "--fixture", str(FIXTURE), "--keep", "unavar_xfmr_in"])
+    with pytest.raises(LookupError, match="unavar_xfmr_in"):
+        figures.main()
+
+
 @pytest.mark.parametrize("text", ["", "# transformer figure value\n\n"])
 def test_empty_table_fails(tmp_path, text):
     path = tmp_path / "xfmr_em.txt"

@@ -18,8 +18,8 @@ UNITS = {"l": "nH", "k": "", "q": "", "srf": "GHz"}
 MISSES = {
     ("unavar_xfmr_in", "l_cm_p_50g"): "model 12.6% below the solution, near the common mode's own resonance (62 GHz)",
     ("unavar_xfmr_in", "l_cm_s_50g"): "model 12.8% below the solution, near the common mode's own resonance",
-    ("unavar_xfmr_mid", "l_cm_p_40g"): "model 10.6% below the solution, near the common mode's own resonance",
-    ("unavar_xfmr_mid", "l_cm_s_40g"): "model 10.0% below the solution, near the common mode's own resonance",
+    ("unavar_xfmr_mid", "l_cm_p_40g"): "model 10.2% below the solution, near the common mode's own resonance",
+    ("unavar_xfmr_mid", "l_cm_s_40g"): "model 10.5% below the solution, near the common mode's own resonance",
 }
 
 

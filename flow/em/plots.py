@@ -60,6 +60,8 @@ def main():
     parser.add_argument("folder", help="build/em, with each transformer's .s6p")
     parser.add_argument("images", nargs="?", default=str(ROOT / "doc" / "img"), help="folder of the images")
     parser.add_argument("--work", help="run folder of the lumped model, by default lumped under folder")
+    parser.add_argument("--keep", nargs="+", default=[], choices=list(SHORT),
+                        help="leave these transformers' images, where their drawings and model have not changed")
     options = parser.parse_args()
 
     folder = Path(options.folder)
@@ -67,6 +69,8 @@ def main():
     out = Path(options.images)
     out.mkdir(parents=True, exist_ok=True)
     for name, short in SHORT.items():
+        if name in options.keep:
+            continue
         frequency, scattering, reference = figures.read_touchstone(folder / f"{name}.s6p")
         solution = curves(frequency, figures.impedance(scattering, reference))
         models = [curves(*lumped.model_impedance(lumped.PREFIXES[name], work / f"{short}_loss{loss}", loss=loss))
