@@ -49,7 +49,7 @@ ground:
 	$(PYTHON) flow/em/ground.py
 
 # field solutions of the three transformers and of the kit's octagon, four processes each, one at a time
-# about 10 to 20 minutes and 5 GB a solution, made again only when its drawing changed; not part of ci
+# one to two hours and 5 to 9 GB a transformer, made again only when its drawing changed; not part of ci
 em:
 	$(MAKE) xfmr-layout
 	$(MAKE) $(EM_SOLUTIONS)

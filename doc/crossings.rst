@@ -37,7 +37,7 @@ Each block's shortest bench was run once outside the sign-off corners, at the cr
      - 125 C
      - fast transistors with slow passives
 
-Every block worked at all four corners, and every row held. The worst figure of each row over the four corners is below. The figures come from ``make crossings`` on commit 5540ac5, on the extracted core between the geometry-based transformer models.
+Every block worked at all four corners, and every row held. The worst figure of each row over the four corners is below. The figures come from ``make crossings`` on commit f2422c1, on the extracted core between the geometry-based transformer models.
 
 .. list-table::
    :header-rows: 1
@@ -48,20 +48,20 @@ Every block worked at all four corners, and every row held. The worst figure of 
      - Where
    * - whole amplifier, sparam
      - S21 at 24.125 GHz
-     - 15.09 dB
-     - ss_bcs, 125 C, 1.08 V, and ss_cold, -40 C, 1.08 V (within 0.001 dB)
+     - 14.76 dB
+     - ss_bcs, 125 C, 1.08 V (14.92 dB at ss_cold, -40 C, 1.08 V)
    * - whole amplifier, sparam
      - worst S11 from 24.0 to 24.25 GHz
      - -7.86 dB
      - ss_bcs, -40 C, 1.32 V
    * - whole amplifier, sparam
      - S12 at 24.125 GHz
-     - -68.5 dB
+     - -68.6 dB
      - ff_wcs, 27 C, 1.08 V
    * - whole amplifier, sparam
      - least Rollett K, differential and common mode
-     - 97.6 and 20.9
-     - ff_wcs, 27 C, 1.08 V and ss_cold, -40 C, 1.32 V
+     - 104 and 31.8
+     - ff_wcs, 27 C, 1.08 V and ss_bcs, -40 C, 1.32 V
    * - whole amplifier, sparam
      - driving-point flags
      - 0
@@ -72,7 +72,7 @@ Every block worked at all four corners, and every row held. The worst figure of 
      - ss_bcs, 125 C, 1.08 V and ff_wcs, -40 C, 1.32 V
    * - gain cells, bracket
      - varactor over Cgd at code 3, drains at the amplifier's operating point
-     - 0.933 to 1.006
+     - 0.932 to 1.006
      - ff_wcs, 125 C, 1.08 V and ss_bcs, -40 C, 1.32 V
    * - ladder, control
      - control node against its tap, eight codes, 125 C
@@ -91,6 +91,6 @@ Every block worked at all four corners, and every row held. The worst figure of 
      - 34.9 mW
      - ff_hot_low
 
-At ss_bcs, where the slow transistors meet the best-case capacitors, S11 lies between -8.49 and -7.86 dB over the nine supply and temperature points, and reads -8.00 dB at 1.08 V and -40 C.
+At ss_bcs, where the slow transistors meet the best-case capacitors, S11 lies between -8.47 and -7.86 dB over the nine supply and temperature points, and reads -7.97 dB at 1.08 V and -40 C.
 
 The power row is specified at typical only and is shown here for the spread. The reference and the mirror are unchanged since the crossings run on commit 3288b19, which read the reference's PMOS outputs 72 mV above their saturation voltage at ff_hot_low (183 mV at ss_cold); that margin was not read again.

@@ -343,3 +343,10 @@ Model parameters of an earlier circuit
 The model's parameter files in model/params were written by ``make model-params`` on commit b7ccc71 and were not made again when the transformer model was field-solved and the band retuned, which raised the typical S21 by about 2.8 dB. The model bench fits a new file in its own run folder and compares the model on that file, so row model_agreement kept passing (0.072 dB in ``.ci/run`` on commit 926be55) while the files that the IP ships gave the model's S21 up to 3.7 dB below the transistors' at typical.
 
 The model bench now also queries the model with the committed file of its corner at every code and at all thirteen points of its ac runs, and row model_shipped_agreement holds the largest S21 distance at typical to 1 dB. ``make model-params`` on commit dc003e0 showed the fault before it replaced the files: 3.73 dB at tt, 4.32 dB at ss_cold and 3.11 dB at ff_hot, each at code 0, 1.32 V, -40 C, and 4.30 to 4.39 dB of S12. Because signoff sim then exits non-zero, the target now copies each corner's fit when the bench printed its last figure, and stops only where the bench itself failed. On the files it wrote, the row read 0.080 dB in ``.ci/run`` on a clean clone of commit 119a5b4.
+
+Side-by-side windings nearer than the wide-line space
+-----------------------------------------------------
+
+The interstage and output windings lay 3 um apart on TopMetal2, each trace 7 to 13.5 um wide, along seven sides of 85 to 100 um. The kit's recommended rule TM2.bR asks 5 um beside a TopMetal2 line wider than 5 um over a run of more than 50 um. The kit's KLayout deck, run with its recommended rules, did not report it, and the sign-off's DRC passed the cells.
+
+Each outer winding now grows 2 um across and each inner one shrinks 2.5 um, so the windings are 5.25 um apart, 0.25 um over the rule for the grid on the 45-degree sides, and each inner winding's via pad lies within its own trace. In the field solutions (``make em``'s solves on the layout of commit 3f542a9) the coupling at 24.125 GHz falls from 0.649 to 0.577 in the interstage and from 0.662 to 0.591 in the output, the primaries' inductance rises by 4.0% and 3.6%, and every winding's Q rises by 11 to 13%. With each transformer's trims refitted to its solution (``make xfmr-trims``) the typical response peaks at 24.9 GHz instead of 24.75 GHz and S21 at 24.125 GHz falls by 0.24 dB, from 18.85 to 18.61 dB (sparam bench at tt, 1.2 V, 27 C, ``signoff sim`` on commits 1409a01 and f2422c1), so the tuning stands: the trim search keeps code 3 at every corner (``make trim`` on commit f2422c1). The drains' swing rises: at -22 dBm of input the fast corner's drains peak at 1.63 V, within the drain_swing row's 1.65 V (swing bench, ``make signoff`` on commit 3fcc256), against 1.60 V before (``.ci/run`` on a clean clone of commit 5540ac5). Every row of the models configuration holds in that run.

@@ -229,3 +229,8 @@ The design signed off on drawn, field-solved transformers was read again by a re
      - Misleads users
      - Restated on 5540ac5; maximum withdrawn.
      - Figures name their runs.
+   * - R32
+     - The interstage and output windings were 3 um apart on TopMetal2 beside traces wider than 5 um over runs above 50 um, which breaks the kit's recommended TM2.bR (5 um), and the kit's deck did not report it.
+     - Breaks a kit rule
+     - Windings 5.25 um apart, solved again and their trims refitted.
+     - tests/test_xfmr_layout.py and the layout script's own refusal.

@@ -37,62 +37,62 @@ The inputs must settle within 4 ns of the clock edge at the registers and hold f
 
 ## Results
 
-All figures below come from `.ci/run` on a clean clone of commit 5540ac5, which passed with an empty HOME on 8 cores: 1351 tests passed and 4 listed misses failed as listed, the models configuration ended in `SIGNOFF PASS` (71 of 71 rows in 1211 s, 4 of 4 planted faults caught in 254 s), the drawn core's in `SIGNOFF PASS`, and the transformers' in `SIGNOFF OPEN` on its 'tool:' rows. Every transistor row but the noise figure simulates the drawn core as extracted (capacitance only, every gain and varactor finger in the kit's RF mode), between the transformers' lumped models and beside the reference, the ladder and the code register, which are simulated as schematics. The noise figure row simulates the core's own schematic with the kit's default device wiring (pre_layout=1), as the specification takes it from .noise on the schematic. The RF rows are held again, noise included, on the extracted netlist with the kit's pre-layout estimate of the device wiring, the other bound of the device capacitance, and on the transformers' own loss as field-solved.
+All figures below come from `make signoff` on commit 3fcc256 on 8 cores, beside other runs: the models configuration ended in `SIGNOFF PASS` (71 of 71 rows in 2214 s, 4 of 4 planted faults caught in 476 s), the drawn core's in `SIGNOFF PASS`, and the transformers' in `SIGNOFF OPEN` on its 'tool:' rows. `make test` on the same circuits passed 1368 tests, and the 4 listed misses failed as listed. Every transistor row but the noise figure simulates the drawn core as extracted (capacitance only, every gain and varactor finger in the kit's RF mode), between the transformers' lumped models and beside the reference, the ladder and the code register, which are simulated as schematics. The noise figure row simulates the core's own schematic with the kit's default device wiring (pre_layout=1), as the specification takes it from .noise on the schematic. The RF rows are held again, noise included, on the extracted netlist with the kit's pre-layout estimate of the device wiring, the other bound of the device capacitance, and on the transformers' own loss as field-solved.
 
 The transformers are drawn (layout/unavar_xfmr.py) and were solved in a field solver (`make em`). Every row rests on their lumped model, which tests/test_xfmr_em_solutions.py holds against those solutions: 281 of 285 comparisons of inductance, coupling, common mode, self-resonance and Q are within their tolerances, and four are listed misses (datasheet, section Matching network). The code table holds code 3 at the typical, slow and fast corners, as the trim search chose. The typical column is tt, 1.2 V, 27 C. The worst column is the worst of the 27 points of tt, ss and ff at 1.08, 1.2 and 1.32 V and -40, 27 and 125 C where the row is held there (ss carries the slow resistors and capacitors, ff the fast ones). The datasheet gives every row at every corner.
 
 | figure | limit | typical | worst over the corners | where the worst lies |
 | --- | --- | --- | --- | --- |
-| differential S21 at 24.125 GHz, extracted core | at least 7 dB | 18.8 dB | 15.1 dB | ss, -40 C, 1.08 V |
-| differential S12 at 24.125 GHz, extracted core | at most -25 dB | -72.6 dB | -69.2 dB | tt, 27 C, 1.08 V |
-| S12 over 30 fixed-seed mismatch samples at typical | at most -25 dB | | -59.1 dB | sample 12 |
-| worst S11 from 24.0 to 24.25 GHz, extracted core | at most -7 dB | -11.3 dB | -8.3 dB | ff, -40 C, 1.32 V |
-| least Rollett K, differential mode, 1 to 60 GHz | above 1 | 142 | 110 | tt, 27 C, 1.08 V |
-| largest delta, differential mode | below 1 | 0.881 | 0.881 | ff, -40 C, 1.08 V |
-| least Rollett K, common mode | above 1 | 22.5 | 20.9 | ss, -40 C, 1.32 V |
-| largest delta, common mode | below 1 | 0.862 | 0.862 | ss, -40 C, 1.08 V |
+| differential S21 at 24.125 GHz, extracted core | at least 7 dB | 18.6 dB | 14.9 dB | ss, -40 C, 1.08 V |
+| differential S12 at 24.125 GHz, extracted core | at most -25 dB | -72.8 dB | -69.4 dB | tt, 27 C, 1.08 V |
+| S12 over 30 fixed-seed mismatch samples at typical | at most -25 dB | | -59.2 dB | sample 12 |
+| worst S11 from 24.0 to 24.25 GHz, extracted core | at most -7 dB | -11.2 dB | -8.3 dB | ff, -40 C, 1.32 V |
+| least Rollett K, differential mode, 1 to 60 GHz | above 1 | 150 | 116 | tt, 27 C, 1.08 V |
+| largest delta, differential mode | below 1 | 0.877 | 0.877 | ff, -40 C, 1.08 V |
+| least Rollett K, common mode | above 1 | 34.6 | 33.0 | ss, -40 C, 1.32 V |
+| largest delta, common mode | below 1 | 0.857 | 0.857 | ss, -40 C, 1.08 V |
 | noise figure at 24.125 GHz, 290 K source, core's schematic | at most 7.5 dB | 5.0 dB | 6.9 dB | ss, 125 C, 1.08 V |
 | control node against its tap, eight codes | at most 10 mV at ff, 125 C | | 0.034 mV | ff, 125 C, 1.08 V |
 | supply power, no input | at most 55 mW at typical | 26.1 mW | | |
 | reference current after power-up and after release from the zero-current state | at least 10 uA | 51.7 uA | 30.4 uA | ss, -40 C, 1.08 V |
-| transient gain after power-up through the code register (-30 dBm tone) | at least 7 dB | 18.9 dB | 15.2 dB | ss, -40 C, 1.08 V |
-| model's S21 against the transistors', between the fitted points | at most 1 dB at typical | 0.080 dB | | |
+| transient gain after power-up through the code register (-30 dBm tone) | at least 7 dB | 18.7 dB | 15.1 dB | ss, -40 C, 1.08 V |
+| model's S21 against the transistors', between the fitted points | at most 1 dB at typical | 0.082 dB | | |
 | failed checks of the code register's Icarus testbench around the model | 0 | 0 | | |
 | unknown register outputs from reset on, in Icarus | 0 | 0 | | |
 | routing and DRC violations of the register's flow | 0 | 0 | | |
 | worst setup or hold slack of the register, slow and fast corners, 5% derate | at least 0 ns | | 0.119 ns | hold, fast corner |
-| S21 at typical (stretch) | at least 13 dB | 18.8 dB | | |
-| input P1dB at typical (stretch) | at least -22 dBm | -14.3 dBm | | |
+| S21 at typical (stretch) | at least 13 dB | 18.6 dB | | |
+| input P1dB at typical (stretch) | at least -22 dBm | -14.4 dBm | | |
 
 The project's own rows in the same run:
 
 | figure | limit | typical | worst over the corners |
 | --- | --- | --- | --- |
-| noise figure, extracted core as drawn (noise_extracted) | at most 7.5 dB | 4.5 dB | 5.9 dB (ss, 125 C, 1.08 V) |
+| noise figure, extracted core as drawn (noise_extracted) | at most 7.5 dB | 4.5 dB | 6.0 dB (ss, 125 C, 1.08 V) |
 | noise figure, extracted core at the kit's pre-layout device capacitance (noise_bound) | at most 7.5 dB | 5.0 dB | 6.9 dB (ss, 125 C, 1.08 V) |
-| S21 at 24.125 GHz at the pre-layout device capacitance (sparam_bound) | at least 7 dB | 14.8 dB | 10.3 dB (ss, -40 C, 1.08 V) |
-| worst S11 from 24.0 to 24.25 GHz at the pre-layout device capacitance | at most -7 dB | -11.2 dB | -8.7 dB (ss, -40 C, 1.32 V) |
-| S12 at 24.125 GHz at the pre-layout device capacitance | at most -25 dB | -53.0 dB | -51.7 dB (tt, 27 C, 1.08 V) |
-| least Rollett K at the pre-layout device capacitance, differential and common mode | above 1 | 17.3 and 40.3 | 15.1 (ff, 27 C, 1.08 V) and 36.7 (ss, -40 C, 1.08 V) |
-| largest delta at the pre-layout device capacitance, differential and common mode | below 1 | 0.881 and 0.861 | 0.881 and 0.862 |
-| S21, worst S11 and NF with the transformers' own loss as field-solved (sparam_solved, noise_solved) | as the rows above | 20.6 dB, -11.2 dB, 4.3 dB | 16.9 dB (ss, -40 C, 1.08 V), -8.1 dB (ff, -40 C, 1.32 V), 5.6 dB (ss, 125 C, 1.08 V) |
-| least Rollett K and largest delta with the transformers' own loss, differential and common mode | K above 1, delta below 1 | K 92.4 and 16.9 | K 70.9 and 15.6, delta 0.976 and 0.972 |
+| S21 at 24.125 GHz at the pre-layout device capacitance (sparam_bound) | at least 7 dB | 15.3 dB | 11.0 dB (ss, -40 C, 1.08 V) |
+| worst S11 from 24.0 to 24.25 GHz at the pre-layout device capacitance | at most -7 dB | -11.0 dB | -8.6 dB (ss, -40 C, 1.32 V) |
+| S12 at 24.125 GHz at the pre-layout device capacitance | at most -25 dB | -52.4 dB | -51.1 dB (tt, 27 C, 1.08 V) |
+| least Rollett K at the pre-layout device capacitance, differential and common mode | above 1 | 18.3 and 62.6 | 15.9 (ff, 27 C, 1.08 V) and 58.6 (ss, -40 C, 1.08 V) |
+| largest delta at the pre-layout device capacitance, differential and common mode | below 1 | 0.877 and 0.856 | 0.877 and 0.857 |
+| S21, worst S11 and NF with the transformers' own loss as field-solved (sparam_solved, noise_solved) | as the rows above | 20.7 dB, -11.0 dB, 4.3 dB | 17.2 dB (ss, -40 C, 1.08 V), -8.1 dB (ff, -40 C, 1.32 V), 5.6 dB (ss, 125 C, 1.08 V) |
+| least Rollett K and largest delta with the transformers' own loss, differential and common mode | K above 1, delta below 1 | K 89.1 and 25.1 | K 68.3 and 24.0, delta 0.978 and 0.975 |
 | driving-point flags, all three netlists | 0 | 0 | 0 |
-| lowest self-resonance of any transformer winding alone, lumped model | at least 36.19 GHz (1.5 times 24.125 GHz) | 77.0 GHz | 77.0 GHz |
-| largest drain-source peak of a gain transistor at -22 dBm of input | at most 1.65 V | 1.45 V | 1.60 V (ff, 125 C, 1.32 V) |
-| decay 2 ns after a differential kick at the interstage | at most -10 dB | -88.5 dB | -86.5 dB (ss) |
-| decay 2 ns after a common-mode kick at the interstage | at most -10 dB | -45.2 dB | -43.2 dB (ss) |
+| lowest self-resonance of any transformer winding alone, lumped model | at least 36.19 GHz (1.5 times 24.125 GHz) | 77.7 GHz | 77.7 GHz |
+| largest drain-source peak of a gain transistor at -22 dBm of input | at most 1.65 V | 1.48 V | 1.63 V (ff, 125 C, 1.32 V) |
+| decay 2 ns after a differential kick at the interstage | at most -10 dB | -85.0 dB | -85.0 dB (tt) |
+| decay 2 ns after a common-mode kick at the interstage | at most -10 dB | -46.1 dB | -43.2 dB (ss) |
 | decay 2 ns after a common-mode kick at the first gates | at most -10 dB | -19.3 dB | -19.3 dB (tt) |
 | varactor through its block over Cgd, table code, drains at the amplifier's operating point | 0.9 to 1.1 | 0.945 | 0.934 to 0.998 |
 | code table against the trim search | 0 | 0 | 0 |
-| least Rollett K over all eight codes and the nine points, differential and common mode | above 1 | 2.06 and 17.5 (tt, nine points) | 1.47 (ff) and 16.8 (ss) |
-| largest delta over all eight codes and the nine points, differential and common mode | below 1 | 0.881 and 0.862 (tt, nine points) | 0.881 and 0.862 |
-| model's S21 at the table code, least over the nine points of typical and the four between them | at least 7 dB | | 16.9 dB |
-| model's S21 with the committed parameter file against the transistors', every code | at most 1 dB at typical | 0.080 dB | |
+| least Rollett K over all eight codes and the nine points, differential and common mode | above 1 | 2.23 and 27.1 (tt, nine points) | 1.58 (ff) and 26.7 (ss) |
+| largest delta over all eight codes and the nine points, differential and common mode | below 1 | 0.877 and 0.857 (tt, nine points) | 0.877 and 0.857 |
+| model's S21 at the table code, least over the nine points of typical and the four between them | at least 7 dB | | 16.7 dB |
+| model's S21 with the committed parameter file against the transistors', every code | at most 1 dB at typical | 0.082 dB | |
 | gate-bias settling after a 20 ns supply ramp | at most 100 ns | 34 ns | 53 ns (ss) |
 | reference current at every bench's operating point | at least 10 uA | 51.7 uA | 30.4 uA |
 
-The datasheet's large-signal, mid-scale and crossing tables come from `make swing`, `make midscale` and `make crossings` run on commit 5540ac5, the circuits of the run above. The model's parameters in model/params come from `make model-params` on commit dc003e0; no circuit, bench or configuration changed between dc003e0 and 5540ac5. The planted faults of the models configuration are a start-up circuit removed (startup), two code bits crossed between the register and the amplifier (tran_code), the rppd across the second gates written 1.1u long for 11u (model_s21) and a register that resets to code 3 (logic_failures). The drawn core's own configuration, `signoff/unavar_core.toml`, gives zero DRC errors, an LVS match, the bracket rows on the extracted core alone, and catches its layout fault. The transformers' configuration, `signoff/unavar_xfmr.toml`, passes DRC on the three drawn cells, and its LVS, extraction and bench rows stay open in signoff/pending with their 'tool:' reasons. Nothing is signed off until `signoff run` ends in `SIGNOFF PASS`.
+The datasheet's large-signal, mid-scale and crossing tables come from `make swing`, `make midscale` and `make crossings` run on commit f2422c1, the circuits of the run above. The model's parameters in model/params come from `make model-params` on commit f2422c1, and commit 3fcc256 holds them. The planted faults of the models configuration are a start-up circuit removed (startup), two code bits crossed between the register and the amplifier (tran_code), the rppd across the second gates written 1.1u long for 11u (model_s21) and a register that resets to code 3 (logic_failures). The drawn core's own configuration, `signoff/unavar_core.toml`, gives zero DRC errors, an LVS match, the bracket rows on the extracted core alone, and catches its layout fault. The transformers' configuration, `signoff/unavar_xfmr.toml`, passes DRC on the three drawn cells, and its LVS, extraction and bench rows stay open in signoff/pending with their 'tool:' reasons. Nothing is signed off until `signoff run` ends in `SIGNOFF PASS`.
 
 ## Using it
 
@@ -106,7 +106,8 @@ The datasheet's large-signal, mid-scale and crossing tables come from `make swin
 | `make ground` | the ground returns' block of spice/unavar.sp (each tap's return on the drawn spine and on the field solutions' ring) from a filament sum |
 | `make wires` | spice/unavar_core_wires.sp, the noise bench's wire loads on the core's schematic, from the drawn core's extraction |
 | `make xfmr-netlist` | spice/unavar_xfmr_solved.sp, the transformers' lumped model at the drawn geometry with their own loss in plain numbers, which the transformers' configuration names as their extracted netlist |
-| `make em` | field solutions of the three transformers and the kit's octagon (Palace, four processes each, two side by side, 50 to 60 minutes a transformer, not part of CI), then doc/xfmr_em.txt at every compared frequency from 2 GHz up, doc/xfmr_em_table.rst and the plots against both loss sets of the model |
+| `make em` | field solutions of the three transformers and the kit's octagon (Palace, four processes each, two side by side, not part of CI; the output and the interstage on the layout of commit 3f542a9 took 118 and 132 minutes side by side), then doc/xfmr_em.txt at every compared frequency from 2 GHz up, each transformer's trims (`make xfmr-trims`), doc/xfmr_em_table.rst and the plots against both loss sets of the model |
+| `make xfmr-trims` | each transformer's trims in spice/unavar.sp, so that its lumped model meets the committed field solution at 24.125 GHz (flow/em/trims.py) |
 | `make signoff` | `signoff run` on every configuration in signoff/, after `make layout` and `make register` |
 | `make trim` | the trim search at the three process corners, which writes spice/code_table.sp |
 | `make crossings` | each block's shortest bench at the corners beyond sign-off's (benches/crossings.toml) |
